@@ -1,29 +1,46 @@
 # SAFIQ build and checks
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-CXX ?= g++
-CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 
-.PHONY: all models tables meas test lock check clean
+.PHONY: all models meas test check lock clean
 
 all: models meas
+
+meas:
+	$(MAKE) -C meas
+
+test: meas
+	$(MAKE) -C meas test
+
+# Unit tests, then the whole sign-off; only a last line of SIGNOFF PASS is signed off
+check: all test
+	signoff run signoff/safiq.toml
+
+# The transistor loop locking at tt, with its figures and the lock-transient plot
+lock: all
+	signoff sim signoff/safiq.toml loop --corner tt | tee build/lock_tt.txt
+	gnuplot -e "folder='build/signoff/safiq/spec/loop/tt'" benches/lock_plot.gp
+
+clean:
+	rm -rf build meas/build
+
+include tables/tables.mk
 
 # Corner model headers for hand-run benches (the sign-off header is made by signoff itself)
 models: build/models/tt.lib build/models/ss.lib build/models/ff.lib
 
-build/models/%.lib: $(KIT_LIB)
+MODEL_SECTION = awk -v c=$(1) -v d=$(dir $(KIT_LIB)) '$$0==".lib "c{f=1;next} $$0==".endl "c{f=0} \
+	f&&/^\.include/{print ".include " d $$2; next} f&&/^\.param/{print}' $(KIT_LIB)
+
+build/models/tt.lib: $(KIT_LIB)
 	@mkdir -p $(@D)
-	awk -v c=$* -v d=$(dir $(KIT_LIB)) '$$0==".lib "c{f=1;next} $$0==".endl "c{f=0} \
-	  f&&/^\.include/{print ".include " d $$2; next} f&&/^\.param/{print}' $< > $@
+	$(call MODEL_SECTION,tt) > $@
 
 build/models/ss.lib: $(KIT_LIB)
 	@mkdir -p $(@D)
-	awk -v d=$(dir $(KIT_LIB)) '$$0==".lib ss"{f=1;next} $$0==".endl ss"{f=0} \
-	  f&&/^\.include/{print ".include " d $$2; next} f&&/^\.param/{print}' $< \
-	  | sed 's/res_nom/res_high/; s/cap_nom/cap_high/; s/res_typical__cap_typical/res_high__cap_high/' > $@
+	$(call MODEL_SECTION,ss) | sed 's/res_nom/res_high/; s/cap_nom/cap_high/; s/res_typical__cap_typical/res_high__cap_high/' > $@
 
 build/models/ff.lib: $(KIT_LIB)
 	@mkdir -p $(@D)
-	awk -v d=$(dir $(KIT_LIB)) '$$0==".lib ff"{f=1;next} $$0==".endl ff"{f=0} \
-	  f&&/^\.include/{print ".include " d $$2; next} f&&/^\.param/{print}' $< \
-	  | sed 's/res_nom/res_low/; s/cap_nom/cap_low/; s/res_typical__cap_typical/res_low__cap_low/' > $@
+	$(call MODEL_SECTION,ff) | sed 's/res_nom/res_low/; s/cap_nom/cap_low/; s/res_typical__cap_typical/res_low__cap_low/' > $@

@@ -195,6 +195,7 @@ loop_deck() {
     echo ".control"
     echo "tran $step ${stop_ns}n"
     echo "write $name.raw"
+    echo "wrdata $name.txt v(xtop.vctrl) v(xtop.xcore.vosc)"
     echo ".endc"
     echo ".end"
   } > "$name.sp"

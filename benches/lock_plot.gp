@@ -1,0 +1,10 @@
+# Lock transient at tt from the loop bench's run folder (gnuplot -e "folder='...'")
+set terminal pngcairo size 800,450 font ",10"
+set output "doc/lock_tt.png"
+set title "SAFIQ lock transient at tt, transistor loop (loop bench)"
+set xlabel "time (us)"
+set ylabel "volts"
+set key bottom right
+set grid
+plot folder."/lock.txt" using ($1*1e6):2 with lines title "vctrl", \
+     folder."/lock.txt" using ($3*1e6):4 with lines title "vosc"

@@ -1,0 +1,26 @@
+* SAFIQ ring supply: native NMOS follower from vctrl
+
+.subckt safiq_ldo vdd vss vctrl vosc
+
+* gate RC, pole near 34 MHz
+* The gate capacitor doubles as the loop filter's C2, so its value is set by the loop.
+xrg vctrl vgate vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+xcg vgate vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=4
+
+* pass device
+* 300 um at L = 0.59 drops 0.25 V at 3 mA at ss with vctrl at vdd - 0.2 V.
+* Rejection is set by gds/gm rather than by the gate. A wider device loses rejection through
+* Cgs and Cgd, and L = 0.6 and above is a separate model bin with about 0.3 V more threshold.
+xpass vdd vgate vosc vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.59 m=30 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* output capacitor, 17 x 1.82 pF
+xcout vosc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=17
+
+* bleeder, about 30 uA at 1.2 V
+xrb vosc vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+* wire loads: gate strap and the ring supply trunk
+cwire_vgate vgate vss 10f
+cwire_vosc vosc vss 50f
+
+.ends safiq_ldo
