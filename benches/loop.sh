@@ -15,8 +15,8 @@ cd "$work"
 ref_period=20e-9
 divide=12
 step=33p
-enable_ns=150
-lock_ns=1500
+enable_ns=60
+lock_ns=1000
 
 fail() { echo "loop: $*" >&2; exit 1; }
 
@@ -100,7 +100,7 @@ oscillator_deck() {
     echo "$core mux_clk_p mux_clk_n mux_dat_p mux_dat_n safiq_core"
     for lane in clk_p clk_n dat_p dat_n; do echo "xlvl_$lane vdd 0 mux_$lane lvl_$lane safiq_lvl"; done
     quadrature_start xcore 1.0
-    echo ".option method=trap"
+    echo ".option method=trap klu"
     echo ".save v(xcore.a0) v(xcore.b0) v(xcore.c0) v(xcore.vosc) i(vdd)"
     echo ".control"
     local band volts
@@ -110,7 +110,7 @@ oscillator_deck() {
         echo "alter vband${bit}_in dc = $( (( band >> bit & 1 )) && echo 0 || echo "$vdd" )"
       done
       echo "alter vctrl dc = $volts"
-      echo "tran $step 80n"
+      echo "tran $step 60n"
       echo "write ${name}_${band}_${volts}.raw"
     done < <(printf '%s\n' "$@")
     echo ".endc"
@@ -119,7 +119,7 @@ oscillator_deck() {
 }
 
 oscillator_frequency() {
-  "$meas" freq "$1" 'xcore.a0' --from 40e-9 --to 80e-9 | value freq_hz
+  "$meas" freq "$1" 'xcore.a0' --from 30e-9 --to 60e-9 | value freq_hz
 }
 
 # Band at the middle of the usable window, then two points for vctrl and gain
@@ -148,6 +148,17 @@ awk "BEGIN { exit !($gain > 0) }" || fail "oscillator gain is not positive in ba
 preset=$(calc "$low + (600e6 - $f_low) / $gain")
 awk "BEGIN { exit !($preset > 0.3 && $preset < $vdd - 0.2) }" || fail "vctrl for 600 MHz ($preset V) lies outside the pump window"
 
+# One secant step from the nearer slope point, since the tuning curve bends
+oscillator_deck refine "$best $preset"
+simulate refine.sp
+f_preset=$(oscillator_frequency "refine_${best}_${preset}.raw")
+near_v=$low near_f=$f_low
+awk "BEGIN { exit !(($preset - $low)^2 > ($preset - $high)^2) }" && near_v=$high near_f=$f_high
+gain=$(calc "($f_preset - $near_f) / ($preset - $near_v)")
+preset=$(calc "$preset + (600e6 - $f_preset) / $gain")
+echo "refine_error_mhz = $(calc "($f_preset - 600e6) / 1e6")"
+awk "BEGIN { exit !($preset > 0.3 && $preset < $vdd - 0.2) }" || fail "vctrl for 600 MHz ($preset V) lies outside the pump window"
+
 # Pump current closest to the nominal loop gain Icp R1 Kvco / N (64 uA at 600 MHz/V)
 icp_code=0 best_gain_error=1e99
 for code in 0 1 2 3; do
@@ -158,7 +169,7 @@ for code in 0 1 2 3; do
 done
 echo "band = $best"
 echo "kvco_mhz_per_v = $(calc "$gain / 1e6")"
-echo "vctrl_preset_v = $preset"
+echo "vctrl_core_v = $preset"
 echo "icp_code = $icp_code"
 
 # Whole-loop deck; the pump is enabled at enable_ns, after the rings have left the symmetric state
@@ -189,7 +200,7 @@ loop_deck() {
     for lane in clk_p clk_n dat_p dat_n; do echo "cload_$lane $lane 0 25f"; done
     echo ".ic v(xtop.vctrl)=$preset v(xtop.xlpf.vc1)=$preset"
     symmetric_start xtop.xcore 1.0
-    echo ".option method=trap"
+    echo ".option method=trap klu"
     echo ".save v(ref) v(fb) v(ref_source) v(clk_p) v(clk_n) v(dat_p) v(dat_n) v(xtop.vctrl) v(xtop.xcore.vosc)"
     echo ".save v(xtop.xcore.a0) v(xtop.xcore.b0) v(xtop.xcore.c0) v(xtop.xcore.d0) i(vdd)"
     echo ".control"
@@ -201,17 +212,31 @@ loop_deck() {
   } > "$name.sp"
 }
 
-# Open-loop run to place the reference: fb edges and the driver's delay with the pump off
+# Reference delay that puts the reference 1 ns after the first divided-clock edge past the enable,
+# so the loop must pull the phase back
+reference_delay() {
+  local fb_edge source_edge ref_edge delay
+  fb_edge=$("$meas" edges "$1" fb --from ${enable_ns}e-9 --to $((enable_ns + 25))e-9 | value edge | head -n 1)
+  [ -n "$fb_edge" ] || fail "no divided clock edge after ${enable_ns} ns in $1"
+  source_edge=$("$meas" edges "$1" ref_source --from 0 --to 20e-9 | value edge | head -n 1)
+  ref_edge=$("$meas" edges "$1" ref --from 0 --to 20e-9 | value edge | head -n 1)
+  delay=$(calc "$fb_edge + 1e-9 - ($ref_edge - $source_edge) - 50e-12")
+  calc "$delay - $ref_period * int($delay / $ref_period)"
+}
+
+# Open-loop runs with the pump off. The first corrects the preset for what the core deck cannot
+# see (restorer, buffer and divider loads, the idle pump's kicks on vctrl). The second, with the
+# corrected preset and nearly the final reference timing, places the reference.
 loop_deck open 0 $((enable_ns + 25)) 0
 simulate open.sp
-fb_edge=$("$meas" edges open.raw fb --from ${enable_ns}e-9 --to $((enable_ns + 25))e-9 | value edge | head -n 1)
-[ -n "$fb_edge" ] || fail "no divided clock edge after ${enable_ns} ns in the open-loop run"
-source_edge=$("$meas" edges open.raw ref_source --from 0 --to 20e-9 | value edge | head -n 1)
-ref_edge=$("$meas" edges open.raw ref --from 0 --to 20e-9 | value edge | head -n 1)
-driver_delay=$(calc "$ref_edge - $source_edge")
-# The reference comes 1 ns after the divided clock, so the loop must pull the phase back
-ref_delay=$(calc "$fb_edge + 1e-9 - $driver_delay - 50e-12")
-ref_delay=$(calc "$ref_delay - $ref_period * int($ref_delay / $ref_period)")
+f_open=$("$meas" freq open.raw fb --from 25e-9 --to $((enable_ns + 25))e-9 | value freq_hz)
+echo "open_error_mhz = $(calc "($divide * $f_open - 600e6) / 1e6")"
+preset=$(calc "$preset + (600e6 - $divide * $f_open) / $gain")
+ref_delay=$(reference_delay open.raw)
+loop_deck open "$ref_delay" $((enable_ns + 25)) 0
+simulate open.sp
+ref_delay=$(reference_delay open.raw)
+echo "vctrl_preset_v = $preset"
 echo "open_a0_c0_deg = $("$meas" phase open.raw xtop.xcore.a0 xtop.xcore.c0 --from $((enable_ns - 30))e-9 --to ${enable_ns}e-9 | value phase_deg)"
 
 stop=$((enable_ns + lock_ns))

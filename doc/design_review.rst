@@ -88,8 +88,11 @@ project's pending list.
      - A coarse step down can drop one data-lane pulse when the old tap is disabled before the
        new one is enabled.
      - Breaks the serialiser
-     - The decoder asserts the new select a reference cycle before it drops the old one.
-     - Mux bench steps in both directions. Open (decoder).
+     - Each input's enable is now set from its synchroniser stage and cleared only from the second
+       flop, so a new tap is enabled a falling edge before the old one is dropped. The decoder
+       will also hold the old select a reference cycle longer.
+     - Found to hold by working the mux's flop timing by hand. The mux bench's select-step sweep
+       over one ring cycle in both directions is not clean yet, so this stays open.
    * - S2
      - A band chosen at 1.89 V cannot hold lock when the supply falls to 1.71 V.
      - Silent loss of lock
@@ -101,12 +104,19 @@ project's pending list.
      - Blocks phase_margin
      - The gate capacitor is C2 (4.7 pF), no other C2 is drawn, R1 = 3.78 k, C1 = 170 pF and the
        pump current is scaled by 3.2.
-     - One AC run of filter and regulator together. Fixed (pole 9.2 MHz, zero 241 kHz at tt).
+     - The plan's values in one AC run with the gate network on vctrl give a filter phase of -41
+       degrees at 1.5 MHz, against -19 degrees with the adopted values (review deck
+       plan_filter.sp, ideal elements). The kit filter and regulator together give a pole of 9.2 MHz
+       and a zero of 241 kHz at tt. Fixed.
    * - S4
      - The rings can start in the mirrored quadrature order, which the quadrature row accepts.
      - Breaks interpolator monotonicity
-     - A forced asymmetric start that sets the order, checked by sampling b0 with a0.
-     - The loop bench prints a0 to b0. The forced start is open.
+     - Held in simulation: symmetric starts of the planned rings settled with b0 at 243 to 275
+       degrees. One weak inverter from a(j+1) and one from c(j+2) into each b(j) remove the
+       reversed mode, in place of a forced start.
+     - About 80 symmetric starts of the oscillator bench over bands, supplies, codes and corners
+       settled with b0 lagging a0. The loop bench prints a0 to b0 at tt. Fixed, and the osc
+       bench will check it at every corner.
    * - S5
      - The lock flag is set and stays set with the output 1 % off frequency.
      - Lets lock_time pass on an unlocked loop

@@ -35,11 +35,20 @@ LockResult check_lock(const std::vector<double>& ref, const std::vector<double>&
         result.errors_ps.push_back(1e12 * (nearest - t));
     }
 
-    for (std::size_t i = 0; i + 1 < ref.size(); ++i) {
-        auto first = std::lower_bound(out.begin(), out.end(), ref[i]);
-        auto last = std::lower_bound(out.begin(), out.end(), ref[i + 1]);
-        result.out_counts.push_back(static_cast<int>(last - first));
+    // Out cycles between the out edges nearest each ref edge. Counting from the
+    // ref edges themselves would flip between N - 1 and N + 1 whenever an out
+    // edge sits within a few picoseconds of the ref edge, as it can in lock.
+    if (out.empty())
+        throw std::runtime_error("no out edges");
+    std::vector<long> nearest_out;
+    for (double t : ref) {
+        auto after = std::lower_bound(out.begin(), out.end(), t);
+        if (after == out.end() || (after != out.begin() && t - *(after - 1) < *after - t))
+            --after;
+        nearest_out.push_back(static_cast<long>(after - out.begin()));
     }
+    for (std::size_t i = 0; i + 1 < ref.size(); ++i)
+        result.out_counts.push_back(static_cast<int>(nearest_out[i + 1] - nearest_out[i]));
 
     // Score per ref edge: |error|, or a full period after a miscounted cycle
     std::vector<double> score(ref.size());

@@ -8,7 +8,7 @@ namespace safiq {
 struct LockResult {
     double ref_period_ps = 0;
     std::vector<double> errors_ps;  // signed fb - ref, one per ref edge
-    std::vector<int> out_counts;    // cycle i runs from ref edge i to i + 1
+    std::vector<int> out_counts;    // out cycles between the out edges nearest ref edges i and i + 1
     double lock_error_ps = 0;
     int bad_counts = 0;
     double last_error_ps = 0;

@@ -22,6 +22,7 @@ xmn5 s3 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 
 * outputs
 * minimum inverters, q carries the divider clock (about 12 fF with route, 160 ps clk to q at tt)
+* the q inverter alone is 89 to 103 ps, tables/inverter_delay.csv (nearest row 1.8 V, 0.42/0.84, 10 fF)
 xmn6 q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp6 q qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn7 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -67,7 +67,7 @@ xmni3 nsel1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmpi3 nsel1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * output
-* 10 fF of PFD pin and route, edges near 60 ps (tables/inverter_delay.csv)
+* 10 fF of PFD pin and route, 59 ps rise and 41 ps fall at 1.8 V (tables/inverter_delay.csv)
 xmno out cn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmpo out cn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 

@@ -9,8 +9,10 @@ xcg vgate vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=4
 
 * pass device
 * 300 um at L = 0.59 drops 0.25 V at 3 mA at ss with vctrl at vdd - 0.2 V.
-* Rejection is set by gds/gm rather than by the gate. A wider device loses rejection through
-* Cgs and Cgd, and L = 0.6 and above is a separate model bin with about 0.3 V more threshold.
+* Rejection is set by gds/gm rather than by the gate, and gm/gds is only 8.9 near 10 uA/um
+* (tables/nfet_03v3_nvt_gmid.csv, nearest row L 0.5, Vgs 0, Vds 0.6). A wider device loses
+* rejection through Cgs and Cgd, and L = 0.6 and above is a separate model bin with about 0.3 V
+* more threshold (3.5 uA/um at Vgs 0 in the same table, against 12.8 at L 0.5).
 xpass vdd vgate vosc vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.59 m=30 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output capacitor, 17 x 1.82 pF

@@ -18,7 +18,8 @@ xmn1 mid x vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.7
 xmp1 mid x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * output inverter
-* about 6 fF of buffer and divider clock pins, 40 ps edges (tables/inverter_delay.csv, 0.84/1.68 at 5 fF)
+* about 6 fF of buffer and divider clock pins, 40 ps rise and 30 ps fall
+* (tables/inverter_delay.csv, nearest row 1.8 V, 0.84/1.68 at 5 fF)
 xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -22,5 +22,7 @@ standins=" $* "
 } > "$work/cells.spice"
 
 make -s models
+# One thread an ngspice run, as under sign-off
+printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$work/.spiceinit"
 SIGNOFF_HEADER=$root/build/models/tt.lib SIGNOFF_NETLIST=$work/cells.spice SIGNOFF_DIR=$work \
 SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt benches/loop.sh | tee "$work/figures.txt"

@@ -88,6 +88,24 @@ void miscounted_cycles()
                 "extra out edge is a bad count");
 }
 
+// Out edges right on the ref edges, alternately 3 ps early and late
+void out_edge_on_ref_edge()
+{
+    Run run = make_run(small_errors());
+    run.out.clear();
+    double step = 20e-9 / ratio;
+    for (int i = 0; i < edges; ++i)
+        for (int j = 0; j < ratio; ++j)
+            run.out.push_back(run.ref[i] + j * step + (j == 0 ? (i % 2 ? 3e-12 : -3e-12) : 0));
+    LockResult result = check(run);
+    test::check(result.bad_counts == 0, "out edge on the ref edge counts N every cycle");
+    test::near(result.lock_error_ps, 7, 1e-3, "out edge on the ref edge leaves the phase errors");
+
+    run.out.erase(run.out.begin() + (edges - 4) * ratio + 6);
+    result = check(run);
+    test::check(result.bad_counts == 1, "missing out edge still counted near the ref edge");
+}
+
 void settling()
 {
     std::vector<double> errors(edges, 5.0);
@@ -115,6 +133,7 @@ void lock_tests()
 {
     test::run("lock largest error", largest_early_and_late);
     test::run("lock miscounted cycles", miscounted_cycles);
+    test::run("lock out edge on the ref edge", out_edge_on_ref_edge);
     test::run("lock settling", settling);
     test::run("lock too short", [] {
         Run run = make_run(small_errors());

@@ -1,0 +1,73 @@
+* SAFIQ current-steered charge pump
+
+.subckt safiq_cp vdd vss en icp up upb dn dnb vctrl
+
+* enable
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpoff icp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* up source, 1 to 4 from the icp diode
+* 0.4 uA/um at Icp/4 = 16 uA, vsg 0.52 and vdsat 0.14 from tables/pfet_01v8_lvt_gmid.csv, headroom at vctrl = vdd - 0.2
+xpd icp icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpu su icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=4
+
+* down sink
+* The gate is not a mirror diode. The error amplifier below sets it so that the sink matches the source.
+* 1 uA/um at 16 uA, vgs 0.68 and vdsat 0.12 from tables/nfet_01v8_gmid.csv, saturated at vctrl = 0.3 V
+xnu sd nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
+
+* steering switches
+* Equal gate area on all four, so up, upb, dn and dnb carry the same load.
+* 10 um keeps the pfet drop near 80 mV at vctrl = 1.6 V and 64 uA.
+xsu1 su upb vctrl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsu2 su up dump vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsd1 vctrl dn sd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsd2 dump dnb sd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* dump node
+* Between pulses both currents meet here. Holding dump at vctrl with no net current forces up = down at
+* the voltage where they are used, so dump is itself the replica branch and no separate one is needed.
+* Because of that the pump has no dc state with up or dn held on: the amplifier then drives nbias to a
+* rail. Up and down currents must be measured with short pulses, as in the pump bench.
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* error amplifier, dump against vctrl, current out on nbias
+* Complementary pairs cover vctrl 0.3 V to vdd - 0.2 V. Both pair currents are folded so that nbias
+* gets only the difference, so dump stays within 15 mV of vctrl as either pair runs out of headroom.
+
+* tails, Icp/8 each
+* 1/2 of a source unit, so that nbias slews at about 5 mV/ns after power-up
+xpt ptail icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpm ntb icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xntb ntb ntb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnt ntail ntb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* nmos pair, live above about 0.75 V
+* 0.5 uA/um, gm/ID 16 from tables/nfet_01v8_gmid.csv
+xna pa dump ntail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb pb vctrl ntail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pmos pair, live below about 1 V
+* 1 uA/um so that vsg is near 0.6 V and ptail clears the fold diodes at vctrl = 0.3 V
+xpa r vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb q dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* folding mirrors
+* pa carries na + pa and sources it into nbias, q carries nb + pb and sinks it from nbias
+* 1 uA/um on all eight, which keeps pa and pb near 1.2 V and q and r near 0.68 V
+xpad pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpao nbias pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbo q pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqd q q vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqo nbias q vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrd r r vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xro pa r vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Miller capacitor across the sink, nbias to dump
+* About 1 pF. With 0.5 pF a 20 mV step on vctrl overshot by 30 % at ff.
+xcc dump nbias sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.ends safiq_cp
