@@ -20,7 +20,7 @@ check: all test
 # The transistor loop locking at tt, with its figures and the lock-transient plot
 lock: all
 	signoff sim signoff/safiq.toml loop --corner tt | tee build/lock_tt.txt
-	gnuplot -e "folder='build/signoff/safiq/spec/loop/tt'" benches/lock_plot.gp
+	gnuplot -e "folder='build/signoff/safiq.sim.loop/spec/loop/tt'" benches/lock_plot.gp
 
 clean:
 	rm -rf build meas/build

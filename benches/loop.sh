@@ -16,7 +16,7 @@ ref_period=20e-9
 divide=12
 step=33p
 enable_ns=60
-lock_ns=1000
+lock_ns=1600
 
 fail() { echo "loop: $*" >&2; exit 1; }
 

@@ -1,6 +1,6 @@
 safiq_mux tt: six-phase ring, select steps, gates alone
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include /work/main/spice/safiq_mux.spice
+.include ../spice/safiq_mux.spice
 .option method=trap
 .param vosc_v=1.05 per=1.6667n edge=250p
 

@@ -1,6 +1,6 @@
 SAFIQ oscillator core, typical corner, bands and fine code from a symmetric start
 
-.include ../build/models/tt.lib
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include ../spice/safiq_rings.spice
 .include ../spice/safiq_dac.spice
 .include ../spice/safiq_band.spice

@@ -2,11 +2,11 @@
 
 .subckt safiq_cp vdd vss en icp up upb dn dnb vctrl
 
-* enable
+* loop release
+* en only opens the paths into vctrl. Sources, sink and the dump amplifier keep running, so the pump
+* joins the loop already balanced instead of spending 100 ns re-acquiring with net up current.
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpoff icp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * up source, 1 to 4 from the icp diode
 * 0.4 uA/um at Icp/4 = 16 uA, vsg 0.52 and vdsat 0.14 from tables/pfet_01v8_lvt_gmid.csv, headroom at vctrl = vdd - 0.2
@@ -21,10 +21,15 @@ xnu sd nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 * steering switches
 * Equal gate area on all four, so up, upb, dn and dnb carry the same load.
 * 10 um keeps the pfet drop near 80 mV at vctrl = 1.6 V and 64 uA.
-xsu1 su upb vctrl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsu1 su upb up_out vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsu2 su up dump vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsd1 vctrl dn sd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsd1 dn_out dn sd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsd2 dump dnb sd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* release switches, static while the loop runs
+* 20 um, twice the steering switch, so each adds under 20 mV at 64 uA
+xeu up_out enb vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xed vctrl en dn_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * dump node
 * Between pulses both currents meet here. Holding dump at vctrl with no net current forces up = down at

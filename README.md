@@ -27,7 +27,29 @@ Embedded Phase-Interpolator in 16nm FinFET", Sections III and IV.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) at the typical corner unless it
+says otherwise, and names the run that made it. The loop bench (`benches/loop.sh`, sign-off bench
+`loop`) runs the whole PLL as transistors: it measures the oscillator to find the band and vctrl
+for 600 MHz, presets them, offsets the reference by 1 ns and runs the loop with M = 6 and N = 12.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| lock_typical (loop.lock_error_ps, tt) | at most 100 ps | LOCK_TT | loop bench, tt, schematic |
+| power (loop.power_mw, tt) | at most 14 mW | POWER_TT | loop bench, tt, schematic |
+| lock_corners (loop.lock_error_ps) | at most 100 ps | 155 ps at ss after 1 us | loop bench, ss, schematic, 1 us after the step (open) |
+| every other row | | not measured yet | see `signoff/pending` |
+
+| Loop bench figure at tt | Value |
+|---|---|
+| Band chosen, oscillator gain there | BAND_TT |
+| vctrl preset | PRESET_TT |
+| a0 to c0 after the symmetric start | A0C0_TT |
+| a0 to b0 (b0 lags a0) | A0B0_TT |
+| CPU time of the whole bench | CPU_TT |
+
+The loop bench takes longer than 30 minutes of CPU a corner, so the specification's two-run form
+(a behavioural settling run and ten transistor cycles) will replace it. The 1 ns step settles with
+a tail of about 700 ns that the R1 C1 zero sets, so the run needs 1.6 us after the step.
 
 ## Set-up and commands
 

@@ -63,3 +63,37 @@ up current collapsed. The switch is lvt with its body on its source. In the bias
 diode needed 1.44 V and pushed the follower into triode, so the turn-around is lvt. Mirror outputs
 of different widths landed in different model bins and differed by 5 %, so every mirror is built of
 identical units with m.
+
+## Pump static phase offset
+The first pump delivered -13 fC a cycle at zero phase error, about -160 ps of static offset, and in
+the loop it settled 600 to 800 ps off. Up and down pulses differed by 74 ps because the up inverter
+drove PMOS switch gates five times larger than the down one, and up/down current mismatch reached
+-10.7 % at vctrl = 1.6 V. The steering switches now have equal gate area, both vctrl-side switches
+are driven from inverters (a pass gate gave a slow dn edge and +7 fC), and an error amplifier holds
+the dump node at vctrl by setting the sink's gate, so up equals down where the current is used. The
+offset is now -0.4 fC (-6 ps) at 1.2 V at tt.
+
+## Pump enable transient
+With cp_en cutting the mirror and pulling the sink's gate low, the pump needed about 100 ns after
+release to re-acquire, and delivered net up current meanwhile. In the loop, vctrl rose for 150 ns
+while the reference asked for less, and the 1 ns step ended 880 ps on the other side with a slow
+tail. cp_en now opens only the paths into vctrl through two release switches, so the sources and the
+dump amplifier run all the time and the release is clean (pump release deck: no charge before
+release, 1 ns times Icp a cycle after).
+
+## Pump latched at power-up and slow bias start
+The first operating point left the sink's gate at 1.78 V with 2 uA tails in the amplifier, which
+needed over 500 ns to recover. Tails of Icp/8, a larger bias OTA tail and a smaller compensation cap
+bring Icp within 5 % in 62 ns at tt and 85 ns at ss.
+
+## Lock count flipping between 11 and 13
+The first lock measurement counted output edges between reference edges. In lock a clk_p edge sits
+within a few picoseconds of the reference edge, so the count flipped between 11 and 13 and a locked
+loop scored a full period. Output cycles are now counted between the output edges nearest each
+reference edge, which still catches a missing or extra edge.
+
+## Loop preset off by 7 MHz
+Presetting vctrl from the oscillator deck alone left the loop 1.2 % fast, because that deck does not
+see the restorer, buffer and divider loads or the idle pump's kicks on vctrl. The 1 ns step then
+ended in a slow tail set by R1 C1 (about 650 ns). The loop bench now measures the divided clock in a
+first open-loop run and corrects the preset before placing the reference.
