@@ -1,7 +1,8 @@
 # Lock transient at tt from the loop bench's run folder (gnuplot -e "folder='...'")
 set terminal pngcairo size 800,450 font ",10"
-set output "doc/lock_tt.png"
-set title "SAFIQ lock transient at tt, transistor loop (loop bench)"
+if (!exists("output")) output = "doc/lock_tt.png"
+set output output
+set title "SAFIQ lock at tt: whole transistor loop, schematic, 1 ns reference step (loop bench)"
 set xlabel "time (us)"
 set ylabel "volts"
 set key bottom right

@@ -51,7 +51,8 @@ project's pending list.
      - The state A = C, B = D is self-consistent, and a symmetric start lands in it.
      - Blocks pair_skew and the complementary outputs
      - Weak cross-coupled inverters between a_j and c_j and between b_j and d_j.
-     - The loop bench starts from a_j = c_j, b_j = d_j and prints a0 to c0. Covered at tt.
+     - The loop bench starts from a_j = c_j, b_j = d_j and prints a0 to c0 (180.1 degrees at tt).
+       Covered at tt.
        The quadrature row at every band and corner is open (osc bench).
    * - R7
      - The lock detector samples the divided count at the edge the loop aligns.
@@ -78,12 +79,15 @@ project's pending list.
      - The pump was matched over the wrong window and the preset was too slow.
      - Risks lock_corners, lock_time
      - Mismatch at most 5 % from 0.3 V to vdd - 0.2 V, preset switches on both capacitor nodes.
-     - Pump bench at vdd - 0.2 V at ss. Filter preset settles in 0.73 us at ss.
+     - Pump bench at tt and scratch runs at ss and ff: up/down mismatch is 5.1 % at 1.2 V at
+       tt and 7.6 % at vdd - 0.2 V at ss, and the loop at ss settles toward about 117 ps of static
+       error, so this stays open. The filter preset settles in 0.73 us at ss (fixed).
    * - R12
      - The benches' CPU time was under-counted.
      - Risks the CI and bench time limits
      - Clock muxes without flops, each bench prints its CPU time.
-     - The loop bench prints loop_cpu_s. Covered for the loop at tt.
+     - The loop bench prints loop_cpu_s: 41.6 minutes at tt, over the 30-minute limit, so the
+       two-run form is still open.
    * - S1
      - A coarse step down can drop one data-lane pulse when the old tap is disabled before the
        new one is enabled.

@@ -34,22 +34,24 @@ for 600 MHz, presets them, offsets the reference by 1 ns and runs the loop with 
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| lock_typical (loop.lock_error_ps, tt) | at most 100 ps | LOCK_TT | loop bench, tt, schematic |
-| power (loop.power_mw, tt) | at most 14 mW | POWER_TT | loop bench, tt, schematic |
-| lock_corners (loop.lock_error_ps) | at most 100 ps | 155 ps at ss after 1 us | loop bench, ss, schematic, 1 us after the step (open) |
+| lock_typical (loop.lock_error_ps, tt) | at most 100 ps | 93 ps (last error 78 ps, every cycle counts 12) | loop bench, tt, schematic |
+| power (loop.power_mw, tt) | at most 14 mW | 2.96 mW | loop bench, tt, schematic |
+| lock_corners (loop.lock_error_ps) | at most 100 ps | 113 ps at ss (open) | loop bench, ss, schematic |
 | every other row | | not measured yet | see `signoff/pending` |
 
 | Loop bench figure at tt | Value |
 |---|---|
-| Band chosen, oscillator gain there | BAND_TT |
-| vctrl preset | PRESET_TT |
-| a0 to c0 after the symmetric start | A0C0_TT |
-| a0 to b0 (b0 lags a0) | A0B0_TT |
-| CPU time of the whole bench | CPU_TT |
+| Band chosen, oscillator gain there | band 7, 866 MHz/V, pump code 0 (32 uA) |
+| vctrl preset | 1.264 V (vctrl in lock 1.265 V) |
+| a0 to c0 after the symmetric start | 180.1 degrees |
+| a0 to b0 (b0 lags a0) | 121.2 degrees (90 planned; see the design failures) |
+| CPU time of the whole bench | 41.6 minutes |
 
 The loop bench takes longer than 30 minutes of CPU a corner, so the specification's two-run form
 (a behavioural settling run and ten transistor cycles) will replace it. The 1 ns step settles with
 a tail of about 700 ns that the R1 C1 zero sets, so the run needs 1.6 us after the step.
+`doc/lock_tt.png` shows vctrl and vosc through the same tt run. The spikes on vctrl come from the pump's
+pulses at each reference edge.
 
 ## Set-up and commands
 
@@ -60,11 +62,12 @@ Until every row is met, the run ends SIGNOFF OPEN with the open items listed in 
 | Command | What it does |
 |---|---|
 | `make lock` | The transistor loop locking at the typical corner (`signoff sim signoff/safiq.toml loop --corner tt`), its figures, and `doc/lock_tt.png` |
-| `make check` | The test command: builds the measurements, runs their unit tests, then `signoff run signoff/safiq.toml` |
-| `make test` | The measurement unit tests alone (they end with `N passed, N failed`) |
+| `make check` | Builds the measurements, runs their unit tests, then `signoff run signoff/safiq.toml` |
+| `make test` | The test command: the measurement unit tests (they end with `N passed, N failed`) |
 | `make tables` | Regenerates the gm/ID and inverter-delay tables in `tables/` with ngspice |
 
-`.ci/run` installs what the build uses and runs `make check`.
+`.ci/run` installs what the build uses, builds from source, runs `make test` and then the whole
+`signoff run signoff/safiq.toml`, and prints the open items.
 
 ## Layout of the tree
 

@@ -97,3 +97,10 @@ Presetting vctrl from the oscillator deck alone left the loop 1.2 % fast, becaus
 see the restorer, buffer and divider loads or the idle pump's kicks on vctrl. The 1 ns step then
 ended in a slow tail set by R1 C1 (about 650 ns). The loop bench now measures the divided clock in a
 first open-loop run and corrects the preset before placing the reference.
+
+## B and D late against A and C in the whole loop
+In the loop bench at tt, a0 to b0 is 121 degrees at mid code, where the core bench gives 94 degrees
+at 1.0 V. The likely cause is load: every B/D node drives two data-mux inputs with their enable
+flops, while the A/C nodes drive only the clock muxes' gates, so B and D run slower. Not fixed yet.
+The A/C nodes need an equal dummy load, or the flop clocks need a buffer, before the core bench can
+centre the fine range.
