@@ -159,7 +159,7 @@ preset=$(calc "$preset + (600e6 - $f_preset) / $gain")
 echo "refine_error_mhz = $(calc "($f_preset - 600e6) / 1e6")"
 awk "BEGIN { exit !($preset > 0.3 && $preset < $vdd - 0.2) }" || fail "vctrl for 600 MHz ($preset V) lies outside the pump window"
 
-# Pump current closest to the nominal loop gain Icp R1 Kvco / N (64 uA at 600 MHz/V)
+# Pump current closest to the nominal loop gain Icp R1 Kvco / N (50.8 uA at 600 MHz/V)
 icp_code=0 best_gain_error=1e99
 for code in 0 1 2 3; do
   current=$(calc "3.17e-6 * (${code} == 0 ? 10 : ${code} == 1 ? 14 : ${code} == 2 ? 20 : 28)")
@@ -172,7 +172,7 @@ echo "kvco_mhz_per_v = $(calc "$gain / 1e6")"
 echo "vctrl_core_v = $preset"
 echo "icp_code = $icp_code"
 
-# Whole-loop deck; the pump is enabled at enable_ns, after the rings have left the symmetric state
+# Whole-loop deck, with the pump released at enable_ns once the rings have left the symmetric state
 loop_deck() {
   local name=$1 ref_delay=$2 stop_ns=$3 pump=$4
   {
