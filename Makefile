@@ -2,28 +2,38 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+CONFIGS := signoff/safiq.toml signoff/safiq_rings.toml
 
-.PHONY: all models meas test check lock clean
+.PHONY: all models meas model test check lock clean
 
-all: models meas
+all: models meas model
 
 meas:
 	$(MAKE) -C meas
 
-test: meas
+model:
+	$(MAKE) -C model
+
+# Measurement, logic and model unit tests
+test: all
 	$(MAKE) -C meas test
+	$(MAKE) -C rtl test
+	$(MAKE) -C model test
 
-# Unit tests, then the whole sign-off; only a last line of SIGNOFF PASS is signed off
-check: all test
-	signoff run signoff/safiq.toml
+# Unit tests, then the whole sign-off of every configuration; only a last line of SIGNOFF PASS is signed off
+check: test
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# The transistor loop locking at tt, with its figures and the lock-transient plot
+# The loop's two runs at tt, with their figures and the lock-transient plot
 lock: all
+	@mkdir -p build
 	signoff sim signoff/safiq.toml loop --corner tt | tee build/lock_tt.txt
 	gnuplot -e "folder='build/signoff/safiq.sim.loop/spec/loop/tt'" benches/lock_plot.gp
 
 clean:
-	rm -rf build meas/build
+	rm -rf build
+	$(MAKE) -C meas clean
+	-$(MAKE) -C model clean
 
 include tables/tables.mk
 

@@ -4,7 +4,7 @@ CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 BUILD := build
 CASES := $(abspath ../tests/cases/meas)
 
-LIBRARY := raw edges lock
+LIBRARY := raw edges lock linearity jitter
 TESTS := $(basename $(notdir $(wildcard tests/*.cpp)))
 
 LIBRARY_OBJECTS := $(LIBRARY:%=$(BUILD)/%.o)

@@ -7,6 +7,16 @@
 namespace safiq {
 namespace {
 
+double interpolate(const Waveform& wave, std::size_t i, double t)
+{
+    double t0 = wave.time[i], t1 = wave.time[i + 1];
+    if (t1 == t0)
+        return wave.value[i + 1];
+    return wave.value[i] + (wave.value[i + 1] - wave.value[i]) * (t - t0) / (t1 - t0);
+}
+
+}  // namespace
+
 void check_window(const Waveform& wave, Window window)
 {
     if (wave.time.size() != wave.value.size() || wave.time.size() < 2)
@@ -17,16 +27,6 @@ void check_window(const Waveform& wave, Window window)
     if (window.from < wave.time.front() - slack || window.to > wave.time.back() + slack)
         throw std::runtime_error("window reaches outside the simulated time");
 }
-
-double interpolate(const Waveform& wave, std::size_t i, double t)
-{
-    double t0 = wave.time[i], t1 = wave.time[i + 1];
-    if (t1 == t0)
-        return wave.value[i + 1];
-    return wave.value[i] + (wave.value[i + 1] - wave.value[i]) * (t - t0) / (t1 - t0);
-}
-
-}  // namespace
 
 Levels midpoint_levels(const Waveform& wave, Window window)
 {

@@ -22,6 +22,9 @@ struct Levels {
     double hysteresis;  // half width of the band around threshold
 };
 
+// Throws unless the window lies inside the simulated time
+void check_window(const Waveform& wave, Window window);
+
 // Midpoint of min and max over the window, band of 5 % of the swing
 Levels midpoint_levels(const Waveform& wave, Window window);
 

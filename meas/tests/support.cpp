@@ -10,6 +10,8 @@
 #include <random>
 #include <sstream>
 
+#include <unistd.h>
+
 namespace test {
 namespace {
 
@@ -69,11 +71,18 @@ int report()
     return failed == 0 ? 0 : 1;
 }
 
+// One folder a run, so that runs side by side do not share files
+std::filesystem::path scratch_folder()
+{
+    static const std::filesystem::path folder = std::filesystem::temp_directory_path() / "meas" /
+                                                ("test." + std::to_string(getpid()));
+    return folder;
+}
+
 std::string scratch(const std::string& file)
 {
-    std::filesystem::path folder = std::filesystem::temp_directory_path() / "meas" / "test";
-    std::filesystem::create_directories(folder);
-    return (folder / file).string();
+    std::filesystem::create_directories(scratch_folder());
+    return (scratch_folder() / file).string();
 }
 
 std::vector<double> time_grid(double stop, double step, std::vector<double> breakpoints,
@@ -212,6 +221,13 @@ int main()
     raw_tests();
     edge_tests();
     lock_tests();
+    linearity_tests();
+    jitter_tests();
     tool_tests();
-    return test::report();
+    int status = test::report();
+    if (status == 0)
+        std::filesystem::remove_all(test::scratch_folder());
+    else
+        std::cout << "test files kept in " << test::scratch_folder().string() << "\n";
+    return status;
 }

@@ -61,4 +61,6 @@ void write_file(const std::string& path, const std::string& text);
 void raw_tests();
 void edge_tests();
 void lock_tests();
+void linearity_tests();
+void jitter_tests();
 void tool_tests();

@@ -1,0 +1,98 @@
+#!/usr/bin/env bash
+# Rings bench: the four rings alone from the symmetric start, each node against its 30-degree grid place
+set -euo pipefail
+
+root=$(pwd)
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+work=${SIGNOFF_DIR:?}
+vdd=${SIGNOFF_VDD:?}
+meas=$root/meas/build/safiq_meas
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+[ -x "$meas" ] || { echo "rings: $meas is missing; run make first" >&2; exit 1; }
+cd "$work"
+
+fail() { echo "rings: $*" >&2; exit 1; }
+value() { sed -n "s/^$1 = //p" | tail -n 1; }
+calc() { awk "BEGIN { printf \"%.6g\", ($1) }"; }
+wrapped_error() {
+  awk -v phase="$1" -v place="$2" 'BEGIN { x = phase - place; x -= 360 * int(x / 360)
+    if (x > 180) x -= 360; if (x < -180) x += 360; printf "%.6g", (x < 0 ? -x : x) }'
+}
+cpu_seconds() { awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat; }
+
+start_cpu=$(cpu_seconds)
+stop_ns=60
+from_ns=40
+supplies=(1.0 1.2)
+
+# Grid place of each node against a0, degrees
+declare -A grid=([a0]=0 [d2]=30 [c1]=60 [b0]=90 [a2]=120 [d1]=150
+                 [c0]=180 [b2]=210 [a1]=240 [d0]=270 [c2]=300 [b1]=330)
+
+# The DAC and the bias are not part of the drawn block, so they come from their schematics
+{
+  echo "* SAFIQ rings alone at ${SIGNOFF_CORNER:-corner}"
+  echo ".include \"$header\""
+  echo ".include \"$netlist\""
+  echo ".include \"$root/spice/safiq_bias.spice\""
+  echo ".include \"$root/spice/safiq_dac.spice\""
+  echo ".include \"$cells\""
+  echo ".param vdd=$vdd"
+  echo "vdd vdd 0 {vdd}"
+  echo "vosc vosc 0 ${supplies[0]}"
+
+  # control levels through kit inverters: bias on, middle fine code (six units late)
+  echo "vhigh_in high_in 0 0"
+  echo "vlow_in low_in 0 {vdd}"
+  echo "xdrive_high high_in 0 0 vdd vdd hi sky130_fd_sc_hd__inv_1"
+  echo "xdrive_low low_in 0 0 vdd vdd lo sky130_fd_sc_hd__inv_1"
+  echo "xbias vdd 0 hi lo lo icp idac safiq_bias"
+  echo "vicp vdd icp 0"
+  echo "xdac vdd vosc 0 idac hi hi hi hi hi hi lo lo lo lo lo lo vbn_e vbp_e vbn_l vbp_l vbn_fb vbp_fb safiq_dac"
+  echo "xrings vosc 0 a0 a1 a2 b0 b1 b2 c0 c1 c2 d0 d1 d2 vbn_e vbp_e vbn_l vbp_l vbn_fb vbp_fb safiq_rings"
+
+  # symmetric start a_j = c_j, b_j = d_j
+  echo ".ic v(a0)=0 v(c0)=0 v(a1)=1 v(c1)=1 v(a2)=0 v(c2)=0"
+  echo ".ic v(b0)=0 v(d0)=0 v(b1)=0 v(d1)=0 v(b2)=1 v(d2)=1"
+  echo ".option method=trap klu"
+  echo ".save v(a0) v(a1) v(a2) v(b0) v(b1) v(b2) v(c0) v(c1) v(c2) v(d0) v(d1) v(d2)"
+  echo ".control"
+  echo "set num_threads=1"
+  for volts in "${supplies[@]}"; do
+    echo "alter vosc dc = $volts"
+    echo "tran 8p ${stop_ns}n"
+    echo "write rings_$volts.raw"
+    echo "reset"
+  done
+  echo ".endc"
+  echo ".end"
+} > rings.sp
+
+ngspice -b rings.sp > rings.log 2>&1 || fail "ngspice failed, see $work/rings.log"
+if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix' rings.log; then
+  fail "ngspice reported an error, see $work/rings.log"
+fi
+
+# Worst node error over both supplies, wrapped to +/-180 degrees
+worst=0
+for volts in "${supplies[@]}"; do
+  [ -s "rings_$volts.raw" ] || fail "no waveform for vosc = $volts V"
+  frequency=$("$meas" freq "rings_$volts.raw" a0 --from ${from_ns}e-9 --to ${stop_ns}e-9 --threshold "$(calc "$volts / 2")" | value freq_hz)
+  [ -n "$frequency" ] || fail "no frequency at vosc = $volts V"
+  label=${volts/./v}
+  echo "f_${label}_mhz = $(calc "$frequency / 1e6")"
+  local_worst=0
+  for node in "${!grid[@]}"; do
+    [ "$node" = a0 ] && continue
+    phase=$("$meas" phase "rings_$volts.raw" a0 "$node" --from ${from_ns}e-9 --to ${stop_ns}e-9 --threshold "$(calc "$volts / 2")" | value phase_deg)
+    [ -n "$phase" ] || fail "no phase for $node at vosc = $volts V"
+    error=$(wrapped_error "$phase" "${grid[$node]}")
+    echo "${node}_${label}_deg = $phase"
+    local_worst=$(calc "$error > $local_worst ? $error : $local_worst")
+  done
+  echo "phase_error_${label}_deg = $local_worst"
+  worst=$(calc "$local_worst > $worst ? $local_worst : $worst")
+done
+echo "phase_error_deg = $worst"
+echo "rings_cpu_s = $(calc "($(cpu_seconds) - $start_cpu) / $(getconf CLK_TCK)")"

@@ -1,0 +1,156 @@
+# SAFIQ control logic
+
+The logic runs on the 50 MHz reference (`ref_clk`) and drives every analog control of the PLL. After
+reset it brings up the bias and regulator with the loop filter preset, picks a band by counting the
+divided clock, measures the oscillator gain to choose the pump current, releases the loop and then
+watches for lock. It also holds the registers and steps the phase interpolator. The top is
+`safiq_ctrl`, and `make files` lists the sources in compile order.
+
+Two counters live outside the reference domain. The divided clock `fb` is asynchronous until lock,
+so its count is kept in Gray code in the `fb` domain and sampled through two flops on the falling edge
+of `ref_clk`, 10 ns away from the rising edge that the loop aligns. The divide-by-2 output `div2`
+feeds a ripple counter whose enable is synchronised into the `div2` domain. We stop it and wait four
+reference cycles before reading it, so it is read as a static value. For timing, `fb`, `div2` and
+the ripple stages are asynchronous to `ref_clk`, and the falling-edge sampling flops give the
+reference domain a half-cycle path (10 ns) through the Gray decode.
+
+## Sequencer
+
+The state is readable in register 4, bits 7 to 4.
+
+| Code | State | en | preset | cp_en | Leaves when |
+|---|---|---|---|---|---|
+| 0 | OFF | 0 | 0 | 0 | run is set |
+| 1 | START | 1 | 1 | 0 | 50 cycles (1 us) have passed |
+| 2 | SEARCH | 1 | 1 | 0 | the band search is done |
+| 3 | RELEASE | 1 | 0 | 1 | 200 cycles (4 us) have passed |
+| 4 | ACQUIRE | 1 | 0 | 1 | lock is detected, or 1024 cycles pass without it |
+| 5 | LOCKED | 1 | 0 | 1 | lock is lost |
+| 6 | FAIL | 1 | 1 | 0 | run is cleared |
+
+`psel` is at the mid tap except while the search counts at the low or high tap, so the loop is
+released from the mid preset. With force set, START goes straight to RELEASE with the band and icp
+of register 2. After a loss of lock, or an ACQUIRE that times out, the sequencer goes back to START
+and searches again when relock is set and force is not. Otherwise it stays on the same band and
+waits for lock again. A search that fails holds the filter preset and raises `cal_fail` until run is
+cleared, because releasing a loop that cannot reach its target would only rail vctrl. Clearing run
+from any state turns everything off.
+
+A cold start takes 1078 reference cycles (21.6 us) from reset to `locked` in the Icarus smoke
+test, when the loop settles within the release time.
+
+| State | Cycles | Time | Contents |
+|---|---|---|---|
+| START | 50 | 1.0 us | bias, regulator and preset up |
+| SEARCH | 570 | 11.4 us | three counts at the mid tap with 8 cycles of settling each, then the chosen band at the low, high and mid taps with 48 cycles of settling each |
+| RELEASE | 200 | 4.0 us | loop settling |
+| ACQUIRE | 258 | 5.2 us | eight quiet windows |
+
+When every band but band 0 reads slow, band 0 is counted as well, which adds 74 cycles (1.5 us).
+
+## Band search
+
+Each count opens a 64-cycle window on the divided clock. With N = 2M the divided clock runs at the
+reference frequency when the output is right, so the target is 64 counts for every divide ratio.
+Band 0 is the fastest and band 7 the slowest.
+
+1. A 3-bit successive approximation at the mid tap starts at band 4. A band that counts 64 or more
+   keeps its bit set, so the search ends on the slowest band B that is still at or above the
+   target. Band B + 1, just below the target, has always been counted on the way.
+2. We keep whichever of B and B + 1 counts nearer to 64, and B on a tie. When even band 1 is slow,
+   band 0 is counted and compared with band 1. When band 7 is still fast, band 7 is kept.
+3. The chosen band is counted at the low tap (about 0.70 vdd) and the high tap (0.86 vdd). The search
+   fails only if the target lies outside that reach, that is, if the low count is above 64 or the high
+   count is below 64.
+4. The div2 counter runs in the high and mid windows, and their difference sets icp.
+
+Changing band settles in 8 cycles and changing the tap in 48 cycles (0.96 us), against the 0.75 us
+that the preset switches need at ss.
+
+## Pump current
+
+The high and mid taps are 0.08 vdd apart, so the div2 count difference over 64 cycles is
+64 x Kvco x 0.144 V / 2 / 50 MHz at 1.8 V, which is 55.3 counts at 600 MHz/V. The pump code is chosen
+so that Icp x Kvco / N is nearest, on a log scale, to 50.8 uA x 600 MHz/V at N = 12. The thresholds
+sit at the geometric means of neighbouring codes (31.7, 44.4, 63.4 and 88.8 uA at tt) and scale
+with N.
+
+| M | N | code 0 at | code 1 at | code 2 at | code 3 below |
+|---|---|---|---|---|---|
+| 4 | 8 | 50 or more | 35 to 49 | 25 to 34 | 25 |
+| 5 | 10 | 62 or more | 44 to 61 | 31 to 43 | 31 |
+| 6 | 12 | 75 or more | 53 to 74 | 37 to 52 | 37 |
+
+The four codes keep Icp x Kvco / N within 25 % of nominal for Kvco between about 260 and 1200 MHz/V
+at N = 12 (171 to 801 MHz/V at N = 8). Note that the count difference scales with vdd, so at 1.71 V
+and 1.89 V it reads Kvco 5 % low and high, and near a threshold the product moves by up to 5 %.
+The synchroniser at each end of the window makes each count good to about one count, so the
+difference is resolved to within two counts, about 4 % at 600 MHz/V.
+
+## Lock detection
+
+The detector keeps the running difference between the divided-clock count and the reference count
+and compares it every 32 reference cycles with the value it had when it was armed. Lock is declared
+after eight windows (256 cycles) without any change, so a loop 0.4 % or more off frequency always
+slips a count in between and never shows lock. In lock the difference may wander by one count, and
+lock is lost once it has moved by 2.
+
+## Phase decoder
+
+The code n = 12 c + k selects B/D tap c (one-hot `sel_p`) and k units of the DAC on the late group
+(`t = (1 << k) - 1`). The decoder walks one unit a reference cycle the short way round toward
+register 3, so code 71 steps up to code 0. A fine step changes one bit of `t`. A coarse step takes
+three cycles: the new tap is selected beside the old one, the old one is dropped a cycle later, and
+then `t` moves to the opposite end (for example 23 to 24 goes `sel_p` 000010, 000110, 000100 with
+`t` at 7ff, then `t` 000). `sel_n` equals `sel_p` because the data-N mux is wired rotated by three
+inputs.
+
+## Registers
+
+Writes take effect on the rising edge of `ref_clk`, and `reg_rdata` is a combinational read of
+`reg_addr`. Writes of M code 3 and of phase codes above 71 are ignored.
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | ctrl | [0] run, [1] force, [2] relock | run 1, force 0, relock 1 |
+| 1 | divide | [1:0] M code (0: M = 4, 1: M = 5, 2: M = 6), also `msel` | 2 |
+| 2 | forced | [2:0] band, [5:4] icp, used when force is set | 0 |
+| 3 | phase | [6:0] code 0 to 71 | 0 |
+| 4 | status (read only) | [0] locked, [1] cal_fail, [7:4] sequencer state | |
+| 5 | chosen (read only) | [2:0] band, [5:4] icp, as driven | |
+| 6 | mid count (read only) | last fb count of the chosen band at the mid tap | |
+| 7 | gain (read only) | last div2 count difference, high minus mid | |
+| 8 | low count (read only) | last fb count of the chosen band at the low tap | |
+| 9 | high count (read only) | last fb count of the chosen band at the high tap | |
+
+Counts are saturated to 8 bits, and unused addresses read 0.
+
+## Building and testing
+
+| Command | What it does |
+|---|---|
+| `make lint` | Verilator 5.046 `--lint-only -Wall` on every module |
+| `make test` | The phase decoder check, the smoke test and the reset test, failing on any failure |
+| `make reset-test` | Icarus reset test, prints `reset_unknown_outputs = N` |
+| `make synth` | Yosys with read_slang onto sky130_fd_sc_hd (tt), failing on a latch or an unmapped cell |
+| `make files` | The sources in compile order, as absolute paths |
+
+The reset test holds reset with every other input unknown, then starts the clocks, releases reset
+and looks again eight cycles later, sweeping `reg_addr` over all 16 addresses each time. It counts
+the output bits that were ever X or Z. The phase decoder check steps up through all 72 codes and
+round the wrap, then down again, checking every fine step, the one-cycle overlap at each of the 12
+handovers and a few long jumps. The smoke test (`tests/ctrl_tb.sv`) closes the logic around a
+behavioural oscillator with an ideal loop. It covers a cold start at each divide ratio with the icp
+code expected from its Kvco, a target in a band gap, targets beyond band 0 and band 7, loops 0.5 %
+and 1 % off, a loss of lock with and without a new search, `fb` at -200, 0 and +200 ps from `ref_clk`
+with 20 ps rms of seeded jitter holding lock for 300 windows, and forced mode. With the `fb` count
+sampled on the rising edge instead, the 0 ps case loses lock, and with the search's compare
+inverted 16 checks fail.
+
+| Run | Result |
+|---|---|
+| `make lint` | clean |
+| `make test`, phase decoder | `phase_dec_failures = 0` |
+| `make test`, smoke test | `ctrl_failures = 0` |
+| `make reset-test` | `reset_unknown_outputs = 0` |
+| `make synth` | 267 flops, 1422 cells, 14491 um2 at tt, no latches |
