@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(pwd)
-curves=$root/tests/cases/model/slow_curves.fit
+curves=$root/tests/cases/model/ss_curves.fit
 bench=$root/model/build/safiq_logic_bench
 work=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$work"

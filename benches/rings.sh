@@ -2,26 +2,16 @@
 # Rings bench: the four rings alone from the symmetric start, each node against its 30-degree grid place
 set -euo pipefail
 
-root=$(pwd)
-header=${SIGNOFF_HEADER:?}
-netlist=${SIGNOFF_NETLIST:?}
-work=${SIGNOFF_DIR:?}
-vdd=${SIGNOFF_VDD:?}
-meas=$root/meas/build/safiq_meas
-cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-[ -x "$meas" ] || { echo "rings: $meas is missing; run make first" >&2; exit 1; }
+bench=rings
+source "$(dirname "$0")/lib.sh"
 cd "$work"
 
-fail() { echo "rings: $*" >&2; exit 1; }
-value() { sed -n "s/^$1 = //p" | tail -n 1; }
-calc() { awk "BEGIN { printf \"%.6g\", ($1) }"; }
 wrapped_error() {
   awk -v phase="$1" -v place="$2" 'BEGIN { x = phase - place; x -= 360 * int(x / 360)
     if (x > 180) x -= 360; if (x < -180) x += 360; printf "%.6g", (x < 0 ? -x : x) }'
 }
-cpu_seconds() { awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat; }
 
-start_cpu=$(cpu_seconds)
+start_cpu=$(cpu_ticks)
 stop_ns=60
 from_ns=40
 supplies=(1.0 1.2)
@@ -95,4 +85,4 @@ for volts in "${supplies[@]}"; do
   worst=$(calc "$local_worst > $worst ? $local_worst : $worst")
 done
 echo "phase_error_deg = $worst"
-echo "rings_cpu_s = $(calc "($(cpu_seconds) - $start_cpu) / $(getconf CLK_TCK)")"
+echo "rings_cpu_s = $(cpu_since "$start_cpu")"

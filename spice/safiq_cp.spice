@@ -19,28 +19,43 @@ xpu su icp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58
 xnu sd nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
 
 * steering switches
-* Equal gate area on all four, so up, upb, dn and dnb carry the same load.
-* 10 um keeps the pfet drop near 80 mV at vctrl = 1.6 V and 64 uA.
-xsu1 su upb up_out vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsu2 su up dump vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsd1 dn_out dn sd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsd2 dump dnb sd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Equal gate area on all four, so up, upb, dn and dnb carry the same load. The detector overlaps
+* each pair, so sd and su hold still while the current moves between vctrl and dump.
+* 3 um: at 10 um the nfet channel charge alone was several fC, against 1 fC for 30 ps at the lowest
+* Icp, and 5 um left 0.9 fC at the window top. The pfet then drops 80 mV at vdd - 0.2 V and 89 uA.
+xsu1 su upb up_out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsu2 su up dump_up vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsd1 dn_out dn sd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsd2 dump_dn dnb sd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * release switches, static while the loop runs
-* 20 um, twice the steering switch, so each adds under 20 mV at 64 uA
-xeu up_out enb vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xed vctrl en dn_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Transmission gates, because a lone pfet is off at vctrl = 0.3 V and a lone nfet at vdd - 0.2 V.
+* nfet 10 um and pfet 20 um, under 20 mV each at 89 uA over the window
+xeu_p up_out enb vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xeu_n up_out en vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xed_n vctrl en dn_out vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xed_p vctrl enb dn_out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* copies of the release switches on the dump side
+* The source sits at the edge of saturation at the window top, so both paths must drop the same
+* voltage or the current changes when it is steered. Same sizes as the release switches.
+xmu_p dump_up enb dump vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmu_n dump_up en dump vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmd_n dump en dump_dn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmd_p dump enb dump_dn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * dump node
 * Between pulses both currents meet here. Holding dump at vctrl with no net current forces up = down at
 * the voltage where they are used, so dump is itself the replica branch and no separate one is needed.
 * Because of that the pump has no dc state with up or dn held on: the amplifier then drives nbias to a
 * rail. Up and down currents must be measured with short pulses, as in the pump bench.
+* While both switches of a pair overlap, vctrl and dump are joined through two switches, so any
+* offset of dump against vctrl turns into charge. Keep the amplifier offset within a few mV.
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * error amplifier, dump against vctrl, current out on nbias
 * Complementary pairs cover vctrl 0.3 V to vdd - 0.2 V. Both pair currents are folded so that nbias
-* gets only the difference, so dump stays within 15 mV of vctrl as either pair runs out of headroom.
+* gets only the difference.
 
 * tails, Icp/8 each
 * 1/2 of a source unit, so that nbias slews at about 5 mV/ns after power-up
@@ -61,18 +76,19 @@ xpb q dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * folding mirrors
 * pa carries na + pa and sources it into nbias, q carries nb + pb and sinks it from nbias
-* 1 uA/um on all eight, which keeps pa and pb near 1.2 V and q and r near 0.68 V
-xpad pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpao nbias pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpbo q pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xqd q q vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xqo nbias q vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrd r r vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xro pa r vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L = 4: the outputs sit 0.6 V away from their diodes, and at L = 1 that mismatch left dump
+* 17 mV under vctrl at vctrl = 0.3 V. L = 4 gives under 4 mV at every corner and code.
+xpad pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpao nbias pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbo q pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqd q q vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqo nbias q vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrd r r vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xro pa r vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Miller capacitor across the sink, nbias to dump
-* About 1 pF. With 0.5 pF a 20 mV step on vctrl overshot by 30 % at ff.
-xcc dump nbias sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* About 3 pF. The longer mirrors add poles, and with 1 pF a 20 mV step on vctrl overshot by 60 % at ff.
+xcc dump nbias sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3
 
 .ends safiq_cp

@@ -1,7 +1,7 @@
 * SAFIQ loop filter: R1 and C1 with the preset divider
 * C2 is the regulator's gate capacitor (safiq_ldo), so none is drawn here.
 
-.subckt safiq_lpf vdd vss vctrl preset psel
+.subckt safiq_lpf vdd vss vctrl preset psel plow
 
 * R1, two matched units
 * 1.89 k each at tt, the same unit as the bias reference so that Icp R1 tracks
@@ -25,8 +25,10 @@ xinv_sel_n pselb psel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * 160 um for about 20 ohm, which pulls both taps down by 1 % against the unit
 xsw_top vtop presetb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* divider, unit 300 ohm (w=5.73 l=3)
-* 2 units over 7 gives 0.78 vdd, with the upper unit shorted 1 over 7 gives 0.86 vdd
+* divider, unit 245 ohm (w=5.73 l=3)
+* 7 of 9 units under the tap give the middle tap, the top unit shorted 7 of 8 (high) and the
+* bottom four shorted 3 of 5 (low, the bottom of a band's usable window, so that band search
+* measures the band's whole reach).
 * Thevenin about 380 ohm at the tap, 0.8 mA from vdd while preset is high
 xrd1 vtop vhi vss sky130_fd_pr__res_high_po w=5.73 l=3
 xrd2 vhi vtap vss sky130_fd_pr__res_high_po w=5.73 l=3
@@ -42,15 +44,21 @@ xrd9 vd8 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
 * 80 um for about 40 ohm at vgs = -1.8 V
 xsw_hi vhi pselb vtop vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* low tap select, plow shorts the bottom four units
+* 40 um for about 10 ohm at vgs = 1.8 V, so the low tap rises by under 1 % against the
+* five units left (1.5 mA)
+xsw_lo vd5 plow vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * preset switches on both capacitor nodes
-* vc1: 40 um for 135 ohm at 1.4 V, so 170 pF settles with tau near 90 ns
+* vc1: 80 um for about 70 ohm at 1.25 V, so even the low tap settles to 1 % within 0.65 us at ss
 * vctrl: 4.7 pF through 1 k only, so a 5 um switch is enough and injects less at release
-xsw_c1 vc1 presetb vtap vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsw_c1 vc1 presetb vtap vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsw_ctrl vctrl presetb vtap vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* wire loads: tap bus, vctrl run to pump and regulator, presetb to four gates
+* wire loads: tap bus, vctrl run to pump and regulator, presetb to three switches, plow to its switch
 cwire_vtap vtap vss 20f
 cwire_vctrl vctrl vss 10f
 cwire_presetb presetb vss 10f
+cwire_plow plow vss 5f
 
 .ends safiq_lpf

@@ -1,34 +1,41 @@
 * SAFIQ four-ring quadrature core
 .subckt safiq_rings vosc vss a0 a1 a2 b0 b1 b2 c0 c1 c2 d0 d1 d2 vbn_e vbp_e vbn_l vbp_l vbn_fb vbp_fb
+
 * ring inverters
 * PMOS is lvt at its minimum L of 0.35 because pfet_01v8 at 0.3 gives only 2.4 uA/um at 1 V
-* against 32 for lvt, and 5 um of it balances the 4 um nfet at 40 uA/um
-* (tables/pfet_01v8_gmid.csv, pfet_01v8_lvt_gmid.csv, nfet_01v8_gmid.csv, Vds 0.6)
-xn_a0 a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* against 32 for lvt (tables/pfet_01v8_gmid.csv, pfet_01v8_lvt_gmid.csv, Vds 0.6).
+* NMOS at its minimum L of 0.15: at L 0.3 band 0 topped out at 555 MHz at ss with vctrl at the
+* window's top, short of 600. At 0.15 the same point runs 698 MHz, and band 7 at the window's bottom
+* at ff rises only from 263 to 336 MHz (single core runs at the band's corner; nfet_01v8_lvt at 0.3
+* gave 630 and 342 MHz).
+xn_a0 a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_a0 a1 a0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_a1 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_a1 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_a1 a2 a1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_a2 a0 a2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_a2 a0 a2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_a2 a0 a2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_b0 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_b0 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_b0 b1 b0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_b1 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_b1 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_b1 b2 b1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_b2 b0 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_b2 b0 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_b2 b0 b2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_c0 c1 c0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_c0 c1 c0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_c0 c1 c0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_c1 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_c1 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_c1 c2 c1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_c2 c0 c2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_c2 c0 c2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_c2 c0 c2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_d0 d1 d0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_d0 d1 d0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_d0 d1 d0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_d1 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_d1 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_d1 d2 d1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_d2 d0 d2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_d2 d0 d2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_d2 d0 d2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* cross-coupled inverters a-c and b-d, they break the A = C, B = D state
+
+* cross-coupled inverters a-c and b-d
+* 1/0.3 and 1/0.35 take every symmetric start out of the A = C, B = D state within 25 ns,
+* where 0.42/0.5 left most bands there for 50 ns
 xnx_ac0 c0 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpx_ac0 c0 a0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnx_ca0 a0 c0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,112 +60,165 @@ xnx_bd2 d2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.5
 xpx_bd2 d2 b2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnx_db2 b2 d2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpx_db2 b2 d2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * mode select
-* Followers pull a node toward its source whichever way it leads, so the quadrature loop runs in either direction
-* and a symmetric start can settle with B leading A. One weak inverter from a(j+1) and one from c(j+2) into b(j)
-* land 30 degrees either side of the wanted b(j) and 150 degrees away in the reversed mode, which removes it.
-xns_ab0 b0 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xps_ab0 b0 a1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnt_cb0 b0 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpt_cb0 b0 c2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xns_ab1 b1 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xps_ab1 b1 a2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnt_cb1 b1 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpt_cb1 b1 c0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xns_ab2 b2 a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xps_ab2 b2 a0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnt_cb2 b2 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpt_cb2 b2 c1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Followers pull a node toward its source whichever way it leads, so the quadrature loop can run
+* backwards. Into b(j) one inverter from a(j+1) lands 30 degrees early and one from c(j+2) 30 degrees
+* late, and into d(j) the same from c(j+1) and a(j+2). Their pull is a spring toward the wanted place.
+* In the reversed mode both land 150 degrees off the node, which removes that mode. They are
+* current-starved from the feedback bias so the spring tracks the followers over corners. The early
+* one gets 30 uA and the late one 10 uA, which moves the spring about 8 degrees early to cancel the
+* feedback followers' late push, so mid code lands near 90 degrees. A weaker spring bends the fine
+* curve into an S (the middle steps reach 9 degrees), a stronger one narrows the range below 58 degrees.
+* inputs 0.84/0.15 and 0.84/0.35 lvt, so the A/C nodes carry little more gate than B/D; the tails are
+* 6 and 2 units of the 5 uA feedback unit
+xnm_ab0 b0 a1 nm_ab0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_ab0 nm_ab0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xpm_ab0 b0 a1 pm_ab0 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_ab0 pm_ab0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xnm_cb0 b0 c2 nm_cb0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_cb0 nm_cb0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xpm_cb0 b0 c2 pm_cb0 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_cb0 pm_cb0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xnm_cd0 d0 c1 nm_cd0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_cd0 nm_cd0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xpm_cd0 d0 c1 pm_cd0 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_cd0 pm_cd0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xnm_ad0 d0 a2 nm_ad0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_ad0 nm_ad0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xpm_ad0 d0 a2 pm_ad0 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_ad0 pm_ad0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xnm_ab1 b1 a2 nm_ab1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_ab1 nm_ab1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xpm_ab1 b1 a2 pm_ab1 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_ab1 pm_ab1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xnm_cb1 b1 c0 nm_cb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_cb1 nm_cb1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xpm_cb1 b1 c0 pm_cb1 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_cb1 pm_cb1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xnm_cd1 d1 c2 nm_cd1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_cd1 nm_cd1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xpm_cd1 d1 c2 pm_cd1 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_cd1 pm_cd1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xnm_ad1 d1 a0 nm_ad1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_ad1 nm_ad1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xpm_ad1 d1 a0 pm_ad1 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_ad1 pm_ad1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xnm_ab2 b2 a0 nm_ab2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_ab2 nm_ab2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xpm_ab2 b2 a0 pm_ab2 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_ab2 pm_ab2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xnm_cb2 b2 c1 nm_cb2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_cb2 nm_cb2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xpm_cb2 b2 c1 pm_cb2 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_cb2 pm_cb2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xnm_cd2 d2 c0 nm_cd2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_cd2 nm_cd2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xpm_cd2 d2 c0 pm_cd2 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_cd2 pm_cd2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xnm_ad2 d2 a1 nm_ad2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmt_ad2 nm_ad2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xpm_ad2 d2 a1 pm_ad2 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmt_ad2 pm_ad2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+
 * followers: early a->b c->d, late c->b a->d, feedback d->a b->c
-* lvt in both halves against the dead zone, vth 0.62 for the n half (0.77 regular) at L 0.15
-* and 0.28 for the p half at L 0.35 (Vds 0.6, tables/nfet_01v8_lvt_gmid.csv, nfet_01v8_gmid.csv,
-* pfet_01v8_lvt_gmid.csv)
+* Source followers lvt in both halves against the dead zone, vth 0.62 for the n half (0.77 regular)
+* at L 0.15 and 0.28 for the p half at L 0.35 (Vds 0.6, tables/nfet_01v8_lvt_gmid.csv,
+* nfet_01v8_gmid.csv, pfet_01v8_lvt_gmid.csv). 2 um, so the tail and not the follower sets the pull up
+* to the 46 uA that a tail carries at the end codes.
+* Tails for matching, off the ring nodes. Pelgrom with the kit's coefficients (models_global.spice,
+* sw_mm_vth0): nfet_01v8 3.36 mV um over sqrt(4 um2) is 1.7 mV, times gm/ID 8 at 24 uA gives 1.3 %;
+* pfet_01v8_lvt 10.9 mV um over sqrt(4 um2) is 5.4 mV, times gm/ID 6.5 gives 3.5 %. The old 1/0.3
+* and 2/0.15 (pfet_01v8) tails came to 5 % and 9 %. The P tail stays at L 0.5 because its master sits
+* on vosc: at L 1 it would need Vgs 0.95 at 6 uA/um and push the N mirror under it into triode at
+* vosc 1 V (tables/pfet_01v8_lvt_gmid.csv).
 * followers column 0
-xtp_ab0 pt_ab0 vbp_e vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_ab0 pt_ab0 a0 b0 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_ab0 nt_ab0 a0 b0 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_ab0 nt_ab0 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_cd0 pt_cd0 vbp_e vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_cd0 pt_cd0 c0 d0 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_cd0 nt_cd0 c0 d0 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_cd0 nt_cd0 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_cb0 pt_cb0 vbp_l vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_cb0 pt_cb0 c0 b0 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_cb0 nt_cb0 c0 b0 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_cb0 nt_cb0 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_ad0 pt_ad0 vbp_l vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_ad0 pt_ad0 a0 d0 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_ad0 nt_ad0 a0 d0 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_ad0 nt_ad0 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_da0 pt_da0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_da0 pt_da0 d0 a0 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_da0 nt_da0 d0 a0 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_da0 nt_da0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_bc0 pt_bc0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_bc0 pt_bc0 b0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_bc0 nt_bc0 b0 c0 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_bc0 nt_bc0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp_ab0 pt_ab0 vbp_e vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_ab0 pt_ab0 a0 b0 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_ab0 nt_ab0 a0 b0 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_ab0 nt_ab0 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_cd0 pt_cd0 vbp_e vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_cd0 pt_cd0 c0 d0 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_cd0 nt_cd0 c0 d0 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_cd0 nt_cd0 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_cb0 pt_cb0 vbp_l vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_cb0 pt_cb0 c0 b0 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_cb0 nt_cb0 c0 b0 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_cb0 nt_cb0 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_ad0 pt_ad0 vbp_l vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_ad0 pt_ad0 a0 d0 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_ad0 nt_ad0 a0 d0 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_ad0 nt_ad0 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_da0 pt_da0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_da0 pt_da0 d0 a0 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_da0 nt_da0 d0 a0 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_da0 nt_da0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_bc0 pt_bc0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_bc0 pt_bc0 b0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_bc0 nt_bc0 b0 c0 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_bc0 nt_bc0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * followers column 1
-xtp_ab1 pt_ab1 vbp_e vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_ab1 pt_ab1 a1 b1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_ab1 nt_ab1 a1 b1 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_ab1 nt_ab1 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_cd1 pt_cd1 vbp_e vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_cd1 pt_cd1 c1 d1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_cd1 nt_cd1 c1 d1 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_cd1 nt_cd1 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_cb1 pt_cb1 vbp_l vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_cb1 pt_cb1 c1 b1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_cb1 nt_cb1 c1 b1 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_cb1 nt_cb1 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_ad1 pt_ad1 vbp_l vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_ad1 pt_ad1 a1 d1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_ad1 nt_ad1 a1 d1 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_ad1 nt_ad1 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_da1 pt_da1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_da1 pt_da1 d1 a1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_da1 nt_da1 d1 a1 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_da1 nt_da1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_bc1 pt_bc1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_bc1 pt_bc1 b1 c1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_bc1 nt_bc1 b1 c1 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_bc1 nt_bc1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp_ab1 pt_ab1 vbp_e vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_ab1 pt_ab1 a1 b1 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_ab1 nt_ab1 a1 b1 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_ab1 nt_ab1 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_cd1 pt_cd1 vbp_e vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_cd1 pt_cd1 c1 d1 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_cd1 nt_cd1 c1 d1 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_cd1 nt_cd1 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_cb1 pt_cb1 vbp_l vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_cb1 pt_cb1 c1 b1 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_cb1 nt_cb1 c1 b1 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_cb1 nt_cb1 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_ad1 pt_ad1 vbp_l vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_ad1 pt_ad1 a1 d1 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_ad1 nt_ad1 a1 d1 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_ad1 nt_ad1 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_da1 pt_da1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_da1 pt_da1 d1 a1 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_da1 nt_da1 d1 a1 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_da1 nt_da1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_bc1 pt_bc1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_bc1 pt_bc1 b1 c1 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_bc1 nt_bc1 b1 c1 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_bc1 nt_bc1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * followers column 2
-xtp_ab2 pt_ab2 vbp_e vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_ab2 pt_ab2 a2 b2 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_ab2 nt_ab2 a2 b2 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_ab2 nt_ab2 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_cd2 pt_cd2 vbp_e vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_cd2 pt_cd2 c2 d2 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_cd2 nt_cd2 c2 d2 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_cd2 nt_cd2 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_cb2 pt_cb2 vbp_l vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_cb2 pt_cb2 c2 b2 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_cb2 nt_cb2 c2 b2 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_cb2 nt_cb2 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_ad2 pt_ad2 vbp_l vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_ad2 pt_ad2 a2 d2 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_ad2 nt_ad2 a2 d2 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_ad2 nt_ad2 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_da2 pt_da2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_da2 pt_da2 d2 a2 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_da2 nt_da2 d2 a2 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_da2 nt_da2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp_bc2 pt_bc2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfn_bc2 pt_bc2 b2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp_bc2 nt_bc2 b2 c2 vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn_bc2 nt_bc2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire estimates
-cwire_a0 a0 vss 5e-15
-cwire_a1 a1 vss 5e-15
-cwire_a2 a2 vss 5e-15
-cwire_b0 b0 vss 5e-15
-cwire_b1 b1 vss 5e-15
-cwire_b2 b2 vss 5e-15
-cwire_c0 c0 vss 5e-15
-cwire_c1 c1 vss 5e-15
-cwire_c2 c2 vss 5e-15
-cwire_d0 d0 vss 5e-15
-cwire_d1 d1 vss 5e-15
-cwire_d2 d2 vss 5e-15
+xtp_ab2 pt_ab2 vbp_e vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_ab2 pt_ab2 a2 b2 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_ab2 nt_ab2 a2 b2 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_ab2 nt_ab2 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_cd2 pt_cd2 vbp_e vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_cd2 pt_cd2 c2 d2 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_cd2 nt_cd2 c2 d2 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_cd2 nt_cd2 vbn_e vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_cb2 pt_cb2 vbp_l vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_cb2 pt_cb2 c2 b2 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_cb2 nt_cb2 c2 b2 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_cb2 nt_cb2 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_ad2 pt_ad2 vbp_l vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_ad2 pt_ad2 a2 d2 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_ad2 nt_ad2 a2 d2 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_ad2 nt_ad2 vbn_l vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_da2 pt_da2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_da2 pt_da2 d2 a2 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_da2 nt_da2 d2 a2 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_da2 nt_da2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp_bc2 pt_bc2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn_bc2 pt_bc2 b2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_bc2 nt_bc2 b2 c2 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn_bc2 nt_bc2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads from the floorplan, 18 fF a node (Rings floorplan and node wire loads, Node loads)
+cwire_a0 a0 vss 18f
+cwire_a1 a1 vss 18f
+cwire_a2 a2 vss 18f
+cwire_b0 b0 vss 18f
+cwire_b1 b1 vss 18f
+cwire_b2 b2 vss 18f
+cwire_c0 c0 vss 18f
+cwire_c1 c1 vss 18f
+cwire_c2 c2 vss 18f
+cwire_d0 d0 vss 18f
+cwire_d1 d1 vss 18f
+cwire_d2 d2 vss 18f
 .ends safiq_rings

@@ -1,5 +1,29 @@
 * SAFIQ analog top: the leaf cells wired as one PLL
 
+* Clock-lane mux: the data lane's gates and taps with input 0 always on, and on every tap the two
+* retiming flops' clock gates as dummies, so a clock-lane tap loads its ring node like a data-lane tap.
+.subckt safiq_mux_clock vosc vss in0 in1 in2 in3 in4 in5 out
+xgates vosc vss in0 in1 in2 in3 in4 in5 vosc vss vss vss vss vss out safiq_mux_gates
+xtap0 vosc vss in0 clk0 safiq_mux_tap
+xtap1 vosc vss in1 clk1 safiq_mux_tap
+xtap2 vosc vss in2 clk2 safiq_mux_tap
+xtap3 vosc vss in3 clk3 safiq_mux_tap
+xtap4 vosc vss in4 clk4 safiq_mux_tap
+xtap5 vosc vss in5 clk5 safiq_mux_tap
+xp_dummy0 vosc clk0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy0 vss clk0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp_dummy1 vosc clk1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy1 vss clk1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp_dummy2 vosc clk2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy2 vss clk2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp_dummy3 vosc clk3 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy3 vss clk3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp_dummy4 vosc clk4 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy4 vss clk4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp_dummy5 vosc clk5 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy5 vss clk5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+.ends safiq_mux_clock
+
 * Everything on vosc, so the oscillator bench can drive vctrl directly
 .subckt safiq_core vdd vss vctrl idac band0 band1 band2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
 + selp0 selp1 selp2 selp3 selp4 selp5 seln0 seln1 seln2 seln3 seln4 seln5
@@ -15,16 +39,17 @@ xdac vdd vosc vss idac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vbn_e vbp_e vbn_l v
 
 * clock-lane muxes on the A/C taps
 * Inputs run in phase order (0, 60, ... 300 degrees), so the N mux is the P mux turned by three inputs.
-* Only the first input is enabled, and the other five make every A/C node carry two mux inputs.
-xmux_clk_p vosc vss a0 c1 a2 c0 a1 c2 vosc vss vss vss vss vss mux_clk_p safiq_mux_gates
-xmux_clk_n vosc vss c0 a1 c2 a0 c1 a2 vosc vss vss vss vss vss mux_clk_n safiq_mux_gates
+* Only the first input is enabled, and the other five make every A/C node carry two mux inputs and
+* two tap inverters, like every B/D node.
+xmux_clk_p vosc vss a0 c1 a2 c0 a1 c2 mux_clk_p safiq_mux_clock
+xmux_clk_n vosc vss c0 a1 c2 a0 c1 a2 mux_clk_n safiq_mux_clock
 
 * data-lane muxes on the B/D taps, coarse code c selects input c
 xmux_dat_p vosc vss b0 d1 b2 d0 b1 d2 selp0 selp1 selp2 selp3 selp4 selp5 mux_dat_p safiq_mux
 xmux_dat_n vosc vss d0 b1 d2 b0 d1 b2 seln0 seln1 seln2 seln3 seln4 seln5 mux_dat_n safiq_mux
 .ends safiq_core
 
-.subckt safiq_top vdd vss ref en cp_en preset psel icp0 icp1 band0 band1 band2 msel0 msel1
+.subckt safiq_top vdd vss ref en cp_en preset psel plow icp0 icp1 band0 band1 band2 msel0 msel1
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 selp0 selp1 selp2 selp3 selp4 selp5
 + seln0 seln1 seln2 seln3 seln4 seln5 clk_p clk_n dat_p dat_n fb
 
@@ -32,7 +57,7 @@ xmux_dat_n vosc vss d0 b1 d2 b0 d1 b2 seln0 seln1 seln2 seln3 seln4 seln5 mux_da
 xbias vdd vss en icp0 icp1 icp idac safiq_bias
 xpfd vdd vss ref fb up upb dn dnb safiq_pfd
 xcp vdd vss cp_en icp up upb dn dnb vctrl safiq_cp
-xlpf vdd vss vctrl preset psel safiq_lpf
+xlpf vdd vss vctrl preset psel plow safiq_lpf
 
 * ring supply, oscillator core and ring-domain muxes
 xcore vdd vss vctrl idac band0 band1 band2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11

@@ -11,7 +11,8 @@ apart, so their twelve nodes lie 30 degrees apart. B and D are pulled early or l
 by two follower groups whose current ratio comes from a 12-unit DAC (fine steps), and two 6-to-1
 muxes pick the data-lane pair from the six B/D taps (coarse steps). The interpolator is therefore
 built into the oscillator, as in Chen et al., "Voltage-Follower Coupling Quadrature Oscillator with
-Embedded Phase-Interpolator in 16nm FinFET", Sections III and IV.
+Embedded Phase-Interpolator in 16nm FinFET", Sections III and IV. Synthesisable control logic in
+`rtl/` brings the loop up, picks the band and the pump current, detects lock and steps the phase.
 
 ```
  ref --> PFD --> CP --> LPF --vctrl--> LDO --vosc--+
@@ -27,55 +28,98 @@ Embedded Phase-Interpolator in 16nm FinFET", Sections III and IV.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) at the typical corner unless it
-says otherwise, and names the run that made it. The loop bench (`benches/loop.sh`, sign-off bench
-`loop`) runs the whole PLL as transistors: it measures the oscillator to find the band and vctrl
-for 600 MHz, presets them, offsets the reference by 1 ns and runs the loop with M = 6 and N = 12.
+Every figure below is from the schematic (no layout is drawn yet) and names its bench. Each was
+made by `signoff sim signoff/safiq.toml BENCH --corner C` (the rings row by the `safiq_rings`
+configuration) on the design as committed, one run a bench and corner, 2026-12-20; the model rows
+come from the C++ model fitted by that corner's transistor runs. A row marked open stands in
+`signoff/pending` with its reason. Corners: tt 1.8 V 27 C, ss 1.71 V 125 C with high R and C, ff
+1.89 V -40 C with low R and C.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| lock_typical (loop.lock_error_ps, tt) | at most 100 ps | 93 ps (last error 78 ps, every cycle counts 12) | loop bench, tt, schematic |
-| power (loop.power_mw, tt) | at most 14 mW | 2.96 mW | loop bench, tt, schematic |
-| lock_corners (loop.lock_error_ps) | at most 100 ps | 113 ps at ss (open) | loop bench, ss, schematic |
-| every other row | | not measured yet | see `signoff/pending` |
+| Row | Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|---|
+| range_low | osc.fmin_mhz | at most 400 | 222.8 | 169.9 | 336.1 | osc |
+| range_high | osc.fmax_mhz | at least 600 | 917.1 | 697.7 | 1040.1 | osc |
+| band_overlap | osc.overlap_min_pct | at least 3 | 85.5 | 71.1 | 52.1 | osc |
+| quadrature | osc.quadrature_error_deg | at most 5 | 0.016 | 0.019 | 0.016 | osc |
+| pi_monotonic | core.pi_monotonic | 1 | 1 | 1 | 1 | core |
+| pi_dnl | core.pi_dnl_lsb | at most 1 | 2.01 (open) | 2.98 (open) | 2.09 (open) | core |
+| pi_inl | core.pi_inl_lsb | at most 2.5 | 1.44 | 1.64 | 1.92 | core |
+| pair_skew | pair.skew_deg, 20 samples, mean +/- 3 sigma | -4 to 4 | -15.0 to 17.1 (open; mean 1.05, sigma 5.36) | | | pair |
+| lock_typical | loop.lock_error_ps | at most 100 | 5.5 | | | loop |
+| lock_corners | loop.lock_error_ps | at most 100 | 5.5 | 24.1 | 7.2 | loop |
+| supply_jitter | loop.supply_jitter_pp_ps | at most 40 | 14.4 | 10.6 | 9.0 | loop |
+| power | loop.power_mw | at most 14 | 4.91 | | | loop |
+| model_agreement | loop.model_error_pct | at most 20 | 4.1 | 4.3 | 7.6 | loop |
+| ref_spur (stretch) | loop.ref_spur_dbc | at most -35 | -71.0 | -86.5 | -62.2 | loop |
+| phase_margin | model.phase_margin_deg | at least 55 | 60.8 | 60.0 | 60.8 | model |
+| lock_time | model.lock_time_us | at most 25 | 21.6 | 23.1 | 21.6 | model |
+| jitter | model.jitter_rms_ps (estimate) | at most 12 | | 9.8 | | model |
+| jitter_stretch (stretch) | model.jitter_rms_ps (estimate) | at most 9 | | 9.8 (missed) | | model |
+| logic_bench | logic.failures | 0 | 1 (open) | | | logic |
+| logic_scenarios | logic.scenarios | at least 6 | 10 | | | logic |
+| calibration_flag | logic.unreachable_flagged | 1 | 1 | | | logic |
+| reset_unknowns | logic.reset_unknown_outputs | 0 | 0 | | | logic |
+| flow_setup, flow_hold, flow_derate, flow_violations | flow.* | | not built (open) | | | flow |
+| rings_order (safiq_rings) | rings.phase_error_deg | at most 10 | 7.07 | 9.01 | 7.56 | rings |
 
-| Loop bench figure at tt | Value |
-|---|---|
-| Band chosen, oscillator gain there | band 7, 866 MHz/V, pump code 0 (32 uA) |
-| vctrl preset | 1.264 V (vctrl in lock 1.265 V) |
-| a0 to c0 after the symmetric start | 180.1 degrees |
-| a0 to b0 (b0 lags a0) | 121.2 degrees (90 planned; see the design failures) |
-| CPU time of the whole bench | 41.6 minutes |
+The logic rows run without corners (RTL around the model on the ss curves, and the Icarus reset
+test). The jitter estimate at ss is the root sum of the rings (9.4 ps, from charge kicks, the rings
+at -93.8 dBc/Hz at 1 MHz), R1 (2.0 ps), vosc (1.4 ps), bias (1.1 ps) and pump (0.7 ps) through the
+loop's transfer. The logic bench's one miss is its relock scenario: after the oscillator drops by
+25 % in lock, 600 MHz lies beyond band 0 at ss, so the new search raises cal_fail instead of locking.
 
-The loop bench takes longer than 30 minutes of CPU a corner, so the specification's two-run form
-(a behavioural settling run and ten transistor cycles) will replace it. The 1 ns step settles with
-a tail of about 700 ns that the R1 C1 zero sets, so the run needs 1.6 us after the step.
-`doc/lock_tt.png` shows vctrl and vosc through the same tt run. The spikes on vctrl come from the pump's
-pulses at each reference edge.
+Block figures from the deck benches and the loop bench:
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Mux input-to-input spread, rise / fall (ps, at most 12) | 1.8 / 5.9 | 2.6 / 8.9 | 1.1 / 4.6 | mux |
+| PFD reset pulse (ps, 150 to 250 planned) | 191.5 | 249.3 | 149.7 | pfd |
+| PFD net charge at zero phase error (fC) | 0.45 | 0.21 | 0.78 | pfd |
+| Pump up/down mismatch, worst over the window (%) | 4.29 | 6.89 (open) | 5.46 (open) | pump |
+| Pump static offset, worst over the window (ps) | 18.1 | 14.3 | 24.5 | pump |
+| Regulator rejection at 10 MHz, mid / top of the window (dB) | -34.1 / -29.5 | -30.8 / -26.7 | -40.8 / -35.8 | ldo |
+| Filter preset settling, slowest tap (ns) | 766 | 793 | 627 | ldo |
+| Static phase offset in lock (ps, at most 30) | 4.9 | 22.8 | -7.2 | loop |
+| a0 to b0 at mid code in the core bench (degrees) | 88.9 | 94.6 | 79.0 | core |
+| Coarse region span (degrees, 58 to 62 planned) | 49.3 to 51.6 | 44.1 to 45.0 | 48.6 to 49.8 | core |
+
+CPU time of each bench a corner (seconds): osc 610, 598 and 671; core 687, 574 and 777; model 352,
+730 and 649; loop 1571, 1223 and 1825 (26.2, 20.4 and 30.4 minutes, over the 25 planned at tt and ff); pair 165 to 235 a sample at tt; rings 35, 34 and 34; logic about 2.
+
+`doc/lock_tt.png` (made by `make lock`) shows the loop bench at tt: the settling run's PFD error
+after the 1 ns reference offset, and the ten transistor cycles after the reference step beside the
+model's.
 
 ## Set-up and commands
 
-The project needs ngspice-45, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), g++ and make,
-and the sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
-Until every row is met, the run ends SIGNOFF OPEN with the open items listed in `signoff/pending`.
+The project needs ngspice-45, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), g++, make,
+Verilator, Icarus Verilog and Yosys, and the sign-off tool `signoff`, which judges what the
+project builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until every row
+is met, the run ends SIGNOFF OPEN with the open items listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lock` | The transistor loop locking at the typical corner (`signoff sim signoff/safiq.toml loop --corner tt`), its figures, and `doc/lock_tt.png` |
-| `make check` | Builds the measurements, runs their unit tests, then `signoff run signoff/safiq.toml` |
-| `make test` | The test command: the measurement unit tests (they end with `N passed, N failed`) |
+| `make test` | The test command: the measurement, logic and model unit tests |
+| `make check` | `make test`, then `signoff run` on both configurations in `signoff/` |
+| `make lock` | The loop bench at tt (`signoff sim signoff/safiq.toml loop --corner tt`) and the lock-transient plot |
+| `make pair-sigma` | The pair bench on 300 mismatch samples at tt, with the sigma and its split (outside CI, about 15 CPU hours) |
+| `make ss-curves` | Regenerates `tests/cases/model/ss_curves.fit`, the logic bench's curves, from the model bench at ss |
 | `make tables` | Regenerates the gm/ID and inverter-delay tables in `tables/` with ngspice |
+| `make -C rtl lint synth` | Verilator lint of the logic, and a Yosys synthesis onto sky130_fd_sc_hd |
 
-`.ci/run` installs what the build uses, builds from source, runs `make test` and then the whole
-`signoff run signoff/safiq.toml`, and prints the open items.
+`.ci/run` checks for the tools, builds from source, runs `make test` and then `signoff run` on every
+configuration in `signoff/`, and prints the open items.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit per block, and `safiq_top.spice`, which wires them |
-| `benches/` | Block testbenches, the loop bench `loop.sh`, and `bringup/` with the behavioural stand-ins used only to close the loop the first time |
-| `meas/` | C++ measurements (raw-file reader, edge timing, lock detection) and their tests |
+| `rtl/` | The control logic in SystemVerilog, its Icarus tests and the reset test (`rtl/README.md`) |
+| `model/` | The C++ loop model around the Verilated logic, the logic bench and their tests (`model/README.md`) |
+| `meas/` | C++ measurements (raw-file reader, edge timing, lock, linearity, jitter, spurs) and their tests |
+| `benches/` | Sign-off benches: command benches (`osc.sh`, `core.sh`, `pair.sh`, `pll.sh` with `pll/`, `logic.sh`, `rings.sh`) and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`) |
+| `tests/` | Cases the project wrote (`cases/`) and the planted faults (`faults/`, each a patch applied to a copy) |
 | `tables/` | Sizing tables and the decks that make them |
-| `signoff/` | The sign-off configuration, the specification's limits and the open items |
-| `doc/` | Design review, design failures and plots |
+| `signoff/` | The two sign-off configurations, the specification's locked limits and the open items |
+| `doc/` | Design review, design failures, the rings' floorplan, the pair-skew analysis and plots |

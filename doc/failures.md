@@ -2,14 +2,16 @@
 
 Each entry is a design that failed in simulation, with its cause and the fix.
 
-## Regulator supply rejection short of its budget
+## Regulator supply rejection short of its budget (fixed)
 vosc/vdd at 10 MHz came out at -20.5 dB at tt (-19.2 dB at ss, -21.3 dB at ff) against the -26 dB
 budget, with the real filter on the gate (regulator AC bench). The gate network is not the limit.
 The gate reaches about -35 dB at 10 MHz, but the pass device's drain conductance leaks the rail
 to vosc at gds/(gm + gmb), about a tenth at L = 0.59 um. A longer device gains about 1 dB and
 breaks the 0.3 V drop at ss. A cascoded native is starved of headroom and follows the rail at
--4 to -6 dB. Not fixed yet. The choices are a regulator with gain, a feed-forward sink of about
-gds, or a larger share of the supply-jitter budget for the rings.
+-4 to -6 dB. A feed-forward sink fixed it: a 30 um native device at L = 0.59 from vosc, its gate
+coupled to vdd through 2 pF and held by a 195 k poly resistor, draws the rail's share of the pass
+device's drain current back out. The ldo bench gives -34.1 dB at tt, -30.8 at ss and -40.8 at ff at
+the middle of the window, and -26.7 dB at ss at the window top.
 
 ## Native device model bin
 The nfet_03v3_nvt threshold is about 0.3 V higher from L = 0.6 um up than just below it, so the
@@ -19,7 +21,8 @@ regulator's drop jumped. The pass device is drawn at L = 0.59 um.
 The first preset divider (300 ohm units, 20 um switch) settled in 0.80 us at tt, too close to the
 1 us slot at ss, and its taps sat at 0.766 and 0.837 vdd because of switch resistance. 245 ohm
 units, a 40 um switch on the C1 node and wider gating switches give 0.73 us at ss and taps of
-0.771 and 0.850 vdd.
+0.771 and 0.850 vdd. The low tap added later (0.71 vdd) took 686 ns at ss with 60 um, so the C1
+switch is now 80 um (641 ns at ss on the regulator bench).
 
 ## Interpolating followers with sources 180 degrees apart
 With the early group from a_j and the late group from c_j into b_j, the two pulls cancel at mid code
@@ -59,7 +62,8 @@ trip point. p 1.4 um puts the trip point at vdd/2, and the skew is within 8 ps a
 
 ## Pump current collapse and bias mirror headroom
 The regular PMOS steering switch with its body at vdd ran out of overdrive above vctrl = 1 V, so the
-up current collapsed. The switch is lvt with its body on its source. In the bias, the regular PMOS
+up current collapsed. The switch was moved to lvt with its body on its source; the steering switches
+have since become regular pfet_01v8 again at 3 um (see the pump's charge injection below). In the bias, the regular PMOS
 diode needed 1.44 V and pushed the follower into triode, so the turn-around is lvt. Mirror outputs
 of different widths landed in different model bins and differed by 5 %, so every mirror is built of
 identical units with m.
@@ -104,3 +108,142 @@ at 1.0 V. The likely cause is load: every B/D node drives two data-mux inputs wi
 flops, while the A/C nodes drive only the clock muxes' gates, so B and D run slower. Not fixed yet.
 The A/C nodes need an equal dummy load, or the flop clocks need a buffer, before the core bench can
 centre the fine range.
+
+## Pump release switches off at the window ends
+A lone pfet release switch is off at vctrl = 0.3 V and a lone nfet at vdd - 0.2 V. With the pfet,
+up_out floated at 0.3 V and the pump gave -4.8 fC a cycle (-150 ps). The release switches are now
+transmission gates, with copies on the dump side so that both paths drop the same voltage.
+
+## Dump amplifier offset
+The amplifier's L = 1 folding mirrors left the dump node 17 mV under vctrl at 0.3 V, about -2.4 fC
+a cycle through the overlapping switches. L = 4 mirrors bring it under 4 mV at every corner and code.
+
+## Charge on the switch drains
+The steering pairs crossed at mid-rail, so both switches of a pair were off for a moment and the
+charge on the source and sink drains went to vctrl or to the dump node depending on vctrl, about
+-50 ps of offset. Drivers that close the vctrl-side switch before the dump-side one opens (and open
+it after) fixed it. The first such drivers shrank the dump-side gate pulse to 0.2 to 1.1 V, so that
+switch never opened, and the stretch was moved to the vctrl side, branched off the reset delay chain.
+The steering switches went from 10 to 3 um, because the nfet's channel charge alone was several fC.
+
+## PFD gain step at zero
+With one pull-down stack in the four-input reset NAND, its output fell 10 to 20 ps sooner when one
+input arrived last than when the other did, so the detector's gain jumped at zero phase error. The
+reset gate now has two stacks in opposite input order.
+
+## Pump pulse widths moving with the tolerance
+At ngspice's default reltol, pulse widths moved by 10 ps from cycle to cycle, about 0.5 fC of
+error, which is the size of the offset being measured. The pump and detector benches run at
+reltol = 1e-4.
+
+## Pump mismatch at the top of the window
+At vctrl = vdd - 0.2 V at ss the up source runs out of headroom and up/down mismatch is 6.0 %
+against 5 % (5.02 % at tt at 0.3 V). A 1 pF dump capacitor gave 6.07 % and 60 um source units
+7.77 %, so the present sizes are kept. Both currents there are 0.75 to 0.8 of their value at
+0.3 V, and the model takes the measured currents. The pump bench as it now stands, worst over its
+points and codes, reads 4.29 % at tt, 6.89 % at ss and 5.46 % at ff.
+
+## PFD reset pulse at ff
+The minimum pulse is 149.7 ps at ff against 150 to 250 ps (191.5 at tt, 249.3 at ss). Reset
+resistors of l = 0.5, 2 and 3 um gave 136/175/229, 144/-/241 and 149.7/191.5/249.3 ps (ff/tt/ss).
+The ss-to-ff ratio of 1.67 leaves no room in the range.
+
+## Pump state while the pump is held off
+With cp_en low the detector still pulses, and the pump's currents steer into the open release
+switches, so the sink and the dump amplifier leave their balance (at tt the dump node sat at
+0.62 V against vctrl at 1.26 V). At release vctrl stepped by -3.6 to -4.6 mV at tt, and the first
+transistor step run read 185 ps off by its second cycle. Not fixed in the pump yet: while cp_en is
+low both currents should stay in the dump path. The loop bench's transistor runs take the pump's
+and detector's state from the settling run, where the pump is on from the start.
+
+## Rings in the reversed mode at ff
+On an earlier core (band 7 at vctrl 1.137 V at ff) a symmetric start settled with a0 to c0 at 177
+degrees and a0 to b0 at 227 degrees, 5 % slow, and stayed there for 90 ns. The present core has not
+shown it, and every open-loop run of the loop bench now fails on a wrong order.
+
+## ISF kicks read against an ideal clock
+The kicks' phase shifts first came out rising steadily from 0.006 to 0.065 rad over the run. The
+ring's frequency crept by about 0.1 % over 240 ns at ss (604.25 to 605.09 MHz), and that drift was
+read as phase. A second, unkicked core in the same deck cost ten times as much a nanosecond. The
+kicks now alternate in sign and each shift is taken from a second difference, which cancels a
+steady drift.
+
+## NAND PFD with no operating point at both inputs low
+With ref and fb both low, ngspice found no operating point for the static NAND detector inside the
+pump's fit deck, and one tt deck ran 17 CPU minutes before it was stopped. The decks start with
+both inputs high.
+
+## Oscillator pre-runs
+A rough pre-run to find each oscillator point's period made the model bench's oscillator part
+slower (378 to 450 s at ff), because every run pays a 2 to 3 s operating point and the cost follows
+simulated time more than step size. Each point's step now comes from the period of an earlier,
+faster point.
+
+## Ripple read restarted at a finer step
+Restarting the ripple run at 200 steps a cycle (8.3 ps) from the 33 ps run's state moved the rings'
+frequency by about 0.06 %, and at tt the PFD error drifted 96 ps across the read, which then gave
+100 ps of supply jitter. Continued at 33 ps from the same state, it read 33 ps. The ripple run keeps
+one step of 33 ps (50 steps an output cycle) for the onset and the read.
+
+## Band bank too narrow
+The first bank's 16.8 fF a node against about 65 fF of node load spanned only 1.24 x at ff and
+1.35 x at ss, so 400 MHz at ff needed band 7 near the followers' dead zone. Caps of 11, 24 and
+50 fF a node, each switch sized so that omega R C stays at or below 0.1 at the top of the fastest
+band that uses it at ss, span 1.8 to 2.35 x.
+
+## Restorers left open in the oscillator deck
+With the restorers driving nothing, their edges were a few picoseconds long and ngspice needed about
+twice the Newton iterations at ff (25,427 against 11,410 for 30 ns of band 0). The osc bench loads
+them with their buffers, 25 fF pins and the two divide-by-2 stages, as in the top.
+
+## Slow escape from the symmetric start
+Band 4 at tt was still at 154 degrees a0 to b0 after 20 cycles from the symmetric start (117 at
+the end). The osc bench checks the drift of a0 to b0 between the halves of its window and repeats a
+run with twice the settling when it moves by over 2 degrees. The symmetric state also runs about
+13 % slower than quadrature at ss, so the bench's period estimates carry a margin of 1.25.
+
+## Pair skew from the mux paths and the restorers
+Over 20 mismatch samples at tt the pair bench reads a per-code sigma of 2.6 degrees against the
+0.7 degrees that the row needs, and the row's mean plus and minus three sigma is -14.7 to
++13.1 degrees against +/-4. The tap pairs on the ring nodes give only 1.1 degrees. A mismatched mux
+input changes the duty cycle that the AC-coupled restorer gets, and the restorer turns duty into
+delay (about 0.68 degrees a percent of P/N duty difference on the nominal sample of an earlier
+core). Not fixed. On the present core (ring NMOS at L 0.15) the 20 samples give a mean of 1.05 and
+a sigma of 5.36 degrees (-15.0 to +17.1), a per-code sigma of 2.97 degrees: tap pairs 1.41, mux
+paths 2.15, restorer and buffer 1.96. The restorers also need about 14 ring cycles to recover after a coarse step, when
+both taps are enabled for a cycle, and the pair bench waits 15.
+
+## Band 0 short of 600 MHz at ss
+After every ring node got the same mux and tap load, band 0 reached only 555 MHz at ss with vctrl at
+the window's top (vosc 1.30 V), and at tt 600 MHz lay above the middle preset of band 0 (582 MHz), so
+the model bench at ss found no band for 600 MHz. Single runs of the core at ss, band 0, vctrl 1.51 V:
+a pass device twice as wide gave 592 MHz (vosc up 54 mV), nfet_01v8_lvt at L 0.3 in the rings 630 MHz,
+nfet_01v8 at L 0.15 698 MHz. With L 0.15 band 7 at the window's bottom at ff rises from 263 to
+336 MHz, so the ring NMOS now runs at L 0.15 and the range rows are re-run on every bench.
+
+## Fine span lost to the faster ring (open)
+With the ring NMOS at L 0.15 the coarse regions span only 44 to 45 degrees at ss, 49 to 52 at tt
+and 49 to 50 at ff (core bench), so every boundary steps by 13 to 20 degrees and pi_dnl reads 2.0
+to 3.0 LSB. Attempts, each a core bench run on the schematic:
+- More DAC current made it worse: units of 10 and 12.5 uA (7.5 now) gave 41.7 and 38.8 degrees at
+  ss, and 5 uA gave 47. At 2 um the followers, not their tails, set the pull.
+- Followers of 3 and 4 um in the early and late groups gave 55 and 62 degrees at ss. With 4 um the
+  fine curve became an S (middle steps of 10 degrees); a mode spring of 7 and 2 units and DAC units
+  weighted to the phase curve (5 5 4 3 2 2 2 2 2 3 4 cells) then gave pi_dnl 0.30, 0.65 and 0.99 LSB
+  at ss, tt and ff. Those runs kept the 2 um devices' junction areas on the wider followers. With
+  the areas of a 4 um device the B/D nodes, each the source of four early and late follower devices,
+  carry more junction than the A/C nodes, a0 to b0 at mid code moved to 101 to 109 degrees at tt and
+  ss, pi_dnl read 1.02 and 1.41 LSB, and the osc bench found the grid broken at the window's ends of
+  bands 0 to 4 at ss (band 0 held it only up to 386 MHz).
+- Feedback followers widened to 4 um as well, to give the A/C nodes the same junctions, spread the
+  regions to 65 to 68 degrees and moved a0 to b0 to 106 to 113 degrees.
+- Off lvt devices with 2.32 um2 of n and of p drain on each A/C node, to match the B/D junctions,
+  overshot: a0 to b0 at mid code 68 to 70 degrees at ss and ff, pi_dnl 1.64 and 1.60 LSB.
+The rings keep 2 um followers, the 6 and 2 unit spring and equal DAC units, so the osc rows hold and
+pi_dnl stays open. The next step is a follower layout whose source junction on B/D matches the
+gate and junction load on A/C, tuned on the extracted rings.
+
+## Ring noise of the faster core (open)
+With the ring NMOS at L 0.15 the model bench's ISF run reads the rings at -93.8 dBc/Hz at 1 MHz at
+ss (the architecture's target is -99), and 600 MHz now sits in band 0. The jitter estimate is
+9.8 ps rms against 12 (met) and the 9 ps stretch goal (missed); the ring term alone is 9.4 ps.

@@ -156,7 +156,7 @@ end
 
 `safiq_logic_bench CASE_FILE` closes the logic around the model on the band curves of a fit file and
 checks ten scenarios. `benches/logic.sh` (sign-off bench `logic`) builds it, runs it on
-`tests/cases/model/slow_curves.fit`, runs the Icarus reset test of `rtl/`, and prints `failures`,
+`tests/cases/model/ss_curves.fit` (the model bench's fits at ss, written by `make ss-curves`), runs the Icarus reset test of `rtl/`, and prints `failures`,
 `scenarios`, `unreachable_flagged`, `reset_unknown_outputs` and `logic_cpu_s`. Every failed check
 counts in `failures`, and each one is listed again at the end as a `miss:` line with its figure.
 
