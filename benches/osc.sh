@@ -300,6 +300,13 @@ for band in $bands; do
   else
     overlap=-100
   fi
+  # The band search walks the codes in order, so each code must run slower than the one before it at
+  # the window's middle; a pair out of that order has no overlap
+  if [ -n "${mhz[mid_$band]:-}" ] && [ -n "${mhz[mid_$next]:-}" ] &&
+     awk "BEGIN { exit !(${mhz[mid_$next]} >= ${mhz[mid_$band]}) }"; then
+    echo "osc: band $next runs at ${mhz[mid_$next]} MHz at the middle, not slower than band $band" >&2
+    overlap=-100
+  fi
   echo "band_${band}_${next}_overlap_pct = $overlap"
   [ -n "$overlap_min" ] && awk "BEGIN { exit !($overlap >= $overlap_min) }" || overlap_min=$overlap
   if [ -n "${mhz[mid_$band]:-}" ] && [ -n "${mhz[mid_$next]:-}" ]; then
