@@ -4,9 +4,20 @@ export PDK_ROOT
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIGS := signoff/safiq.toml signoff/safiq_rings.toml
 
-.PHONY: all models meas model test check lock pair-sigma ss-curves clean
+PYTHON ?= python3
 
-all: models meas model
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all layout picture models meas model test check lock pair-sigma ss-curves clean
+
+all: models meas model layout
+
+# The drawn rings (GDS, not committed)
+layout: build/gds/safiq_rings.gds
+
+build/gds/safiq_rings.gds: layout/safiq_rings.py spice/safiq_rings.spice
+	@mkdir -p build/gds
+	$(PYTHON) layout/safiq_rings.py $@
 
 meas:
 	$(MAKE) -C meas
@@ -44,6 +55,10 @@ ss-curves: all
 	  echo "# Do not edit; rerun the target after a change to the blocks."; cat $(SS_FIT); } \
 	  > build/ss_curves.fit
 	mv build/ss_curves.fit tests/cases/model/ss_curves.fit
+
+# Picture of the drawn rings for the README (generated; committed)
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/safiq_rings.gds doc/safiq_rings.png 900
 
 clean:
 	rm -rf build

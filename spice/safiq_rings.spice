@@ -67,55 +67,57 @@ xpx_db2 b2 d2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29
 * late, and into d(j) the same from c(j+1) and a(j+2). Their pull is a spring toward the wanted place.
 * In the reversed mode both land 150 degrees off the node, which removes that mode. They are
 * current-starved from the feedback bias so the spring tracks the followers over corners. The early
-* one gets 30 uA and the late one 10 uA, which moves the spring about 8 degrees early to cancel the
-* feedback followers' late push, so mid code lands near 90 degrees. A weaker spring bends the fine
-* curve into an S (the middle steps reach 9 degrees), a stronger one narrows the range below 58 degrees.
+* one gets 25 uA and the late one 10 uA, which moves the spring early to cancel the feedback
+* followers' late push, so mid code lands near 90 degrees. A weaker spring bends the fine curve into
+* an S, a stronger one narrows the range. On the extracted rings 30 and 10 uA left B/D 10.8 degrees
+* early at ff and vosc 1.2 V (rings bench); 25 and 10 uA hold 9.96 there, and the 10-degree limit
+* leaves little room either way (Design failures, Ring order of the drawn rings).
 * inputs 0.84/0.15 and 0.84/0.35 lvt, so the A/C nodes carry little more gate than B/D; the tails are
-* 6 and 2 units of the 5 uA feedback unit
+* 5 and 2 units of the 5 uA feedback unit
 xnm_ab0 b0 a1 nm_ab0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnmt_ab0 nm_ab0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xnmt_ab0 nm_ab0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xpm_ab0 b0 a1 pm_ab0 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpmt_ab0 pm_ab0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xpmt_ab0 pm_ab0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
 xnm_cb0 b0 c2 nm_cb0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnmt_cb0 nm_cb0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xpm_cb0 b0 c2 pm_cb0 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpmt_cb0 pm_cb0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xnm_cd0 d0 c1 nm_cd0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnmt_cd0 nm_cd0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xnmt_cd0 nm_cd0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xpm_cd0 d0 c1 pm_cd0 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpmt_cd0 pm_cd0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xpmt_cd0 pm_cd0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
 xnm_ad0 d0 a2 nm_ad0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnmt_ad0 nm_ad0 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xpm_ad0 d0 a2 pm_ad0 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpmt_ad0 pm_ad0 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xnm_ab1 b1 a2 nm_ab1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnmt_ab1 nm_ab1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xnmt_ab1 nm_ab1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xpm_ab1 b1 a2 pm_ab1 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpmt_ab1 pm_ab1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xpmt_ab1 pm_ab1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
 xnm_cb1 b1 c0 nm_cb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnmt_cb1 nm_cb1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xpm_cb1 b1 c0 pm_cb1 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpmt_cb1 pm_cb1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xnm_cd1 d1 c2 nm_cd1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnmt_cd1 nm_cd1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xnmt_cd1 nm_cd1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xpm_cd1 d1 c2 pm_cd1 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpmt_cd1 pm_cd1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xpmt_cd1 pm_cd1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
 xnm_ad1 d1 a0 nm_ad1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnmt_ad1 nm_ad1 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xpm_ad1 d1 a0 pm_ad1 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpmt_ad1 pm_ad1 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xnm_ab2 b2 a0 nm_ab2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnmt_ab2 nm_ab2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xnmt_ab2 nm_ab2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xpm_ab2 b2 a0 pm_ab2 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpmt_ab2 pm_ab2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xpmt_ab2 pm_ab2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
 xnm_cb2 b2 c1 nm_cb2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnmt_cb2 nm_cb2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xpm_cb2 b2 c1 pm_cb2 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpmt_cb2 pm_cb2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xnm_cd2 d2 c0 nm_cd2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnmt_cd2 nm_cd2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+xnmt_cd2 nm_cd2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xpm_cd2 d2 c0 pm_cd2 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpmt_cd2 pm_cd2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xpmt_cd2 pm_cd2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5
 xnm_ad2 d2 a1 nm_ad2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnmt_ad2 nm_ad2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xpm_ad2 d2 a1 pm_ad2 vosc sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -208,17 +210,4 @@ xfn_bc2 pt_bc2 b2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.5
 xfp_bc2 nt_bc2 b2 c2 vosc sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtn_bc2 nt_bc2 vbn_fb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads from the floorplan, 18 fF a node (Rings floorplan and node wire loads, Node loads)
-cwire_a0 a0 vss 18f
-cwire_a1 a1 vss 18f
-cwire_a2 a2 vss 18f
-cwire_b0 b0 vss 18f
-cwire_b1 b1 vss 18f
-cwire_b2 b2 vss 18f
-cwire_c0 c0 vss 18f
-cwire_c1 c1 vss 18f
-cwire_c2 c2 vss 18f
-cwire_d0 d0 vss 18f
-cwire_d1 d1 vss 18f
-cwire_d2 d2 vss 18f
 .ends safiq_rings
