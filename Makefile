@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all layout picture models meas model test check lock pair-sigma ss-curves clean
+.PHONY: all layout picture node-loads models meas model test check lock pair-sigma ss-curves clean
 
 all: models meas model layout
 
@@ -58,7 +58,12 @@ ss-curves: all
 
 # Picture of the drawn rings for the README (generated; committed)
 picture: layout
-	$(PYTHON_EXE) layout/picture.py build/gds/safiq_rings.gds doc/safiq_rings.png 900
+	$(PYTHON_EXE) layout/picture.py build/gds/safiq_rings.gds doc/safiq_rings.png 480
+
+# Wiring capacitance of each ring node in the extracted rings
+node-loads: layout
+	signoff extract signoff/safiq_rings.toml safiq_rings
+	$(PYTHON) layout/node_loads.py build/extracted/safiq_rings.spice
 
 clean:
 	rm -rf build

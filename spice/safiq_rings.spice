@@ -8,30 +8,34 @@
 * window's top, short of 600. At 0.15 the same point runs 698 MHz, and band 7 at the window's bottom
 * at ff rises only from 263 to 336 MHz (single core runs at the band's corner; nfet_01v8_lvt at 0.3
 * gave 630 and 342 MHz).
-xn_a0 a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_a0 a1 a0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_a1 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_a1 a2 a1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_a2 a0 a2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_a2 a0 a2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_b0 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_b0 b1 b0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_b1 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_b1 b2 b1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_b2 b0 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_b2 b0 b2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_c0 c1 c0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_c0 c1 c0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_c1 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_c1 c2 c1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_c2 c0 c2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_c2 c0 c2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_d0 d1 d0 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_d0 d1 d0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_d1 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_d1 d2 d1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_d2 d0 d2 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_d2 d0 d2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Widths 4.6 and 5.75 um: with the drawn rings' 28 to 34 fF of wiring a node, band 0 at ss gave
+* 597 MHz at the high preset (1.454 V), so the band search could not reach 600. Devices 15 % wider
+* give 572 MHz at the middle preset and 686 at the window's top (osc bench), about 650 at the high
+* preset; 10 % wider ones put the rings bench over its limit at ff (10.2 degrees).
+xn_a0 a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_a0 a1 a0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_a1 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_a1 a2 a1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_a2 a0 a2 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_a2 a0 a2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_b0 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_b0 b1 b0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_b1 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_b1 b2 b1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_b2 b0 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_b2 b0 b2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_c0 c1 c0 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_c0 c1 c0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_c1 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_c1 c2 c1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_c2 c0 c2 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_c2 c0 c2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_d0 d1 d0 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_d0 d1 d0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_d1 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_d1 d2 d1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xn_d2 d0 d2 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp_d2 d0 d2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
 
 * cross-coupled inverters a-c and b-d
 * 1/0.3 and 1/0.35 take every symmetric start out of the A = C, B = D state within 25 ns,
@@ -70,7 +74,7 @@ xpx_db2 b2 d2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29
 * one gets 25 uA and the late one 10 uA, which moves the spring early to cancel the feedback
 * followers' late push, so mid code lands near 90 degrees. A weaker spring bends the fine curve into
 * an S, a stronger one narrows the range. On the extracted rings 30 and 10 uA left B/D 10.8 degrees
-* early at ff and vosc 1.2 V (rings bench); 25 and 10 uA hold 9.96 there, and the 10-degree limit
+* early at ff and vosc 1.2 V (rings bench); 25 and 10 uA hold 9.9 there, and the 10-degree limit
 * leaves little room either way (Design failures, Ring order of the drawn rings).
 * inputs 0.84/0.15 and 0.84/0.35 lvt, so the A/C nodes carry little more gate than B/D; the tails are
 * 5 and 2 units of the 5 uA feedback unit

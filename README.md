@@ -28,10 +28,12 @@ Embedded Phase-Interpolator in 16nm FinFET", Sections III and IV. Synthesisable 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and names its bench. Each was
-made by `signoff sim signoff/safiq.toml BENCH --corner C` (the rings row by the `safiq_rings`
-configuration) on the design as committed, one run a bench and corner, 2026-12-20; the model rows
-come from the C++ model fitted by that corner's transistor runs. A row marked open stands in
+The rings (`safiq_rings`) are drawn by `layout/safiq_rings.py` and every bench simulates Magic's
+capacitance extraction of them; every other block is its schematic with estimated wire loads. Each
+figure names its bench and was made by `signoff sim signoff/safiq.toml BENCH --corner C` (the rings
+row by the `safiq_rings` configuration) on the design as committed, one run a bench and corner,
+2026-12-21. The Source column says whether a figure comes from transistors with the extracted rings
+or from the C++ model fitted by that corner's transistor runs. A row marked open stands in
 `signoff/pending` with its reason. Corners: tt 1.8 V 27 C, ss 1.71 V 125 C with high R and C, ff
 1.89 V -40 C with low R and C.
 
@@ -90,10 +92,29 @@ CPU time of each bench a corner (seconds): osc 610, 598 and 671; core 687, 574 a
 after the 1 ns reference offset, and the ten transistor cycles after the reference step beside the
 model's.
 
+## Layout
+
+![The drawn rings](doc/safiq_rings.png)
+
+`layout/safiq_rings.py` draws the four rings, their followers, the cross-coupled and the mode
+inverters from `spice/safiq_rings.spice` with gdstk: 47.6 by 105.0 um, 5037 um2. Each NMOS/PMOS
+twin is one inverter-like column, half of them above and half below a node channel of twelve
+met2 tracks with a shield each side, and the tails sit in rows of their own beyond (`doc/rings_floorplan.md`).
+`signoff run signoff/safiq_rings.toml` passes Magic's and the kit's KLayout DRC and netgen LVS on
+it, and `signoff sim` simulates Magic's capacitance extraction of it in every bench of both
+configurations. The extraction puts 27.8 to 33.6 fF of wiring on each ring node, against 18 fF
+estimated before drawing. The picture is made by `make picture` from the GDS.
+
+Four planted faults, each a patch applied to a copy, must each fail a check: the band bank's bit 2
+wired to the band1 input (osc bench, band_overlap), C2 entered ten times too large (model bench,
+phase_margin), an inverted compare in band search (model bench, lock_time) and a follower of the
+rings drawn with source and drain swapped (LVS of `safiq_rings`, which finds two ring nodes shorted).
+
 ## Set-up and commands
 
 The project needs ngspice-45, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), g++, make,
-Verilator, Icarus Verilog and Yosys, and the sign-off tool `signoff`, which judges what the
+Verilator, Icarus Verilog and Yosys, Python 3 with gdstk (for the layout), and the sign-off tool
+`signoff`, which runs Magic, netgen and KLayout on the layout and judges what the
 project builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until every row
 is met, the run ends SIGNOFF OPEN with the open items listed in `signoff/pending`.
 
@@ -103,6 +124,9 @@ is met, the run ends SIGNOFF OPEN with the open items listed in `signoff/pending
 | `make check` | `make test`, then `signoff run` on both configurations in `signoff/` |
 | `make lock` | The loop bench at tt (`signoff sim signoff/safiq.toml loop --corner tt`) and the lock-transient plot |
 | `make pair-sigma` | The pair bench on 300 mismatch samples at tt, with the sigma and its split (outside CI, about 15 CPU hours) |
+| `make layout` | Draws the rings into `build/gds/safiq_rings.gds` (part of `make all`) |
+| `make node-loads` | Extracts the rings with `signoff extract` and prints each ring node's wiring load |
+| `make picture` | Writes `doc/safiq_rings.png` from the GDS with KLayout (`$PYTHON_EXE` must import klayout) |
 | `make ss-curves` | Regenerates `tests/cases/model/ss_curves.fit`, the logic bench's curves, from the model bench at ss |
 | `make tables` | Regenerates the gm/ID and inverter-delay tables in `tables/` with ngspice |
 | `make -C rtl lint synth` | Verilator lint of the logic, and a Yosys synthesis onto sky130_fd_sc_hd |
@@ -120,6 +144,7 @@ configuration in `signoff/`, and prints the open items.
 | `meas/` | C++ measurements (raw-file reader, edge timing, lock, linearity, jitter, spurs) and their tests |
 | `benches/` | Sign-off benches: command benches (`osc.sh`, `core.sh`, `pair.sh`, `pll.sh` with `pll/`, `logic.sh`, `rings.sh`) and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`) |
 | `tests/` | Cases the project wrote (`cases/`) and the planted faults (`faults/`, each a patch applied to a copy) |
+| `layout/` | The rings' layout script, the node-load sum and the picture writer |
 | `tables/` | Sizing tables and the decks that make them |
 | `signoff/` | The two sign-off configurations, the specification's locked limits and the open items |
-| `doc/` | Design review, design failures, the rings' floorplan, the pair-skew analysis and plots |
+| `doc/` | Design review, design failures, the rings' layout plan and node loads, the pair-skew analysis and plots |

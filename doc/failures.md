@@ -247,3 +247,35 @@ gate and junction load on A/C, tuned on the extracted rings.
 With the ring NMOS at L 0.15 the model bench's ISF run reads the rings at -93.8 dBc/Hz at 1 MHz at
 ss (the architecture's target is -99), and 600 MHz now sits in band 0. The jitter estimate is
 9.8 ps rms against 12 (met) and the 9 ps stretch goal (missed); the ring term alone is 9.4 ps.
+
+## Wiring loads of the first drawn rings
+The first drawing put every NMOS input above one node channel and its PMOS twin below it, all 54
+twins in one 92 um row. Each twin crossed the channel twice (gate and node stubs), and every node
+track ran the full 92 um. Magic's extraction gave 42 to 46 fF of wiring a node against the 18 fF of
+the floorplan, three quarters of it coupling to other ring nodes. On that extraction band 0 topped
+out at 569.7 MHz at ss (osc bench, against 600) and the core bench read pi_inl 2.63 LSB at ss
+(against 2.5) and pi_dnl 3.72 and 3.97 LSB at tt and ss, the regions spanning 40 to 45 degrees.
+The rings are now drawn as inverter-like twin columns on both sides of the channel, so that each
+twin reaches the channel with one stub a net and the tracks are half as long, and the lower twins
+cross on met3. That gives 28 to 34 fF a node, band 0 at 627 MHz at ss, and pi_inl 1.71 and 2.05 LSB
+at tt and ss with the spring then in use (6 and 2 units).
+
+## Ring order of the drawn rings
+On the second drawing the rings bench read 10.8 degrees at ff, with B/D 8 to 11 degrees early at
+vosc 1.2 V and 5 to 9 degrees late at 1.0 V at every corner. The spring sets the early side, and the
+1.0 V side hardly moves with it. Rings bench runs on the extraction, worst node at tt, ss and ff:
+
+| Spring, early and late units | Worst error (degrees) | Core bench |
+|---|---|---|
+| 6 and 2 | 10.77 (ff, 1.2 V) | pi_dnl 1.93 and 2.34 LSB at tt and ss |
+| 7 and 3 | 9.12 (tt, 1.0 V) | regions 43 to 47 degrees at tt and ss, pi_dnl 3.12 and 3.41 LSB |
+| 6 and 3 | 9.75 (tt, 1.0 V) | pi_dnl 2.97 and 3.26 LSB at tt and ss |
+| 5 and 3 | 10.23 (tt, 1.0 V) | not run |
+| 5 and 2 | 9.96 (ff, 1.2 V) | pi_dnl 2.28 and pi_inl 1.85 LSB at ss |
+| 4 and 2 | 9.93 (tt, 1.0 V) | not run |
+| 4 and 1 | 16.42 (ff, 1.2 V) | not run |
+
+Early and late followers of 3 and 4 um (spring 6 and 2, and 7 and 3) widen the regions but leave the
+B/D nodes late at every corner, 11 to 24 degrees, as on the schematic. The rings now run the 5 and 2
+unit spring, which holds the row with 0.04 degrees to spare. The order moves with vosc because the
+followers' pull falls with frequency while the wiring coupling does not.

@@ -41,4 +41,32 @@ every track's neighbours are 30 degrees away in phase, and grounded shields sit 
 
 ## Extracted node loads
 
-EXTRACTED_TABLE
+Magic's capacitance extraction (`make node-loads`, which runs `signoff extract` and sums the
+netlist with `layout/node_loads.py`) gives these wiring loads, beyond the device models' own
+capacitance:
+
+| Node | Total (fF) | To supplies (fF) | To other ring nodes (fF) | To tail and bias nets (fF) |
+|---|---|---|---|---|
+| a0 | 27.8 | 11.6 | 13.8 | 2.3 |
+| a1 | 31.4 | 9.5 | 19.8 | 2.1 |
+| a2 | 31.6 | 8.8 | 20.6 | 2.2 |
+| b0 | 33.0 | 8.9 | 20.3 | 3.7 |
+| b1 | 32.9 | 12.7 | 17.0 | 3.2 |
+| b2 | 33.2 | 8.7 | 21.3 | 3.2 |
+| c0 | 31.9 | 9.0 | 20.9 | 2.1 |
+| c1 | 33.6 | 8.8 | 22.4 | 2.4 |
+| c2 | 30.0 | 9.3 | 18.7 | 2.0 |
+| d0 | 31.4 | 8.6 | 19.3 | 3.5 |
+| d1 | 33.6 | 8.3 | 21.5 | 3.7 |
+| d2 | 31.4 | 8.6 | 19.1 | 3.7 |
+
+The twelve loads lie between 27.8 and 33.6 fF. The two outer tracks (a0, b1) have a grounded shield
+on one side instead of a ring node, so they carry more to the supplies and less to the other nodes.
+Most of each load is coupling to other ring nodes: about 4 fF to each neighbouring track, and 0.3 to
+2.6 fF to every node whose track its stubs cross. The floorplan before drawing estimated 18 fF a node
+from a 44 um channel track and its drops; the drawn tracks are 41 um long, but the stubs of nine
+twins a node cross up to thirteen other tracks, and that crossing load was not in the estimate.
+The first drawing, with every twin crossing the channel twice, gave 42 to 46 fF (Design failures,
+Wiring loads of the first drawn rings).
+
+The block is 47.6 by 105.0 um including the met3 straps, 5037 um2 by the sign-off's count.
