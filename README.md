@@ -97,18 +97,19 @@ model's.
 ![The drawn rings](doc/safiq_rings.png)
 
 `layout/safiq_rings.py` draws the four rings, their followers, the cross-coupled and the mode
-inverters from `spice/safiq_rings.spice` with gdstk: 47.6 by 105.0 um, 5037 um2. Each NMOS/PMOS
-twin is one inverter-like column, half of them above and half below a node channel of twelve
-met2 tracks with a shield each side, and the tails sit in rows of their own beyond (`doc/rings_floorplan.md`).
-`signoff run signoff/safiq_rings.toml` passes Magic's and the kit's KLayout DRC and netgen LVS on
-it, and `signoff sim` simulates Magic's capacitance extraction of it in every bench of both
-configurations. The extraction puts 27.8 to 33.6 fF of wiring on each ring node, against 18 fF
-estimated before drawing. The picture is made by `make picture` from the GDS.
+inverters from `spice/safiq_rings.spice` with gdstk: 47.6 by 107.7 um, 5167 um2 by the sign-off's
+count. Each NMOS/PMOS twin is one inverter-like column, half of them above and half below a node
+channel of twelve met2 tracks with a shield each side, and the tails sit in rows of their own
+beyond (`doc/rings_floorplan.md`). `signoff run signoff/safiq_rings.toml` passes Magic's and the
+kit's KLayout DRC and netgen LVS on it, and both configurations simulate Magic's capacitance
+extraction of it in every bench. The extraction puts 28.9 to 34.7 fF of wiring on each ring node,
+against 18 fF estimated before drawing. The picture is made by `make picture` from the GDS.
 
 Four planted faults, each a patch applied to a copy, must each fail a check: the band bank's bit 2
 wired to the band1 input (osc bench, band_overlap), C2 entered ten times too large (model bench,
 phase_margin), an inverted compare in band search (model bench, lock_time) and a follower of the
-rings drawn with source and drain swapped (LVS of `safiq_rings`, which finds two ring nodes shorted).
+rings drawn with source and drain swapped (LVS of `safiq_rings`, which finds the follower's two tail
+nets merged with each other).
 
 ## Set-up and commands
 

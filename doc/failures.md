@@ -258,7 +258,8 @@ out at 569.7 MHz at ss (osc bench, against 600) and the core bench read pi_inl 2
 The rings are now drawn as inverter-like twin columns on both sides of the channel, so that each
 twin reaches the channel with one stub a net and the tracks are half as long, and the lower twins
 cross on met3. That gives 28 to 34 fF a node, band 0 at 627 MHz at ss, and pi_inl 1.71 and 2.05 LSB
-at tt and ss with the spring then in use (6 and 2 units).
+at tt and ss with the spring then in use (6 and 2 units). The ring devices have since been made
+15 % wider (next note), and the loads are now 29 to 35 fF.
 
 ## Ring order of the drawn rings
 On the second drawing the rings bench read 10.8 degrees at ff, with B/D 8 to 11 degrees early at
@@ -276,6 +277,31 @@ vosc 1.2 V and 5 to 9 degrees late at 1.0 V at every corner. The spring sets the
 | 4 and 1 | 16.42 (ff, 1.2 V) | not run |
 
 Early and late followers of 3 and 4 um (spring 6 and 2, and 7 and 3) widen the regions but leave the
-B/D nodes late at every corner, 11 to 24 degrees, as on the schematic. The rings now run the 5 and 2
-unit spring, which holds the row with 0.04 degrees to spare. The order moves with vosc because the
+B/D nodes late at every corner, 11 to 24 degrees, as on the schematic. These runs had the ring
+devices at 4 and 5 um. The rings now run the 5 and 2 unit spring, which held the row with 0.04 degrees
+to spare, and with the wider ring devices of the next note the worst node reads 9.90 degrees (ff). The order moves with vosc because the
 followers' pull falls with frequency while the wiring coupling does not.
+
+## Band 0 short of the high preset at ss
+With the second drawing and the 5 and 2 unit spring the model bench at ss found no lock at 600 MHz:
+the band search counts each band at the high preset (1.454 V at ss, below the window's top of 1.51 V),
+and band 0 gave 597 MHz there, so cal_fail rose and lock_time read 80 us against 25. The same run
+put the jitter estimate at 12.1 ps against 12 (the rings 11.8 ps of it, at -92.4 dBc/Hz at 1 MHz).
+The ring inverters are now 15 % wider (NMOS 4.6 um, PMOS 5.75 um): band 0 at ss gives 572 MHz at the
+middle preset and 686 MHz at the window's top (osc bench). Devices 10 % wider reached 668 MHz but
+put the rings bench at 10.2 degrees at ff.
+
+## Grid at the window's bottom at tt
+With the spring of 5 and 2 units and the 15 % wider ring devices, the osc bench at tt finds B/D 10.2
+to 11.2 degrees late at mid code at the window's bottom (0.6 vdd) in bands 1 to 7, over its
+10-degree grid limit. The lowest point that holds the grid is then band 7's middle, 418.2 MHz, and
+range_low is missed (limit 400). This is the 1.0 V side of the ring-order spread in the note above.
+Attempts, osc bench at tt and rings bench at tt, ss and ff:
+- Spring of 6 and 2 units: range_low 354.2 MHz (band 2's bottom holds at 9.9 degrees), but the rings
+  bench reads 10.37 degrees at ff.
+- Floors of two cells late and two early in the DAC, which moves mid code early: range_low 354.2 MHz,
+  rings bench 10.25 degrees at ff.
+- A copy of each end node track beside the other end of the channel, so that a0 and b1 also see a
+  neighbour 30 degrees away on both sides: the rings bench read 10.2 degrees at tt and 11.9 at ff,
+  and a0 and b1 carried 40 and 45 fF. Not run on the osc bench.
+The rings keep the spring of 5 and 2 units, which meets rings_order, and range_low stays open.

@@ -47,20 +47,20 @@ capacitance:
 
 | Node | Total (fF) | To supplies (fF) | To other ring nodes (fF) | To tail and bias nets (fF) |
 |---|---|---|---|---|
-| a0 | 27.8 | 11.6 | 13.8 | 2.3 |
-| a1 | 31.4 | 9.5 | 19.8 | 2.1 |
-| a2 | 31.6 | 8.8 | 20.6 | 2.2 |
-| b0 | 33.0 | 8.9 | 20.3 | 3.7 |
-| b1 | 32.9 | 12.7 | 17.0 | 3.2 |
-| b2 | 33.2 | 8.7 | 21.3 | 3.2 |
-| c0 | 31.9 | 9.0 | 20.9 | 2.1 |
-| c1 | 33.6 | 8.8 | 22.4 | 2.4 |
-| c2 | 30.0 | 9.3 | 18.7 | 2.0 |
-| d0 | 31.4 | 8.6 | 19.3 | 3.5 |
-| d1 | 33.6 | 8.3 | 21.5 | 3.7 |
-| d2 | 31.4 | 8.6 | 19.1 | 3.7 |
+| a0 | 28.9 | 12.3 | 14.1 | 2.5 |
+| a1 | 32.4 | 10.3 | 20.0 | 2.1 |
+| a2 | 32.7 | 9.5 | 20.9 | 2.4 |
+| b0 | 34.0 | 9.5 | 20.6 | 3.9 |
+| b1 | 33.9 | 13.3 | 17.3 | 3.3 |
+| b2 | 34.2 | 9.3 | 21.6 | 3.3 |
+| c0 | 33.0 | 9.7 | 21.2 | 2.1 |
+| c1 | 34.7 | 9.5 | 22.7 | 2.5 |
+| c2 | 31.1 | 10.0 | 19.0 | 2.0 |
+| d0 | 32.4 | 9.2 | 19.6 | 3.6 |
+| d1 | 34.7 | 8.9 | 21.9 | 3.9 |
+| d2 | 32.4 | 9.1 | 19.4 | 3.8 |
 
-The twelve loads lie between 27.8 and 33.6 fF. The two outer tracks (a0, b1) have a grounded shield
+The twelve loads lie between 28.9 and 34.7 fF. The two outer tracks (a0, b1) have a grounded shield
 on one side instead of a ring node, so they carry more to the supplies and less to the other nodes.
 Most of each load is coupling to other ring nodes: about 4 fF to each neighbouring track, and 0.3 to
 2.6 fF to every node whose track its stubs cross. The floorplan before drawing estimated 18 fF a node
@@ -69,4 +69,4 @@ twins a node cross up to thirteen other tracks, and that crossing load was not i
 The first drawing, with every twin crossing the channel twice, gave 42 to 46 fF (Design failures,
 Wiring loads of the first drawn rings).
 
-The block is 47.6 by 105.0 um including the met3 straps, 5037 um2 by the sign-off's count.
+The block is 47.6 by 107.7 um including the met3 straps.
