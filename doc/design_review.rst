@@ -37,12 +37,12 @@ project's pending list with its reason.
      - Blocks jitter
      - Ring target -99 dBc/Hz at 1 MHz at ss; every term through the loop's transfer.
      - Model bench at ss: ring ISF from charge kicks and .noise of pump, regulator, R1 and bias,
-       each term printed; a unit test integrates a -92 dBc/Hz profile through a known loop. Met against 12 ps: 9.8 ps at ss, the rings 9.4 ps of it at -93.8 dBc/Hz at 1 MHz, above the -99 target (open, see the failure notes).
+       each term printed; a unit test integrates a -92 dBc/Hz profile through a known loop. Met against 12 ps: 9.7 ps at ss with the extracted rings, the rings 9.3 ps of it at -93.9 dBc/Hz at 1 MHz, above the -99 target (open, see the failure notes).
    * - R4
      - A coarse boundary step spends span error and INL together (S = 50 degrees gives DNL 1.8).
      - Blocks pi_dnl, pi_monotonic
      - Budget (11/12)|S - 60| + |e(11) - e(0)| at most 4 degrees.
-     - Core bench spans and boundary steps at tt, ss and ff. Open: regions span 44 to 52 degrees, boundary steps 13 to 20 degrees (B1).
+     - Core bench spans and boundary steps at tt, ss and ff. Open: with the extracted rings the regions span 41 to 57 degrees and the boundary steps are 7 to 23 degrees (B1).
    * - R5
      - Followers between nodes 30 degrees apart never leave their dead zone.
      - Blocks pi_dnl, pair_skew
@@ -143,7 +143,7 @@ project's pending list with its reason.
      - Blocks pi_dnl
      - Early and late follower groups stronger against the fixed couplings, floors reconsidered,
        every region 58 to 62 degrees at every corner.
-     - Core bench: each region's span and the six boundary steps at tt, ss and ff. Open: 44 to 45 degrees at ss, 49 to 52 at tt, 49 to 50 at ff; the attempts are in the design failures ("Fine span lost to the faster ring").
+     - Core bench: each region's span and the six boundary steps at tt, ss and ff. Open: with the extracted rings 51 to 54 degrees at tt, 41 to 45 at ss, 55 to 57 at ff; the attempts are in the design failures ("Fine span lost to the faster ring", "Ring order of the drawn rings").
    * - B2
      - B and D ran 31 degrees late at mid code in the loop, because only the B/D nodes carried the
        data-mux inputs and their flops' clocks.
@@ -151,7 +151,7 @@ project's pending list with its reason.
      - Every ring node carries two mux inputs and two tap inverters; the retiming flops hang on the
        tap inverters, and the clock-lane taps carry their gates as dummies.
      - The loop and core benches print a0 to b0 at mid code; the rings bench holds the twelve-node
-       order (rings_order). a0 to b0 at mid code 88.9, 94.6 and 79.0 degrees at tt, ss and ff (core bench); open at ff. rings_order 7.1, 9.0 and 7.6 degrees.
+       order (rings_order). With the extracted rings a0 to b0 at mid code is 90.6, 92.2 and 84.9 degrees at tt, ss and ff (core bench), open at ff; rings_order 9.27, 9.43 and 9.90 degrees on the drawn block. The drawn node tracks are all the same length, and the twelve wiring loads lie between 28.9 and 34.7 fF.
    * - B3
      - The data mux's inputs differed by about 190 ps.
      - Blocks pi_inl
@@ -169,14 +169,14 @@ project's pending list with its reason.
      - Equal charge injection on both sides of the pump and matched up and down timing, static
        offset at most 30 ps at every corner.
      - Pump bench: net charge per cycle at zero phase error at the window's ends; loop bench's
-       static offset at every corner. Met: static offset 4.9, 22.8 and -7.2 ps at tt, ss and ff; pump offset 18.1, 14.3 and 24.5 ps worst over the window.
+       static offset at every corner. Met: static offset 4.8, 23.8 and -7.0 ps at tt, ss and ff with the extracted rings; pump offset 18.1, 14.3 and 24.5 ps worst over the window.
    * - B6
      - The whole transistor loop took up to 39 CPU minutes a corner.
      - Risks the CI time
      - The two-run loop: a settling run with the oscillator and dividers fitted at the corner, an
        open-loop secant on the whole top, ten transistor cycles from lock after a reference step,
        and the ripple run in lock. Every bench prints its CPU time.
-     - Loop bench at tt, ss and ff. Built: 26.2, 20.4 and 30.4 CPU minutes at tt, ss and ff, over the 25 planned at tt and ff (open).
+     - Loop bench at tt, ss and ff. Built: 25.2, 16.8 and 27.7 CPU minutes at tt, ss and ff with the extracted rings, over the 25 planned at tt and ff (open).
    * - B7
      - The PFD was two dynamic precharge flops, not the NAND-based detector that the specification
        names.
@@ -189,14 +189,15 @@ project's pending list with its reason.
      - A feed-forward sink: a native device of the pass device's length with its gate coupled to
        vdd takes out the current that the pass device's gds lets through.
      - Regulator bench (vosc over vdd at 10 MHz) and the loop bench's ripple run at tt, ss and ff,
-       with the onset window printed. Met: 14.4, 10.6 and 9.0 ps peak to peak against 40, read after a 500 ns onset.
+       with the onset window printed. Met: 9.4, 8.2 and 24.8 ps peak to peak against 40 with the extracted rings, read after a 500 ns onset.
    * - B9
      - The band bank spanned only 1.24 to 1.35 x, too narrow for the corner spread.
      - Blocks range_low, range_high
-     - Caps of 11, 24 and 50 fF a node (about 2 x), the rings' wire loads from a floorplan of the
-       block ("Rings floorplan and node wire loads").
-     - Osc bench range and overlap rows at tt, ss and ff on the schematic; re-centred on the
-       extracted ring when it is drawn. Met on the schematic: bank of 11, 24 and 50 fF a node; range 223 to 917 MHz at tt, 170 to 698 at ss, 336 to 1040 at ff.
+     - Caps of 11, 24 and 50 fF a node (about 2 x), sized against the rings' wire loads from a
+       floorplan; the drawn rings' extracted loads are in "Rings layout and node wire loads".
+     - Osc bench range and overlap rows at tt, ss and ff. Bank of 11, 24 and 50 fF a node. With the
+       extracted rings and 15 % wider ring devices the range is 418 to 901 MHz at tt (open at the bottom, where
+       the grid fails, see range_low), 279 to 686 at ss and 375 to 1058 at ff; the smallest overlap is 9.4 %.
    * - F1
      - A preset from the oscillator deck ran the first loop 1.2 % fast, so the transistor run would
        not start in lock.

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Draws the SAFIQ four-ring core (safiq_rings) from its schematic: python3 layout/safiq_rings.py OUT.gds"""
-import re
 import sys
 from pathlib import Path
 
@@ -24,12 +23,11 @@ GRID = 0.005
 CUT = 0.17            # licon and mcon
 CUT_PITCH = 0.36      # mcon spacing 0.19 sets it
 STRIP = 0.29          # source or drain strip: 0.06 + licon + 0.06 to the gate
-STUB = 0.26           # met1 stub over a strip, wide enough for via1's enclosure
 TRACK = 0.26          # met2 track
 PITCH = 0.6           # track pitch; 0.34 between node tracks keeps their coupling down
-TWIN_GAP = 0.33     # over the 0.27 diffusion spacing, so that two met3 stubs fit in each twin
-TAIL_GAP = 0.3
-TAIL_FINGER = 12.0   # tallest tail finger; taller ones put the far end of a tail over 15 um from its tap
+TWIN_GAP = 0.33       # over the 0.27 diffusion spacing, so that two met3 stubs fit in each twin
+TAIL_GAP = 0.3        # diffusion spacing between tails
+TAIL_FINGER = 12.0    # tallest tail finger; taller ones put the far end of a tail over 15 um from its tap
 
 cell = gdstk.Cell("safiq_rings")
 
@@ -348,13 +346,12 @@ def main(out):
                     lvt_runs[-1] = (lvt_runs[-1][0], right, max(lvt_runs[-1][2], n_dev["w"]))
                 else:
                     lvt_runs.append((x, right, n_dev["w"]))
-        side_end = max(x_twin, x_low, x_high)
-        extents.append((row, low_tails, high_tails, side_end, lvt_runs))
-        x_end = max(x_end, side_end)
+        extents.append((row, low_tails, high_tails, lvt_runs))
+        x_end = max(x_end, x_twin, x_low, x_high)
 
     # Wells, implants, threshold layers and taps of each side
     x_min = -0.6
-    for row, low_tails, high_tails, side_end, lvt_runs in extents:
+    for row, low_tails, high_tails, lvt_runs in extents:
         y = row.y
         row.box("nsdm", x_min, -0.125, x_end, wn + 0.125)
         row.box("psdm", x_min, vp - 0.125, x_end, vp + wp + 0.125)

@@ -30,47 +30,50 @@ Embedded Phase-Interpolator in 16nm FinFET", Sections III and IV. Synthesisable 
 
 The rings (`safiq_rings`) are drawn by `layout/safiq_rings.py` and every bench simulates Magic's
 capacitance extraction of them; every other block is its schematic with estimated wire loads. Each
-figure names its bench and was made by `signoff sim signoff/safiq.toml BENCH --corner C` (the rings
-row by the `safiq_rings` configuration) on the design as committed, one run a bench and corner,
-2026-12-21. The Source column says whether a figure comes from transistors with the extracted rings
-or from the C++ model fitted by that corner's transistor runs. A row marked open stands in
+figure names its bench and was made by `signoff run signoff/safiq.toml` and `signoff run
+signoff/safiq_rings.toml` in `.ci/run` on a clean clone of the design as committed, 2026-12-21. The
+Source column says whether a figure comes from transistors with the extracted rings or from the C++
+model fitted by that corner's transistor runs. A row marked open stands in
 `signoff/pending` with its reason. Corners: tt 1.8 V 27 C, ss 1.71 V 125 C with high R and C, ff
 1.89 V -40 C with low R and C.
 
-| Row | Figure | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|---|
-| range_low | osc.fmin_mhz | at most 400 | 222.8 | 169.9 | 336.1 | osc |
-| range_high | osc.fmax_mhz | at least 600 | 917.1 | 697.7 | 1040.1 | osc |
-| band_overlap | osc.overlap_min_pct | at least 3 | 85.5 | 71.1 | 52.1 | osc |
-| quadrature | osc.quadrature_error_deg | at most 5 | 0.016 | 0.019 | 0.016 | osc |
-| pi_monotonic | core.pi_monotonic | 1 | 1 | 1 | 1 | core |
-| pi_dnl | core.pi_dnl_lsb | at most 1 | 2.01 (open) | 2.98 (open) | 2.09 (open) | core |
-| pi_inl | core.pi_inl_lsb | at most 2.5 | 1.44 | 1.64 | 1.92 | core |
-| pair_skew | pair.skew_deg, 20 samples, mean +/- 3 sigma | -4 to 4 | -15.0 to 17.1 (open; mean 1.05, sigma 5.36) | | | pair |
-| lock_typical | loop.lock_error_ps | at most 100 | 5.5 | | | loop |
-| lock_corners | loop.lock_error_ps | at most 100 | 5.5 | 24.1 | 7.2 | loop |
-| supply_jitter | loop.supply_jitter_pp_ps | at most 40 | 14.4 | 10.6 | 9.0 | loop |
-| power | loop.power_mw | at most 14 | 4.91 | | | loop |
-| model_agreement | loop.model_error_pct | at most 20 | 4.1 | 4.3 | 7.6 | loop |
-| ref_spur (stretch) | loop.ref_spur_dbc | at most -35 | -71.0 | -86.5 | -62.2 | loop |
-| phase_margin | model.phase_margin_deg | at least 55 | 60.8 | 60.0 | 60.8 | model |
-| lock_time | model.lock_time_us | at most 25 | 21.6 | 23.1 | 21.6 | model |
-| jitter | model.jitter_rms_ps (estimate) | at most 12 | | 9.8 | | model |
-| jitter_stretch (stretch) | model.jitter_rms_ps (estimate) | at most 9 | | 9.8 (missed) | | model |
-| logic_bench | logic.failures | 0 | 1 (open) | | | logic |
-| logic_scenarios | logic.scenarios | at least 6 | 10 | | | logic |
-| calibration_flag | logic.unreachable_flagged | 1 | 1 | | | logic |
-| reset_unknowns | logic.reset_unknown_outputs | 0 | 0 | | | logic |
-| flow_setup, flow_hold, flow_derate, flow_violations | flow.* | | not built (open) | | | flow |
-| rings_order (safiq_rings) | rings.phase_error_deg | at most 10 | 7.07 | 9.01 | 7.56 | rings |
+| Row | Figure | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| range_low | osc.fmin_mhz | at most 400 | 418.2 (open) | 278.6 | 374.7 | osc | transistors, extracted rings |
+| range_high | osc.fmax_mhz | at least 600 | 901.2 | 686.5 | 1057.6 | osc | transistors, extracted rings |
+| band_overlap | osc.overlap_min_pct | at least 3 | 10.8 | 9.4 | 51.1 | osc | transistors, extracted rings |
+| quadrature | osc.quadrature_error_deg | at most 5 | 3.06 | 3.00 | 2.61 | osc | transistors, extracted rings |
+| pi_monotonic | core.pi_monotonic | 1 | 1 | 1 | 1 | core | transistors, extracted rings |
+| pi_dnl | core.pi_dnl_lsb | at most 1 | 1.94 (open) | 3.65 (open) | 1.14 (open) | core | transistors, extracted rings |
+| pi_inl | core.pi_inl_lsb | at most 2.5 | 1.64 | 2.49 | 1.70 | core | transistors, extracted rings |
+| pair_skew | pair.skew_deg, 20 samples, mean +/- 3 sigma | -4 to 4 | -23.6 to 18.3 (open; mean -2.63, sigma 6.98) | | | pair | transistors, extracted rings |
+| lock_typical | loop.lock_error_ps | at most 100 | 5.2 | | | loop | transistors, extracted rings |
+| lock_corners | loop.lock_error_ps | at most 100 | 5.2 | 24.8 | 7.1 | loop | transistors, extracted rings |
+| supply_jitter | loop.supply_jitter_pp_ps | at most 40 | 9.4 | 8.2 | 24.8 | loop | transistors, extracted rings |
+| power | loop.power_mw | at most 14 | 5.11 | | | loop | transistors, extracted rings |
+| model_agreement | loop.model_error_pct | at most 20 | 3.5 | 4.3 | 6.1 | loop | model against transistors |
+| ref_spur (stretch) | loop.ref_spur_dbc | at most -35 | -71.2 | -76.4 | -57.9 | loop | transistors, extracted rings |
+| phase_margin | model.phase_margin_deg | at least 55 | 60.3 | 59.4 | 60.5 | model | model |
+| lock_time | model.lock_time_us | at most 25 | 21.6 | 23.1 | 21.6 | model | model |
+| jitter | model.jitter_rms_ps (estimate) | at most 12 | | 9.7 | | model | model |
+| jitter_stretch (stretch) | model.jitter_rms_ps (estimate) | at most 9 | | 9.7 (missed) | | model | model |
+| logic_bench | logic.failures | 0 | 1 (open) | | | logic | RTL around the model |
+| logic_scenarios | logic.scenarios | at least 6 | 10 | | | logic | RTL around the model |
+| calibration_flag | logic.unreachable_flagged | 1 | 1 | | | logic | RTL around the model |
+| reset_unknowns | logic.reset_unknown_outputs | 0 | 0 | | | logic | RTL (Icarus) |
+| flow_setup, flow_hold, flow_derate, flow_violations | flow.* | | not built (open) | | | flow | |
+| rings_order (safiq_rings) | rings.phase_error_deg | at most 10 | 9.27 | 9.43 | 9.90 | rings | transistors, extracted rings |
 
-The logic rows run without corners (RTL around the model on the ss curves, and the Icarus reset
-test). The jitter estimate at ss is the root sum of the rings (9.4 ps, from charge kicks, the rings
-at -93.8 dBc/Hz at 1 MHz), R1 (2.0 ps), vosc (1.4 ps), bias (1.1 ps) and pump (0.7 ps) through the
-loop's transfer. The logic bench's one miss is its relock scenario: after the oscillator drops by
-25 % in lock, 600 MHz lies beyond band 0 at ss, so the new search raises cal_fail instead of locking.
+The logic rows run without corners (RTL around the model on the ss curves of the extracted rings,
+and the Icarus reset test). The jitter estimate at ss is the root sum of the rings (9.3 ps, from
+charge kicks, the rings at -93.9 dBc/Hz at 1 MHz), R1 (2.0 ps), vosc (1.4 ps), bias (1.1 ps) and
+pump (0.7 ps) through the loop's transfer. The logic bench's one miss is its relock scenario: after
+the oscillator drops by 25 % in lock, 600 MHz lies beyond band 0 at ss, so the new search raises
+cal_fail instead of locking. range_low is open at tt because the B/D nodes run 10 to 11 degrees late
+at the window's bottom there, so the osc bench counts band 7 only from its middle.
 
-Block figures from the deck benches and the loop bench:
+Block figures from the deck benches (schematic blocks, no rings in them), the core bench and the
+loop bench (both with the extracted rings):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -81,16 +84,33 @@ Block figures from the deck benches and the loop bench:
 | Pump static offset, worst over the window (ps) | 18.1 | 14.3 | 24.5 | pump |
 | Regulator rejection at 10 MHz, mid / top of the window (dB) | -34.1 / -29.5 | -30.8 / -26.7 | -40.8 / -35.8 | ldo |
 | Filter preset settling, slowest tap (ns) | 766 | 793 | 627 | ldo |
-| Static phase offset in lock (ps, at most 30) | 4.9 | 22.8 | -7.2 | loop |
-| a0 to b0 at mid code in the core bench (degrees) | 88.9 | 94.6 | 79.0 | core |
-| Coarse region span (degrees, 58 to 62 planned) | 49.3 to 51.6 | 44.1 to 45.0 | 48.6 to 49.8 | core |
+| Static phase offset in lock (ps, at most 30) | 4.8 | 23.8 | -7.0 | loop |
+| a0 to b0 at mid code in the core bench (degrees) | 90.6 | 92.2 | 84.9 | core |
+| Coarse region span (degrees, 58 to 62 planned) | 50.5 to 53.8 | 41.3 to 45.0 | 55.1 to 56.9 | core |
+| Band chosen for 600 MHz (core bench) | 2 | 0 | 7 | core |
 
-CPU time of each bench a corner (seconds): osc 610, 598 and 671; core 687, 574 and 777; model 352,
-730 and 649; loop 1571, 1223 and 1825 (26.2, 20.4 and 30.4 minutes, over the 25 planned at tt and ff); pair 165 to 235 a sample at tt; rings 35, 34 and 34; logic about 2.
+Each band of the extracted oscillator at the window's bottom (0.6 vdd), middle preset (0.78 vdd) and
+top (vdd - 0.2 V) of vctrl, from the osc bench, and its mean gain over the window:
 
-`doc/lock_tt.png` (made by `make lock`) shows the loop bench at tt: the settling run's PFD error
-after the 1 ns reference offset, and the ten transistor cycles after the reference step beside the
-model's.
+| Band | tt: bottom / middle / top (MHz), gain (MHz/V) | ss | ff |
+|---|---|---|---|
+| 0 | 437 / 739 / 901, 893 | 352 / 572 / 686, 690 | 643 / 1058 / 1286, 1155 |
+| 1 | 395 / 674 / 824, 825 | 314 / 514 / 619, 630 | 592 / 979 / 1194, 1082 |
+| 2 | 354 / 609 / 747, 755 | 279 / 459 / 555, 571 | 537 / 895 / 1094, 1002 |
+| 3 | 326 / 564 / 693, 706 | 254 / 420 / 509, 527 | 500 / 838 / 1027, 946 |
+| 4 | 292 / 509 / 629, 648 | 227 / 378 / 460, 480 | 450 / 762 / 935, 873 |
+| 5 | 273 / 477 / 591, 612 | 210 / 351 / 427, 448 | 424 / 721 / 886, 831 |
+| 6 | 252 / 443 / 550, 572 | 194 / 324 / 395, 416 | 395 / 675 / 830, 783 |
+| 7 | 238 / 418 / 520, 543 | 182 / 304 / 371, 391 | 375 / 644 / 792, 750 |
+
+CPU time of each bench a corner in the same run (seconds): osc 506, 442 and 476; core 510, 382 and
+626; model 346, 625 and 562; loop 1510, 1008 and 1660 (25.2, 16.8 and 27.7 minutes, over the 25
+planned at tt and ff); pair 102 to 209 a sample at tt; rings 37, 35 and 37; logic about 2.
+
+`doc/lock_tt.png` shows the loop bench at tt: the settling run's PFD error after the 1 ns reference
+offset, and the ten transistor cycles after the reference step beside the model's. `make lock` runs
+the bench and draws it; the committed picture was drawn by the same plot script
+(`benches/lock_plot.gp`) from the loop folder of the run above.
 
 ## Layout
 

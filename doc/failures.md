@@ -247,6 +247,7 @@ gate and junction load on A/C, tuned on the extracted rings.
 With the ring NMOS at L 0.15 the model bench's ISF run reads the rings at -93.8 dBc/Hz at 1 MHz at
 ss (the architecture's target is -99), and 600 MHz now sits in band 0. The jitter estimate is
 9.8 ps rms against 12 (met) and the 9 ps stretch goal (missed); the ring term alone is 9.4 ps.
+With the drawn rings (extracted) the model bench reads 9.7 ps, the rings 9.3 ps at -93.9 dBc/Hz.
 
 ## Wiring loads of the first drawn rings
 The first drawing put every NMOS input above one node channel and its PMOS twin below it, all 54
