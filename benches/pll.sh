@@ -10,8 +10,11 @@ start_cpu=$(cpu_seconds)
 fit=$work/safiq_$corner.fit
 
 # The model carries the Verilated logic, so it is rebuilt whenever rtl/ changes (make finds it up to
-# date after 'make all')
-make -s -C "$root/model" all > "$work/model_build.log" 2>&1 || fail "model build failed, see $work/model_build.log"
+# date after 'make all'). The corners of a run share the tree, so the first one builds while the
+# others wait on the lock.
+mkdir -p "$root/model/build"
+flock "$root/model/build/.lock" make -s -C "$root/model" all > "$work/model_build.log" 2>&1 ||
+  fail "model build failed, see $work/model_build.log"
 
 benches/pll/fits.sh "$mode" "$fit"
 

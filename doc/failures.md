@@ -306,3 +306,10 @@ Attempts, osc bench at tt and rings bench at tt, ss and ff:
   neighbour 30 degrees away on both sides: the rings bench read 10.2 degrees at tt and 11.9 at ff,
   and a0 and b1 carried 40 and 45 fF. Not run on the osc bench.
 The rings keep the spring of 5 and 2 units, which meets rings_order, and range_low stays open.
+
+## Fault run lost to a parallel model build
+In one CI run the band-search fault was not counted as caught: its patch changes rtl/, so the model
+bench at tt, ss and ff each rebuilt the Verilated model in the same copy at the same time, and the
+tt build failed on the other builds' files. lock_time read 80 us at ss and ff, but the tt run gave
+no value. The bench now takes a lock round the model build, so one corner builds and the others
+find it up to date.
