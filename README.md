@@ -105,8 +105,8 @@ top (vdd - 0.2 V) of vctrl, from the osc bench, and its mean gain over the windo
 
 CPU time of each bench a corner in the same run (seconds): osc 506, 442 and 476; core 510, 382 and
 626; model 346, 625 and 562; loop 1510, 1008 and 1660 (25.2, 16.8 and 27.7 minutes, over the 25
-planned at tt and ff); pair 102 to 209 a sample at tt; logic about 2. The rings bench took 48, 49 and 45
-seconds at tt, ss and ff in a run of its own configuration.
+planned at tt and ff); pair 102 to 209 a sample at tt; rings 33, 36 and 36 (its own configuration's
+run in the same CI); logic about 2.
 
 `doc/lock_tt.png` shows the loop bench at tt: the settling run's PFD error after the 1 ns reference
 offset, and the ten transistor cycles after the reference step beside the model's. `make lock` runs
