@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all layout picture node-loads models meas model test check lock pair-sigma ss-curves clean
+.PHONY: all layout picture node-loads models meas model test check lock pair-sigma ss-curves crossings datasheet clean
 
 all: models meas model layout
 
@@ -55,6 +55,23 @@ ss-curves: all
 	  echo "# Do not edit; rerun the target after a change to the blocks."; cat $(SS_FIT); } \
 	  > build/ss_curves.fit
 	mv build/ss_curves.fit tests/cases/model/ss_curves.fit
+
+# Each block's shortest bench at the crossings, and the band-drift corners for the oscillator (outside CI)
+CROSSINGS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+DRIFT := tt,tt_hot_low,tt_cold_high,ss,ss_cold_high,ff
+JOBS ?= 3
+crossings: all
+	@mkdir -p build/crossings
+	-signoff sim crossings/safiq_crossings.toml pfd pump ldo mux rings core model --corner $(CROSSINGS) \
+	  -j $(JOBS) --out build/crossings/blocks | tee build/crossings/blocks.txt
+	-signoff sim crossings/safiq_crossings.toml osc --corner $(CROSSINGS),$(DRIFT) \
+	  -j $(JOBS) --out build/crossings/osc | tee build/crossings/osc.txt
+	$(PYTHON) crossings/report.py build/crossings > doc/crossings_table.md
+
+# Datasheet and its plots from a sign-off run's folders (SIGNOFF_OUT holds safiq/ and safiq_rings/)
+SIGNOFF_OUT ?= build/signoff
+datasheet: meas model
+	$(PYTHON) datasheet/datasheet.py $(SIGNOFF_OUT)
 
 # Picture of the drawn rings for the README (generated; committed)
 picture: layout

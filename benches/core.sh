@@ -240,6 +240,9 @@ echo "start_a0_c0_deg = $start_c0"
 echo "start_a0_b0_deg = $start_b0"
 echo "a0_b0_deg = $middle_b0"
 
+# Read window of every code, for the datasheet's coarse-step plot
+for code in $(seq 0 $(( codes - 1 ))); do echo "$code ${read_from[$code]} ${read_to[$code]}"; done > code_windows.txt
+
 # Phase of every code, dat_p against clk_p, and the data pair's error at each code
 : > phases.txt
 worst_pair=0

@@ -405,14 +405,17 @@ void phase_steps(Checks& checks, const Fit& fit)
     checks.check(jumps == 0, "one unit a cycle away from boundaries", std::to_string(jumps) + " jumps");
 }
 
-// A frequency jump drops lock and a new search locks again
-void relock(Checks& checks, const Fit& fit)
+// A frequency jump drops lock and a new search locks again. At 600 MHz the 25 % drop asks band 0
+// for 800 MHz on its own curve, beyond the slow curves' reach; at 400 MHz faster bands are left.
+void relock(Checks& checks, const Fit& fit, const std::string& name, int m)
 {
-    checks.scenario("relock", "loss of lock after the oscillator drops 25 %, then a new search");
+    const double scale = 0.75;
+    checks.scenario(name, "loss of lock at " + std::to_string(100 * m) +
+                              " MHz after the oscillator drops 25 %, then a new search");
     double jumped_at = -1, lost_at = -1, searched_at = -1;
-    Run run = cold_run(fit, 6, 1.0, 110e-6, 0, [&](Pll& pll, const CycleRecord& cycle, const Run& so_far) {
+    Run run = cold_run(fit, m, 1.0, 110e-6, 0, [&](Pll& pll, const CycleRecord& cycle, const Run& so_far) {
         if (jumped_at < 0 && so_far.locked && cycle.time - pll.released_at() - so_far.lock_time > 2e-6) {
-            pll.loop().set_curve_scale(0.75);
+            pll.loop().set_curve_scale(scale);
             jumped_at = cycle.time;
         }
         if (jumped_at < 0)
@@ -422,9 +425,9 @@ void relock(Checks& checks, const Fit& fit)
         if (lost_at >= 0 && searched_at < 0 && cycle.outputs.preset)
             searched_at = cycle.time;
     });
-    checks.figure("relock_lost_after_us", lost_at < 0 ? -1 : 1e6 * (lost_at - jumped_at));
-    checks.figure("relock_band", run.last.band);
-    checks.figure("relock_vctrl_v", run.vctrl);
+    checks.figure(name + "_lost_after_us", lost_at < 0 ? -1 : 1e6 * (lost_at - jumped_at));
+    checks.figure(name + "_band", run.last.band);
+    checks.figure(name + "_vctrl_v", run.vctrl);
     checks.check(jumped_at >= 0, "locks before the jump");
     checks.check(lost_at >= 0, "lock flag drops after the jump");
     checks.check(searched_at >= 0, "a new search starts");
@@ -477,7 +480,8 @@ int main(int argc, char** argv)
         guarded([&] { supply_drift(checks, fit); });
         guarded([&] { gain_count(checks, fit); });
         guarded([&] { phase_steps(checks, fit); });
-        guarded([&] { relock(checks, fit); });
+        guarded([&] { relock(checks, fit, "relock", 6); });
+        guarded([&] { relock(checks, fit, "relock_400", 4); });
         guarded([&] { lock_times(checks, fit); });
 
         for (const std::string& miss : checks.misses())

@@ -23,6 +23,7 @@ const char* usage =
     "  safiq_model FIT_FILE\n"
     "  safiq_model step FIT_FILE --band B --icp C --m M --step-s T --cycles K\n"
     "              [--freq-error-pct E]\n"
+    "  safiq_model spectrum FIT_FILE --band B --icp C --m M\n"
     "\n"
     "The first form runs a cold start through the Verilated logic at M = 4, 5 and 6 and prints\n"
     "the lock times, the phase margins in the bands and icp codes that the logic chose, and,\n"
@@ -32,6 +33,9 @@ const char* usage =
     "step starts in lock with the oscillator E percent off N x ref_hz, delays the reference by\n"
     "T from the first reference edge on, and prints the PFD error (fb minus reference) at the\n"
     "next K reference edges. The controls are held, so the logic takes no part.\n"
+    "\n"
+    "spectrum prints the output phase noise of each source in lock at M x 2 x ref_hz, in dBc/Hz\n"
+    "(single sideband), from 10 kHz to 100 MHz: the same estimate as the jitter figures.\n"
     "\n"
     "The fit-file format is in model/README.md.\n";
 
@@ -164,17 +168,14 @@ int whole_option(const std::map<std::string, std::string>& options, const std::s
     return static_cast<int>(value);
 }
 
-int run_step(const std::vector<std::string>& arguments)
+std::map<std::string, std::string> read_options(const std::vector<std::string>& arguments,
+                                                const std::vector<std::string>& known)
 {
-    if (arguments.size() < 2)
-        throw std::runtime_error("step needs a fit file");
     std::map<std::string, std::string> options;
     for (std::size_t i = 2; i < arguments.size(); i += 2) {
         const std::string& name = arguments[i];
-        static const char* known[] = {"--band", "--icp", "--m", "--step-s", "--cycles",
-                                      "--freq-error-pct"};
         bool ok = false;
-        for (const char* option : known)
+        for (const std::string& option : known)
             ok = ok || name == option;
         if (!ok)
             throw std::runtime_error("unknown option '" + name + "'");
@@ -182,6 +183,41 @@ int run_step(const std::vector<std::string>& arguments)
             throw std::runtime_error(name + " needs a value");
         options[name] = arguments[i + 1];
     }
+    return options;
+}
+
+int run_spectrum(const std::vector<std::string>& arguments)
+{
+    if (arguments.size() < 2)
+        throw std::runtime_error("spectrum needs a fit file");
+    auto options = read_options(arguments, {"--band", "--icp", "--m"});
+    Fit fit = read_fit(arguments[1]);
+    int band = whole_option(options, "--band", 0, 7);
+    int icp = whole_option(options, "--icp", 0, 3);
+    int m = whole_option(options, "--m", 4, 6);
+    fit.require_band(band);
+
+    double f0 = 2 * m * fit.ref_hz;
+    const auto& curve = fit.bands[band];
+    double kvco = curve_slope(curve, curve_vctrl(curve, f0));
+    LinearLoop loop = linear_loop(fit, icp, m, kvco);
+    auto dbc = [](double density) { return 10 * std::log10(density / 2); };
+    std::printf("# offset_hz ring pump bias vosc r1 total (dBc/Hz)\n");
+    for (int k = 0; k <= 40; ++k) {
+        double f = 1e4 * std::pow(10.0, k / 10.0);
+        NoiseDensity density = output_phase_noise(fit, loop, f);
+        std::printf("%.6g %.4f %.4f %.4f %.4f %.4f %.4f\n", f, dbc(density.ring), dbc(density.pump),
+                    dbc(density.bias), dbc(density.vosc), dbc(density.r1), dbc(density.total()));
+    }
+    return 0;
+}
+
+int run_step(const std::vector<std::string>& arguments)
+{
+    if (arguments.size() < 2)
+        throw std::runtime_error("step needs a fit file");
+    auto options = read_options(arguments, {"--band", "--icp", "--m", "--step-s", "--cycles",
+                                            "--freq-error-pct"});
 
     Fit fit = read_fit(arguments[1]);
     Controls controls;
@@ -227,6 +263,8 @@ int main(int argc, char** argv)
     try {
         if (arguments[0] == "step")
             return run_step(arguments);
+        if (arguments[0] == "spectrum")
+            return run_spectrum(arguments);
         if (arguments.size() != 1)
             throw std::runtime_error("the default command takes one fit file");
         return run_figures(arguments[0]);

@@ -46,33 +46,36 @@ double ring_phase_noise_dbc(const RingNoise& noise, double offset_hz)
     return 10 * std::log10(ring_phase_noise(noise, offset_hz));
 }
 
+NoiseDensity output_phase_noise(const Fit& fit, const LinearLoop& loop, double f)
+{
+    if (!fit.noise)
+        throw std::runtime_error(fit.source + ": the noise estimate needs the noise lines");
+    const RingNoise& noise = *fit.noise;
+    double duty = fit.pfd_reset * fit.ref_hz;
+    double kelvin = fit.temp_c + 273.15;
+    double gain = loop.kvco / fit.ldo_gain / f;
+
+    NoiseDensity density;
+    density.ring = 2 * ring_phase_noise(noise, f) * std::norm(loop.sensitivity(f));
+    density.pump = noise.pump_white * duty * std::norm(loop.pump_to_output(f));
+    density.bias = noise.bias_white * duty * std::norm(loop.pump_to_output(f));
+    density.vosc = noise.vosc_white * (1 + noise.vosc_corner / f) * gain * gain *
+                   std::norm(loop.sensitivity(f));
+    density.r1 = 4 * boltzmann * kelvin * fit.r1 *
+                 std::norm(loop.r1_to_gate(f) * loop.control_to_output(f));
+    return density;
+}
+
 JitterTerms jitter_terms(const Fit& fit, const LinearLoop& loop, double f0, double low,
                          double high)
 {
     if (!fit.noise)
         throw std::runtime_error(fit.source + ": the jitter estimate needs the noise lines");
-    const RingNoise& noise = *fit.noise;
-    double duty = fit.pfd_reset * fit.ref_hz;
-    double kelvin = fit.temp_c + 273.15;
-
-    auto ring = [&](double f) {
-        return 2 * ring_phase_noise(noise, f) * std::norm(loop.sensitivity(f));
-    };
-    auto pump = [&](double f) {
-        return noise.pump_white * duty * std::norm(loop.pump_to_output(f));
-    };
-    auto bias = [&](double f) {
-        return noise.bias_white * duty * std::norm(loop.pump_to_output(f));
-    };
-    auto vosc = [&](double f) {
-        double gain = loop.kvco / fit.ldo_gain / f;
-        return noise.vosc_white * (1 + noise.vosc_corner / f) * gain * gain *
-               std::norm(loop.sensitivity(f));
-    };
-    auto r1 = [&](double f) {
-        return 4 * boltzmann * kelvin * fit.r1 *
-               std::norm(loop.r1_to_gate(f) * loop.control_to_output(f));
-    };
+    auto ring = [&](double f) { return output_phase_noise(fit, loop, f).ring; };
+    auto pump = [&](double f) { return output_phase_noise(fit, loop, f).pump; };
+    auto bias = [&](double f) { return output_phase_noise(fit, loop, f).bias; };
+    auto vosc = [&](double f) { return output_phase_noise(fit, loop, f).vosc; };
+    auto r1 = [&](double f) { return output_phase_noise(fit, loop, f).r1; };
 
     JitterTerms terms;
     terms.ring = jitter_seconds(integrate_phase(ring, low, high), f0);

@@ -17,6 +17,14 @@ Isf isf_from_points(const RingNoise& noise);
 double ring_phase_noise(const RingNoise& noise, double offset_hz);
 double ring_phase_noise_dbc(const RingNoise& noise, double offset_hz);
 
+// Output phase noise of each source through the closed loop, rad^2/Hz (twice the single-sideband L)
+struct NoiseDensity {
+    double ring = 0, pump = 0, vosc = 0, r1 = 0, bias = 0;
+    double total() const { return ring + pump + vosc + r1 + bias; }
+};
+
+NoiseDensity output_phase_noise(const Fit& fit, const LinearLoop& loop, double offset_hz);
+
 struct JitterTerms {
     double ring = 0, pump = 0, vosc = 0, r1 = 0, bias = 0;  // s rms
     double total = 0;

@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md and its plots from a sign-off run's folders (make datasheet)."""
+import csv
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss", "ff"]
+
+
+def fail(message):
+    sys.exit(f"datasheet: {message}")
+
+
+def need(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        fail(f"{path} is missing")
+    return path
+
+
+def figures(log):
+    """name = value lines of a bench's command.log"""
+    values = {}
+    for line in need(log).read_text().splitlines():
+        match = re.fullmatch(r"([A-Za-z0-9_]+) = (\S+)", line.strip())
+        if match:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    return values
+
+
+def figure(values, name, source):
+    if name not in values:
+        fail(f"{source} has no {name}")
+    return values[name]
+
+
+def number(value, digits=3):
+    if value is None:
+        return ""
+    if abs(value) >= 100:
+        return f"{value:.1f}"
+    return f"{value:.{digits}g}"
+
+
+# Spec rows
+
+def read_rows(config_dir, config):
+    limits = tomllib.loads(need(ROOT / "signoff" / f"{config}.limits.toml").read_text())
+    own = tomllib.loads(need(ROOT / "signoff" / f"{config}.toml").read_text())
+    rows = limits.get("spec", []) + own.get("spec", [])
+    values = {}
+    with need(config_dir / "spec" / "values.csv").open() as handle:
+        for entry in csv.DictReader(handle):
+            values.setdefault(entry["row"], []).append(entry)
+    status = {}
+    for line in need(config_dir / "spec" / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            fail(f"unparsed line in {config_dir}/spec/table.md: {line}")
+        status[cells[0]] = cells[7]
+    return rows, values, status
+
+
+def run_of(row):
+    bench = row["figure"].split(".")[0]
+    if row["name"] == "model_agreement":
+        return "model against transistors"
+    return {"model": "model", "logic": "RTL around the model", "flow": "routed logic",
+            "rings": "extracted layout", "dcc": "schematic"}.get(bench, "transistors, extracted rings")
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def row_table(config_dir, config):
+    rows, values, status = read_rows(config_dir, config)
+    lines = ["| Row | Limit | tt | ss | ff | Run | Status |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        entries = values.get(row["name"], [])
+        by_corner = {corner: "" for corner in CORNERS}
+        for entry in entries:
+            where = entry["where"]
+            corner = where.split(",")[0]
+            text = number(float(entry["value"]))
+            if "sigma" in where or "samples" in where:
+                text = " to ".join(number(float(e["value"])) for e in entries if e["where"] == where)
+                text += f" ({where.split(', ', 1)[1]})"
+            if corner in by_corner:
+                by_corner[corner] = text
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        state = status.get(row.get("about", ""), "not in the table")
+        lines.append(f"| {name} | {limit_text(row)} | {by_corner['tt']} | {by_corner['ss']} | "
+                     f"{by_corner['ff']} | {run_of(row)} | {state} |")
+    return "\n".join(lines)
+
+
+# Modes
+
+def tuning(spec, build):
+    lines = ["| Band | " + " | ".join(f"{c} bottom / middle / top (MHz)" for c in CORNERS) + " |",
+             "|---|" + "---|" * len(CORNERS)]
+    windows = []
+    data = {}
+    for corner in CORNERS:
+        log = spec / "osc" / corner / "command.log"
+        values = figures(log)
+        window = [figure(values, f"vctrl_{end}_v", log) for end in ("low", "mid", "high")]
+        windows.append(f"{corner} {window[0]:.3f} / {window[1]:.3f} / {window[2]:.3f} V")
+        data[corner] = (window, values, log)
+        with (build / f"tuning_{corner}.txt").open("w") as out:
+            for band in range(8):
+                points = [figure(values, f"band_{band}_{end}_mhz", log) for end in ("low", "mid", "high")]
+                for v, f in zip(window, points):
+                    out.write(f"{v} {f}\n")
+                out.write("\n\n")
+    for band in range(8):
+        cells = []
+        for corner in CORNERS:
+            window, values, log = data[corner]
+            points = [figure(values, f"band_{band}_{end}_mhz", log) for end in ("low", "mid", "high")]
+            cells.append(" / ".join(f"{p:.0f}" for p in points))
+        lines.append(f"| {band} | " + " | ".join(cells) + " |")
+    return "\n".join(lines), "; ".join(windows)
+
+
+def pll_modes(spec):
+    lines = ["| Output | Divide | " + " | ".join(f"{c} band, icp, vctrl (V), lock (us)" for c in CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    for mhz, divide in ((400, 8), (500, 10), (600, 12)):
+        cells = []
+        for corner in CORNERS:
+            log = spec / "model" / corner / "command.log"
+            values = figures(log)
+            cells.append(f"{figure(values, f'band_{mhz}', log):.0f}, {figure(values, f'icp_{mhz}', log):.0f}, "
+                         f"{figure(values, f'vctrl_{mhz}_v', log):.3f}, {figure(values, f'lock_time_{mhz}_us', log):.1f}")
+        lines.append(f"| {mhz} MHz | {divide} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def phase_codes(spec):
+    names = [("pi_dnl_lsb", "DNL (LSB)"), ("pi_inl_lsb", "INL (LSB)"), ("a0_b0_deg", "a0 to b0 at mid code (deg)"),
+             ("pair_error_max_deg", "Pair error, nominal sample, worst code (deg)")]
+    lines = ["| Figure | tt | ss | ff |", "|---|---|---|---|"]
+    for name, label in names:
+        cells = []
+        for corner in CORNERS:
+            log = spec / "core" / corner / "command.log"
+            cells.append(number(figure(figures(log), name, log)))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    spans = []
+    for corner in CORNERS:
+        log = spec / "core" / corner / "command.log"
+        values = figures(log)
+        region = [values[f"span_deg_{c}"] for c in range(6) if f"span_deg_{c}" in values]
+        if len(region) != 6:
+            fail(f"{log} lacks a coarse region's span")
+        spans.append(f"{min(region):.1f} to {max(region):.1f}")
+    lines.append("| Coarse region span (deg, 60 ideal) | " + " | ".join(spans) + " |")
+    return "\n".join(lines)
+
+
+# Plots
+
+def gnuplot(script, **variables):
+    arguments = []
+    for name, value in variables.items():
+        arguments += ["-e", f"{name}='{value}'"]
+    subprocess.run(["gnuplot", *arguments, str(ROOT / "datasheet" / script)], check=True, cwd=ROOT)
+
+
+def phase_noise(spec, build):
+    log = spec / "model" / "ss" / "command.log"
+    values = figures(log)
+    fit = need(spec / "model" / "ss" / "safiq_ss.fit")
+    model = need(ROOT / "model" / "build" / "safiq_model")
+    command = [str(model), "spectrum", str(fit), "--band", f"{figure(values, 'band_600', log):.0f}",
+               "--icp", f"{figure(values, 'icp_600', log):.0f}", "--m", "6"]
+    result = subprocess.run(command, check=True, capture_output=True, text=True)
+    (build / "phase_noise.txt").write_text(result.stdout)
+    return figure(values, "jitter_rms_ps", log)
+
+
+def coarse_step(spec, build):
+    folder = spec / "core" / "tt"
+    raw = need(folder / "sweep.raw")
+    windows = {}
+    for line in need(folder / "code_windows.txt").read_text().split("\n"):
+        if line.strip():
+            code, start, stop = line.split()
+            windows[int(code)] = (float(start) * 1e-9, float(stop) * 1e-9)
+    start, stop = windows[11][0] - 5e-9, windows[12][1] + 5e-9
+    meas = need(ROOT / "meas" / "build" / "safiq_meas")
+
+    def edges(node):
+        text = subprocess.run([str(meas), "edges", str(raw), node, "--from", f"{start:.6g}", "--to", f"{stop:.6g}"],
+                              check=True, capture_output=True, text=True).stdout
+        return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("edge = ")]
+
+    clock, data = edges("clk_p"), edges("dat_p")
+    if len(clock) < 10 or len(data) < 10:
+        fail(f"too few edges in {raw} around the 11 to 12 step")
+    with (build / "coarse_step.txt").open("w") as out:
+        for edge in data:
+            before = [c for c in clock if c <= edge]
+            after = [c for c in clock if c > edge]
+            if not before or not after:
+                continue
+            period = after[0] - before[-1]
+            out.write(f"{edge * 1e9:.4f} {360 * (edge - before[-1]) / period:.3f}\n")
+    return windows[11][1] * 1e9, (windows[11][1] + 20e-9) * 1e9
+
+
+def main():
+    if len(sys.argv) != 2:
+        fail("usage: datasheet.py SIGNOFF_FOLDER (the folder that holds safiq/ and safiq_rings/)")
+    signoff = pathlib.Path(sys.argv[1]).resolve()
+    spec = signoff / "safiq" / "spec"
+    build = ROOT / "build" / "datasheet"
+    build.mkdir(parents=True, exist_ok=True)
+
+    replace = {}
+    replace["ROWS"] = row_table(signoff / "safiq", "safiq")
+    replace["RINGS_ROWS"] = row_table(signoff / "safiq_rings", "safiq_rings")
+    replace["TUNING"], replace["WINDOWS"] = tuning(spec, build)
+    replace["PLL"] = pll_modes(spec)
+    replace["CODES"] = phase_codes(spec)
+
+    report = __import__("json").loads(need(signoff / "safiq_rings" / "report.json").read_text())
+    replace["RINGS_AREA"] = f"{report['figures']['safiq_rings.area_um2']:.0f}"
+    replace["VERDICTS"] = ", ".join(
+        f"{name} {__import__('json').loads(need(signoff / name / 'report.json').read_text())['verdict']}"
+        for name in ("safiq", "safiq_rings"))
+    flow = figures(spec / "flow" / "tt" / "command.log")
+    replace["FLOW_CELLS"] = f"{figure(flow, 'cells', 'flow'):.0f}"
+    replace["FLOW_AREA"] = f"{figure(flow, 'area_um2', 'flow'):.0f}"
+
+    gnuplot("tuning.gp", folder=build, output="doc/tuning.png")
+    gnuplot("../benches/lock_plot.gp", folder=spec / "loop" / "tt", output="doc/lock_tt.png", corner="tt")
+    replace["JITTER"] = f"{phase_noise(spec, build):.2f}"
+    gnuplot("phase_noise.gp", folder=build, output="doc/phase_noise.png")
+    assert_at, drop_at = coarse_step(spec, build)
+    gnuplot("coarse_step.gp", folder=build, output="doc/coarse_step.png", assert_at=assert_at, drop_at=drop_at)
+
+    text = need(ROOT / "datasheet" / "template.md").read_text()
+    for key, value in replace.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        fail(f"template keys not filled: {', '.join(left)}")
+    (ROOT / "doc" / "datasheet.md").write_text(text)
+
+
+main()

@@ -170,7 +170,8 @@ counts in `failures`, and each one is listed again at the end as a `miss:` line 
 | S2 supply | Cold start at 1.89 V, then the rail falls to 1.71 V over 20 us | the flag holds, the phase settles, vctrl stays inside the window at 1.71 V |
 | S6 gain count | Straight curves of 300 and 1000 MHz/V | lock, and at least 55 degrees of margin with the icp code the gain count chose |
 | S1 phase steps | Phase code 0 to 30, 30 to 6, 6 to 66 and 66 to 6 (through the wrap) | sel_p never empty, one-cycle overlap of neighbouring taps at each of the six boundaries, no other tap change, one unit a cycle elsewhere, sel_n equal to sel_p, each code reached |
-| relock | After lock the oscillator curves drop 25 % at once | the flag drops, a new search starts, and the loop locks again inside the window |
+| relock | At 600 MHz, after lock the oscillator curves drop 25 % at once | the flag drops, a new search starts, and the loop locks again inside the window |
+| relock_400 | The same at 400 MHz, where faster bands are left | the same |
 | lock time | Cold start at 400, 500 and 600 MHz | lock within the specification's 25 us, no cal_fail |
 
 In the R7 and S5/F2 cases a generator replaces the oscillator and divider (fb and div2 at N times
