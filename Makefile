@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all layout picture node-loads models meas model test check lock pair-sigma ss-curves crossings datasheet clean
+.PHONY: all layout picture node-loads models meas model test check lock flow pair-sigma ss-curves crossings datasheet clean
 
 all: models meas model layout
 
@@ -40,6 +40,10 @@ lock: all
 	@mkdir -p build
 	signoff sim signoff/safiq.toml loop --corner tt | tee build/lock_tt.txt
 	gnuplot -e "folder='build/signoff/safiq.sim.loop/spec/loop/tt'" benches/lock_plot.gp
+
+# The logic through the stock OpenROAD flow, with its slack, derate and route figures
+flow:
+	signoff sim signoff/safiq.toml flow
 
 # Pair error over 300 mismatch samples at tt, with its tap-pair, mux and common parts (outside CI)
 pair-sigma: all

@@ -61,7 +61,10 @@ model fitted by that corner's transistor runs. A row marked open stands in
 | logic_scenarios | logic.scenarios | at least 6 | 10 | | | logic | RTL around the model |
 | calibration_flag | logic.unreachable_flagged | 1 | 1 | | | logic | RTL around the model |
 | reset_unknowns | logic.reset_unknown_outputs | 0 | 0 | | | logic | RTL (Icarus) |
-| flow_setup, flow_hold, flow_derate, flow_violations | flow.* | | not built (open) | | | flow | |
+| flow_setup | flow.setup_slack_ns | at least 0 | 0.221 | | | flow | routed logic, slow and fast Liberty |
+| flow_hold | flow.hold_slack_ns | at least 0 | 0.115 | | | flow | routed logic, slow and fast Liberty |
+| flow_derate | flow.derate_pct | at least 5 | 5.00 | | | flow | routed logic, slow and fast Liberty |
+| flow_violations | flow.route_violations | 0 | 0 | | | flow | routed logic |
 | rings_order (safiq_rings) | rings.phase_error_deg | at most 10 | 9.27 | 9.43 | 9.90 | rings | transistors, extracted rings |
 
 The logic rows run without corners (RTL around the model on the ss curves of the extracted rings,
@@ -70,7 +73,9 @@ charge kicks, the rings at -93.9 dBc/Hz at 1 MHz), R1 (2.0 ps), vosc (1.4 ps), b
 pump (0.7 ps) through the loop's transfer. The logic bench's one miss is its relock scenario: after
 the oscillator drops by 25 % in lock, 600 MHz lies beyond band 0 at ss, so the new search raises
 cal_fail instead of locking. range_low is open at tt because the B/D nodes run 10 to 11 degrees late
-at the window's bottom there, so the osc bench counts band 7 only from its middle.
+at the window's bottom there, so the osc bench counts band 7 only from its middle. The flow rows come
+from one run of the stock OpenROAD flow, which times the routed logic at the kit's slow and fast
+Liberty corners itself (`rtl/README.md`, Flow).
 
 Block figures from the deck benches (schematic blocks, no rings in them), the core bench and the
 loop bench (both with the extracted rings):
@@ -145,6 +150,7 @@ is met, the run ends SIGNOFF OPEN with the open items listed in `signoff/pending
 | `make test` | The test command: the measurement, logic and model unit tests |
 | `make check` | `make test`, then `signoff run` on both configurations in `signoff/` |
 | `make lock` | The loop bench at tt (`signoff sim signoff/safiq.toml loop --corner tt`) and the lock-transient plot |
+| `make flow` | The logic through the stock OpenROAD flow (`signoff sim signoff/safiq.toml flow`), with its slack, derate and route figures |
 | `make pair-sigma` | The pair bench on 300 mismatch samples at tt, with the sigma and its split (outside CI, about 15 CPU hours) |
 | `make layout` | Draws the rings into `build/gds/safiq_rings.gds` (part of `make all`) |
 | `make node-loads` | Extracts the rings with `signoff extract` and prints each ring node's wiring load |
@@ -164,8 +170,9 @@ configuration in `signoff/`, and prints the open items.
 | `rtl/` | The control logic in SystemVerilog, its Icarus tests and the reset test (`rtl/README.md`) |
 | `model/` | The C++ loop model around the Verilated logic, the logic bench and their tests (`model/README.md`) |
 | `meas/` | C++ measurements (raw-file reader, edge timing, lock, linearity, jitter, spurs) and their tests |
-| `benches/` | Sign-off benches: command benches (`osc.sh`, `core.sh`, `pair.sh`, `pll.sh` with `pll/`, `logic.sh`, `rings.sh`) and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`) |
+| `benches/` | Sign-off benches: command benches (`osc.sh`, `core.sh`, `pair.sh`, `pll.sh` with `pll/`, `logic.sh`, `rings.sh`, `flow.sh`) and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`) |
 | `tests/` | Cases the project wrote (`cases/`) and the planted faults (`faults/`, each a patch applied to a copy) |
+| `flow/` | The logic's design files for the OpenROAD flow: `config.mk`, the SDC and its hooks |
 | `layout/` | The rings' layout script, the node-load sum and the picture writer |
 | `tables/` | Sizing tables and the decks that make them |
 | `signoff/` | The two sign-off configurations, the specification's locked limits and the open items |

@@ -313,3 +313,25 @@ bench at tt, ss and ff each rebuilt the Verilated model in the same copy at the 
 tt build failed on the other builds' files. lock_time read 80 us at ss and ff, but the tt run gave
 no value. The bench now takes a lock round the model build, so one corner builds and the others
 find it up to date.
+
+## Clock tree crash on the ripple-stage clocks
+The tree builder of the stock flow crashed (signal 11) when the div2 counter's ripple-stage clocks
+were created on the stages' Q pins in the SDC. The SDC now creates them only once the tree is built,
+when the post-CTS hook sources it again, so the stages are untimed before then.
+
+## Stage clocks that matched nothing
+Patterns such as `gen_stage\[1\].stage*/Q` found no pins in the flow's database, which stores the
+brackets escaped, and ten stage clocks became virtual clocks with only a warning. The SDC matches
+them with `?` and stops with an error unless each pattern finds exactly one pin.
+
+## Stage output timed back into its own input
+The timer started a data path at each stage's output, under the clock defined there, back into the
+same stage's D, and read a hold miss of -0.248 ns. A false path from each stage clock to that one
+stage's D pin removes it. A false path from the Q pins was tried first and removed the stages' real
+paths as well.
+
+## Half-cycle path through the adders
+The falling-edge synchroniser's path through the Gray decode and the lock detector's two
+subtractions missed by 7.6 ns at the slow corner before placement, because the flow's full-adder map
+builds ripple carries. Without that map (`ADDER_MAP_FILE` empty) it meets setup by 0.22 ns after
+routing, the design's worst setup path.

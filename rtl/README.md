@@ -154,3 +154,80 @@ inverted 16 checks fail.
 | `make test`, smoke test | `ctrl_failures = 0` |
 | `make reset-test` | `reset_unknown_outputs = 0` |
 | `make synth` | 267 flops, 1422 cells, 14491 um2 at tt, no latches |
+
+## Flow
+
+`benches/flow.sh` takes the logic through the stock OpenROAD flow scripts on sky130hd, from synthesis
+to the final report, and prints the figures that the flow itself reported. The flow's design files are
+in `flow/`: `config.mk`, the constraints `safiq_ctrl.sdc` and three small hooks. `make flow` runs it as
+the bench `flow` of `signoff/safiq.toml`. It works in `$SIGNOFF_DIR`, or in `build/flow` when run by
+hand, and it clears its folder first, so nothing is reused between runs. The flow runs on two threads.
+
+Every session times the logic at two corners of sky130_fd_sc_hd, slow (ss_100C_1v60) and fast
+(ff_n40C_1v95), and timing repair keeps a hold margin of 0.1 ns. The SDC derates every cell and net
+delay by 5 % in both directions (0.95 early, 1.05 late) and adds 0.2 ns of setup and 0.05 ns of hold
+uncertainty to every clock. Synthesis maps onto the platform's typical Liberty file. The bench reads the derate back from the constraints that the final
+session writes out, so it shows what the timer actually applied.
+
+### Clocks
+
+| Clock | Defined on | Period |
+|---|---|---|
+| `ref_clk` | port `ref_clk` | 20 ns (50 MHz) |
+| `fb` | port `fb` | 13.33 ns, the oscillator at 600 MHz divided by 8 |
+| `div2` | port `div2` | 3.33 ns, the oscillator at 600 MHz divided by 2 |
+| `div2_count0` to `div2_count10` | output of ripple stage 0 to 10 | 6.66 ns, doubling at each stage |
+
+Each ripple stage clocks the next one on its falling edge. The tree builder crashed (signal 11) on a
+clock defined at a register's output, so the stage clocks are created only once the tree is built, when
+the CTS hook sources the SDC again. STA also starts a data path at each stage output under the clock
+defined there, back into the same stage's D. These paths are cut by a false path from that clock to that
+pin, and the real toggle path from the stage's clock pin keeps its checks.
+
+### Crossings
+
+Every crossing is bounded by `set_max_delay -ignore_clock_latency` with `set_false_path -hold` on the
+same paths. No clock group is declared.
+
+| From | To | Bound | Reason |
+|---|---|---|---|
+| `fb` | `ref_clk` | 13.33 ns | Gray count, one fb period, so it is sampled at most one code apart |
+| port `rst_n` | `fb`, `div2` and the stages | 20 ns | reset release without a synchroniser, see the fb counter |
+| `ref_clk` | `div2` and the stages | 3.33 ns | enable and clear, so clear is released before the enable has passed its synchroniser |
+| `div2` and the stages | `ref_clk` | 20 ns | count, read four reference cycles after the counter stops |
+
+The falling-edge synchroniser's half-cycle path (10 ns) through the Gray decode needs no exception.
+It is the worst setup path of the design.
+
+### Ports
+
+The register bus and the analog controls face on-chip neighbours in the `ref_clk` domain. We give those
+neighbours 30 % of the cycle, so inputs arrive at most 6.0 ns and at least 0.1 ns after the clock edge.
+Outputs must be valid 6.0 ns before the next edge and may change from the edge on (a minimum output
+delay of 0). The budgets count from the mean clock arrival at the
+registers, through `at_mean_arrival` of the sign-off tool's `sdc.tcl`. That arrival exists only after
+the tree, so the flow's own repair after CTS is skipped and `flow/post_cts.tcl` sources the SDC again
+and repairs timing. Data inputs are driven by `sky130_fd_sc_hd__buf_2`, clock inputs by
+`sky130_fd_sc_hd__clkbuf_4`, and every output drives 10 fF.
+
+`sky130_fd_sc_hd__conb_1` gets one free site on each side before every legalisation, because beside
+some cells it breaks the kit's npc.2 rule. The present netlist has no tie cells.
+
+### Results
+
+The last run was `signoff sim signoff/safiq.toml flow --corner tt`. Setup and hold are the flow's
+worst slack over both corners after routing, taken from its final metrics.
+
+| Figure | Value |
+|---|---|
+| `setup_slack_ns` | 0.221, slow corner, `fb_counter.sync_second[8]` to `lock_detect.anchor[9]` |
+| `hold_slack_ns` | 0.115, fast corner, `fb_counter.sync_first[7]` to `fb_counter.sync_second[7]` |
+| `derate_pct` | 5.00 |
+| `route_violations` | 0 |
+| `cells` | 2540 standard cells (539 of them tap cells, fill left out) |
+| `area_um2` | 19794 |
+| `flow_cpu_s` | 641.8 |
+
+The flow's netlist is larger than that of `make synth`, because ABC maps for speed without the flow's
+full-adder cells, and because of the clock trees, repair buffers and tap cells. With the full-adder
+map, the half-cycle path missed by 7.6 ns before placement.
