@@ -16,11 +16,15 @@ xdrive_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
 xdrive_fb fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
 
 * logic levels through kit inverters: en high, preset low, icp code set per run
+* cp_en is high except in the release runs, where it rises at 115 ns.
 vhigh_in high_in 0 0
+vrelease_in release_in 0 0
+bcp_en_in cp_en_in 0 v = v(release_in)*v(vdd)*(1 - min(max((time - 115n)/100p, 0), 1))
 vlow_in low_in 0 {vdd}
 vicp0_in icp0_in 0 {vdd}
 vicp1_in icp1_in 0 {vdd}
 xdrive_en high_in 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+xdrive_cp_en cp_en_in 0 0 vdd vdd cp_en sky130_fd_sc_hd__inv_1
 xdrive_preset low_in 0 0 vdd vdd preset sky130_fd_sc_hd__inv_1
 xdrive_icp0 icp0_in 0 0 vdd vdd icp0 sky130_fd_sc_hd__inv_1
 xdrive_icp1 icp1_in 0 0 vdd vdd icp1 sky130_fd_sc_hd__inv_1
@@ -30,7 +34,7 @@ xbias vdd 0 en icp0 icp1 icp_bias idac safiq_bias
 xdac_ref idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vicp icp icp_bias 0
 xpfd vdd 0 ref fb up upb dn dnb safiq_pfd
-xcp vdd 0 en icp up upb dn dnb pump_out safiq_cp
+xcp vdd 0 cp_en icp up upb dn dnb pump_out safiq_cp
 
 * filter and regulator, the pump's charge is read in vsense
 * The 100 MOhm hold only sets vctrl for the operating point of each run.
@@ -45,9 +49,10 @@ rhold hold vctrl 100meg
 .ic v(xpfd.r1)=0 v(xpfd.r2)={vdd} v(xpfd.r3)=0 v(xpfd.u)={vdd}
 .ic v(xpfd.f1)=0 v(xpfd.f2)={vdd} v(xpfd.f3)=0 v(xpfd.d)={vdd}
 
-* Charge accuracy needs the tighter tolerance: at the default reltol the pulse widths moved by
-* 10 ps from cycle to cycle.
-.option method=trap reltol=1e-4 abstol=1e-13 noinit
+* Charge accuracy needs the tighter tolerance. At the default reltol the pulse widths moved by
+* 10 ps from cycle to cycle, and at 1e-4 the mismatch still read up to 6 % off its value at 1e-5
+* and 1e-6, which agree within 0.1 %.
+.option method=trap reltol=1e-5 abstol=1e-13 noinit
 
 .control
 set num_threads=1
@@ -121,6 +126,36 @@ foreach index 0 1 2
 end
 echo "offset_ps_worst = $offset_ps_worst"
 echo "mismatch_pct_worst = $mismatch_pct_worst"
+
+* Release: cp_en is held low over five detector cycles at zero, early and late phase and rises
+* at 115 ns, between edges. The step is vctrl 4.5 ns after the release against 0.5 ns before, at
+* the last code of the runs above.
+alter vrelease_in dc=1
+set release_step_mv_worst = 0
+foreach index 0 1 2
+  if $index = 0
+    set point = low
+    alter vhold dc=$point_low
+  end
+  if $index = 1
+    set point = mid
+    alter vhold dc=$point_mid
+  end
+  if $index = 2
+    set point = high
+    alter vhold dc=$point_high
+  end
+  tran 5p 120n 0 100p
+  meas tran vctrl_held find v(vctrl) at=114.5n
+  meas tran vctrl_released find v(vctrl) at=119.5n
+  let release_step_mv = 1000*(vctrl_released - vctrl_held)
+  echo "release_step_mv_$point = $&release_step_mv"
+  let worst = abs(release_step_mv)
+  if worst > $release_step_mv_worst
+    set release_step_mv_worst = $&worst
+  end
+end
+echo "release_step_mv = $release_step_mv_worst"
 
 rusage time
 .endc

@@ -5,8 +5,15 @@
 * loop release
 * en only opens the paths into vctrl. Sources, sink and the dump amplifier keep running, so the pump
 * joins the loop already balanced instead of spending 100 ns re-acquiring with net up current.
+* The release switches follow en two and three inverters late, after the hold switches below have
+* opened, so that vctrl and dump are never joined through them while the switches inject charge.
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2/4 um, each drives about 60 um of switch gate
+xlaten en_late enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatep en_late enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatebn enb_late en_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatebp enb_late en_late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * up source, 1 to 4 from the icp diode
 * 0.4 uA/um at Icp/4 = 16 uA, vsg 0.52 and vdsat 0.14 from tables/pfet_01v8_lvt_gmid.csv, headroom at vctrl = vdd - 0.2
@@ -31,18 +38,36 @@ xsd2 dump_dn dnb sd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 * release switches, static while the loop runs
 * Transmission gates, because a lone pfet is off at vctrl = 0.3 V and a lone nfet at vdd - 0.2 V.
 * nfet 10 um and pfet 20 um, under 20 mV each at 89 uA over the window
-xeu_p up_out enb vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xeu_n up_out en vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xed_n vctrl en dn_out vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xed_p vctrl enb dn_out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xeu_p up_out enb_late vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xeu_n up_out en_late vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xed_n vctrl en_late dn_out vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xed_p vctrl enb_late dn_out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* dummies for the release switches' channel charge
+* The release pfets draw about 30 fC from vctrl at the window top as they turn on, and the nfets as
+* much at the bottom, which stepped vctrl by 4 mV. Dummies of the same total width with source and
+* drain on vctrl and the opposite gate give that charge back.
+xdummy_p vctrl en_late vctrl vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdummy_n vctrl enb_late vctrl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * copies of the release switches on the dump side
 * The source sits at the edge of saturation at the window top, so both paths must drop the same
-* voltage or the current changes when it is steered. Same sizes as the release switches.
-xmu_p dump_up enb dump vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmu_n dump_up en dump vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmd_n dump en dump_dn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmd_p dump enb dump_dn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* voltage or the current changes when it is steered. Same sizes as the release switches, and always
+* on, so that the currents keep their path into dump while the pump is held.
+xmu_p dump_up vss dump vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmu_n dump_up vdd dump vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmd_n dump vdd dump_dn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmd_p dump vss dump_dn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* hold switches, closed while en is low
+* The detector keeps pulsing while the pump is held, and the vctrl-side switches then steer into
+* up_out and dn_out. These switches take that current on to dump, so the sink and the amplifier
+* stay balanced and up_out and dn_out stay within a few mV of vctrl. They carry current only during
+* the pulses, so 4/2 um is enough, and 10/5 um left twice the charge on vctrl at release.
+xhu_p up_out en dump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhu_n up_out enb dump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhd_n dump enb dn_out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhd_p dump en dn_out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dump node
 * Between pulses both currents meet here. Holding dump at vctrl with no net current forces up = down at

@@ -55,29 +55,34 @@ xfd_n3 fd_s2 rd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=
 * Two pull-down stacks with the inputs in opposite order. With one stack, x fell 10 to 20 ps
 * sooner when r1 arrived last than when f1 did, because the nodes under r1 were already
 * discharged, so the detector's gain jumped at zero phase error.
-xxa_n1 x r2 xa1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xxa_n2 xa1 f2 xa2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xxa_n3 xa2 r1 xa3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xxa_n4 xa3 f1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xxb_n1 x f2 xb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xxb_n2 xb1 r2 xb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xxb_n3 xb2 f1 xb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xxb_n4 xb3 r1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* 3 um stacks, so that x falls within a few ps of u. At 1.5 um x fell 11 ps after u at ff and
+* 31 ps after it at ss, the widest spread of any stage in the reset loop.
+xxa_n1 x r2 xa1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xxa_n2 xa1 f2 xa2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xxa_n3 xa2 r1 xa3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xxa_n4 xa3 f1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xxb_n1 x f2 xb1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xxb_n2 xb1 r2 xb2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xxb_n3 xb2 f1 xb3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xxb_n4 xb3 r1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * pull-ups at 1.5 Wmin, x rises only after the reset
 xx_p1 x r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xx_p2 x r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xx_p3 x f1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xx_p4 x f2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
-* reset delay, rd = x through two inverters and a 4 k poly resistor
-* The gates around the reset loop set most of the minimum pulse, and the resistor trims it to
-* 150 ps at ff, 190 ps at tt and 250 ps at ss (pfd bench).
-xdl1_n xb x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xdl1_p xb x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdlr xb xr vss sky130_fd_pr__res_high_po w=0.35 l=3
-* rd drives four gates
-xdl2_n rd xr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xdl2_p rd xr vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* reset delay, rd = x through a 11 k poly resistor and two inverters
+* The minimum pulse must stay within 150 to 250 ps, and the loop's gates alone spread 1.6 from ff
+* to ss. A falling nfet edge spreads about 1.9, a rising pfet edge 1.45 and the poly RC 1.35, so
+* the resistor hangs on x, its ramp falls and is caught by a pfet edge (xd), and the one nfet edge
+* left (rd) is made short. This gives 161, 199 and 239 ps at ff, tt and ss (pfd bench).
+xdlr x xr vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+* pfet at 4 Wmin, the nfet only releases the reset
+xdl1_n xd xr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdl1_p xd xr vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* rd drives four gates, nfet at 8 um for a short falling edge
+xdl2_n rd xd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdl2_p rd xd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 cwire_rd rd vss 3f
 
 * switch drivers

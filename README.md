@@ -83,10 +83,11 @@ loop bench (both with the extracted rings):
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Mux input-to-input spread, rise / fall (ps, at most 12) | 1.8 / 5.9 | 2.6 / 8.9 | 1.1 / 4.6 | mux |
-| PFD reset pulse (ps, 150 to 250 planned) | 191.5 | 249.3 | 149.7 | pfd |
-| PFD net charge at zero phase error (fC) | 0.45 | 0.21 | 0.78 | pfd |
-| Pump up/down mismatch, worst over the window (%) | 4.29 | 6.89 (open) | 5.46 (open) | pump |
-| Pump static offset, worst over the window (ps) | 18.1 | 14.3 | 24.5 | pump |
+| PFD reset pulse (ps, 150 to 250 planned) | 199.4 | 239.1 | 160.6 | pfd |
+| PFD net charge at zero phase error (fC) | 0.43 | 0.16 | 0.72 | pfd |
+| Pump up/down mismatch, worst over the window (%) | 2.34 | 2.23 | 2.21 | pump |
+| Pump static offset, worst over the window (ps) | 14.2 | 11.7 | 18.5 | pump |
+| Pump release step on vctrl, worst over the window (mV) | 0.25 | 0.23 | 0.26 | pump |
 | Regulator rejection at 10 MHz, mid / top of the window (dB) | -34.1 / -29.5 | -30.8 / -26.7 | -40.8 / -35.8 | ldo |
 | Filter preset settling, slowest tap (ns) | 766 | 793 | 627 | ldo |
 | Static phase offset in lock (ps, at most 30) | 4.8 | 23.8 | -7.0 | loop |

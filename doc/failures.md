@@ -133,28 +133,88 @@ reset gate now has two stacks in opposite input order.
 
 ## Pump pulse widths moving with the tolerance
 At ngspice's default reltol, pulse widths moved by 10 ps from cycle to cycle, about 0.5 fC of
-error, which is the size of the offset being measured. The pump and detector benches run at
-reltol = 1e-4.
+error, which is the size of the offset being measured. The detector bench runs at reltol = 1e-4
+and the pump bench at 1e-5 (see the pump mismatch below).
 
-## Pump mismatch at the top of the window
-At vctrl = vdd - 0.2 V at ss the up source runs out of headroom and up/down mismatch is 6.0 %
+## Pump mismatch at the top of the window (fixed)
+At vctrl = vdd - 0.2 V at ss the up source runs out of headroom and up/down mismatch was 6.0 %
 against 5 % (5.02 % at tt at 0.3 V). A 1 pF dump capacitor gave 6.07 % and 60 um source units
-7.77 %, so the present sizes are kept. Both currents there are 0.75 to 0.8 of their value at
-0.3 V, and the model takes the measured currents. The pump bench as it now stands, worst over its
-points and codes, reads 4.29 % at tt, 6.89 % at ss and 5.46 % at ff.
+7.77 %. Both currents there are 0.75 to 0.8 of their value at 0.3 V, and the model takes the
+measured currents. The pump bench then read 4.29 % at tt, 6.89 % at ss and 5.46 % at ff, worst
+over its points and codes.
 
-## PFD reset pulse at ff
-The minimum pulse is 149.7 ps at ff against 150 to 250 ps (191.5 at tt, 249.3 at ss). Reset
+Most of that was the simulator. The bench takes each current from the charge of a 100 ps longer
+pulse, about 2 fC, and at reltol = 1e-4 that charge was off by up to 0.1 fC. At ss, window top,
+code 0, the same cells read -6.89 % at 1e-4, -1.08 % at 1e-5 and -1.14 % at 1e-6. Quick runs at
+1e-4 had also scattered by several percent between neighbouring sizes (release switches at three
+times their width gave -8.2 % at ff, window top, code 0, and at twice their width +0.5 %), which
+is what pointed at the tolerance. The pump bench now runs at 1e-5, and with the release runs
+below it takes 180 CPU seconds at tt against 51 before. With the cells as they were it reads
+1.39 % at tt, 2.25 % at ss and 1.76 % at ff.
+
+With the present cells (the hold switches below and the new reset delay) it reads 2.34, 2.23 and
+2.21 %, and the offset 14.2, 11.7 and 18.5 ps, worst over the points and codes. Three sizes were
+then tried at ss and ff with the pump bench:
+
+| Attempt | Mismatch ss | Mismatch ff | Offset ss | Offset ff |
+|---|---|---|---|---|
+| present sizes | 2.23 % | 2.21 % | 11.7 ps | 18.5 ps |
+| release switches, copies and dummies at twice the width | 3.52 % | 3.05 % | 9.7 ps | 17.5 ps |
+| source units 80/2 um, tails 40/2 um | 2.29 % | 2.68 % | 27.1 ps | 31.3 ps |
+| source units 80/1 um, tails 40/1 um | 2.04 % | 2.75 % | 25.7 ps | 31.5 ps |
+
+None gains enough to pay for it, and the wider or longer sources push the offset over 30 ps at
+ff, so the present sizes are kept.
+
+## PFD reset pulse at ff (fixed)
+The minimum pulse was 149.7 ps at ff against 150 to 250 ps (191.5 at tt, 249.3 at ss). Reset
 resistors of l = 0.5, 2 and 3 um gave 136/175/229, 144/-/241 and 149.7/191.5/249.3 ps (ff/tt/ss).
-The ss-to-ff ratio of 1.67 leaves no room in the range.
+The ss-to-ff ratio of 1.67 left no room in the range, and a longer resistor only moved the pulse,
+because the added delay also spread 1.58.
 
-## Pump state while the pump is held off
-With cp_en low the detector still pulses, and the pump's currents steer into the open release
-switches, so the sink and the dump amplifier leave their balance (at tt the dump node sat at
+Measured edge by edge, a falling nfet edge spreads 1.9 to 2.1 from ff to ss, a rising pfet edge
+about 1.45 and the poly RC 1.35. In the old loop the resistor's slow ramp was caught by the
+falling nfet edge of rd, which took most of the spread back. Two other routes were checked and
+dropped. A delay fed from safiq_bias would track no better, because Icp itself spreads 1.58 (25.4
+uA at ss, 40.0 at ff, pump bench). The xhigh_po resistor carries a negative temperature
+coefficient in its model, but in ngspice it reads 1.34 from ff to ss like high_po, so the
+coefficient does not act.
+
+Attempts, each with the resistor length interpolated from two lengths in the detector deck:
+
+| Attempt | ff | tt | ss |
+|---|---|---|---|
+| rd driver 3/6 um | 151.5 ps | 192.3 ps | 248.0 ps |
+| x stacks 3 um, rd driver 3/6 um | 155.4 ps | 193.9 ps | 244.7 ps |
+| x stacks 3 um, resistor on x caught by a pfet edge, rd nfet 8 um | 161.1 ps | 199.6 ps | 238.6 ps |
+
+The last one is kept with l = 11.3 um. The detector bench reads 160.6 ps at ff, 199.4 at tt and
+239.1 at ss, with no dead zone over 1 ps and the charge rising through zero at every corner.
+
+## Pump state while the pump is held off (fixed)
+With cp_en low the detector still pulses, and the pump's currents steered into the open release
+switches, so the sink and the dump amplifier left their balance (at tt the dump node sat at
 0.62 V against vctrl at 1.26 V). At release vctrl stepped by -3.6 to -4.6 mV at tt, and the first
-transistor step run read 185 ps off by its second cycle. Not fixed in the pump yet: while cp_en is
-low both currents should stay in the dump path. The loop bench's transistor runs take the pump's
-and detector's state from the settling run, where the pump is on from the start.
+transistor step run read 185 ps off by its second cycle. The dump-side copies of the release
+switches were switched by cp_en too, so neither current had a path and the amplifier railed.
+
+The pump bench now holds cp_en low for five detector cycles and releases it at 115 ns, between
+edges, and prints the change of vctrl from 0.5 ns before to 4.5 ns after (release_step_mv, worst
+over the window's ends and middle). With the old cells it reads 6.70 mV at tt, 6.77 at ss and
+5.59 at ff. Attempts at tt, code 0:
+
+| Attempt | Step at 0.3 V | Middle | vdd - 0.2 V |
+|---|---|---|---|
+| copies always on, hold switches 10/5 um from up_out and dn_out to dump | 0.75 mV | -0.33 mV | -3.90 mV |
+| as above, dummies on vctrl for the release switches' channel charge | -1.25 mV | -0.87 mV | -0.61 mV |
+| hold switches 4/2 um, cp_en buffered, hold switches opening after the release switches close | 0.00 mV | 0.07 mV | 1.75 mV |
+| hold switches 4/2 um opening first, release switches and dummies two and three inverters late | -0.26 mV | -0.09 mV | 0.14 mV |
+
+The first one kept dump within 3.5 mV of vctrl, but the release pfets draw about 30 fC from vctrl
+as they turn on at the window top, and the nfets as much at the bottom. While the hold and release
+switches were both closed, vctrl and dump traded charge during that step. The last one is kept,
+and the pump bench reads 0.25 mV at tt, 0.23 at ss and 0.26 at ff. The loop bench's transistor runs
+still take the pump's and detector's state from the settling run, which is no longer needed.
 
 ## Rings in the reversed mode at ff
 On an earlier core (band 7 at vctrl 1.137 V at ff) a symmetric start settled with a0 to c0 at 177
