@@ -84,7 +84,7 @@ project's pending list with its reason.
      - Risks lock_corners, lock_time
      - Mismatch at most 5 % from 0.3 V to vdd - 0.2 V, preset switches on both capacitor nodes.
      - Pump bench at tt, ss and ff (mismatch and offset at both window ends), loop bench static
-       offset at every corner. Mismatch 4.29, 6.89 and 5.46 % at tt, ss and ff (open at ss and ff); static offset in the loop 4.9, 22.8 and -7.2 ps. The preset settles in 793 ns at ss.
+       offset at every corner. Met: mismatch 2.34, 2.23 and 2.21 % at tt, ss and ff with the pump deck at reltol 1e-5 (at 1e-4 the simulator's error read as up to 6.9 %); offset 14.2, 11.7 and 18.5 ps. While cp_en is low both currents stay in the dump path, and vctrl steps by at most 0.26 mV at release (pump deck). The preset settles in 793 ns at ss.
    * - R12
      - The benches' CPU time was under-counted.
      - Risks the CI and bench time limits
@@ -182,7 +182,7 @@ project's pending list with its reason.
        names.
      - Blocks the specification's PFD
      - Static NAND-based three-state detector with a reset delay.
-     - PFD bench: charge through zero phase error and the reset pulse at tt, ss and ff. Met: charge rises through zero phase error at every corner (0.45, 0.21, 0.78 fC at zero); reset pulse 191.5, 249.3 and 149.7 ps, 0.3 ps under the 150 planned at ff (open).
+     - PFD bench: charge through zero phase error and the reset pulse at tt, ss and ff. Met: charge rises through zero phase error at every corner (0.43, 0.16, 0.72 fC at zero); reset pulse 199.4, 239.1 and 160.6 ps, inside the 150 to 250 planned, with the reset resistor's ramp caught by a PMOS edge.
    * - B8
      - The regulator's rejection (-20.5 dB at 10 MHz) left the rings most of the ripple budget.
      - Blocks supply_jitter

@@ -208,11 +208,10 @@ resume_from() {
   grep '^\.ic' "$1.ic" | grep -vE '^\.ic v\((rail|rail_sum|io|high_in|low_in|ref_source|cp_en_in|cp_en)\) '
 }
 
-# Start in lock from the last open run. The open runs leave the detector and pump far from lock: the
-# reference is held low, so dn stays on, and with cp_en low the pump still steers its currents into
-# the open release switches, so its sink and dump amplifier rail. Releasing the pump from that state
-# steps vctrl by a few mV. Their nodes are therefore taken from the settling run's last point, where
-# the same detector and pump are in lock at this corner and at the same point of the cycle.
+# Start in lock from the last open run. The open runs leave the detector far from lock (the
+# reference is held low, so dn stays on) and the pump held in its dump path. The detector's and the
+# pump's nodes are therefore taken from the settling run's last point, where the same detector and
+# pump are in lock at this corner and at the same point of the cycle.
 resume_in_lock() {
   [ -s settle.ic ] || fail "no node voltages in $work/settle.ic"
   {
@@ -334,8 +333,7 @@ settle_deck() {
     echo "rref ref_source ref_in 1k"
     echo "xref_1 ref_in 0 0 io io ref_b sky130_fd_sc_hd__inv_1"
     echo "xref_2 ref_b 0 0 io io ref sky130_fd_sc_hd__inv_1"
-    # The pump runs from the start. Released after the detector has pulsed, it steps vctrl by a few
-    # mV, and the run would show that step rather than the response to the reference offset.
+    # The pump runs from the start, so the run shows the response to the reference offset alone.
     echo "vcp_en_in cp_en_in 0 0"
     echo "xdrive_cp_en cp_en_in 0 0 io io cp_en sky130_fd_sc_hd__inv_1"
     settle_blocks
