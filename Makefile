@@ -66,7 +66,7 @@ DRIFT := tt,tt_hot_low,tt_cold_high,ss,ss_cold_high,ff
 JOBS ?= 3
 crossings: all
 	@mkdir -p build/crossings
-	-signoff sim crossings/safiq_crossings.toml pfd pump ldo mux rings core model --corner $(CROSSINGS) \
+	-signoff sim crossings/safiq_crossings.toml pfd pump ldo mux dcc rings core model --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/crossings/blocks | tee build/crossings/blocks.txt
 	-signoff sim crossings/safiq_crossings.toml osc --corner $(CROSSINGS),$(DRIFT) \
 	  -j $(JOBS) --out build/crossings/osc | tee build/crossings/osc.txt

@@ -17,6 +17,8 @@ CHECKS = [
     ("ldo", "preset_high_ns", None, None, "Filter preset settling, high tap (ns)"),
     ("mux", "mux_spread_rise_ps", None, 12, "Mux input spread, rise (ps)"),
     ("mux", "mux_spread_fall_ps", None, 12, "Mux input spread, fall (ps)"),
+    ("dcc", "duty_error_pct", None, 2, "Corrector's duty error (%), dcc_duty"),
+    ("dcc", "x_headroom_mv", 0, None, "Corrector's node headroom to vdd (mV), dcc_swing"),
     ("rings", "phase_error_deg", None, 10, "Ring order, rings alone (deg), rings_order"),
     ("osc", "fmin_mhz", None, 400, "Lowest frequency in the window (MHz), range_low"),
     ("osc", "fmax_mhz", 600, None, "Highest frequency in the window (MHz), range_high"),

@@ -141,9 +141,10 @@ nets merged with each other).
 ## Set-up and commands
 
 The project needs ngspice-45, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), g++, make,
-Verilator, Icarus Verilog and Yosys, Python 3 with gdstk (for the layout), and the sign-off tool
-`signoff`, which runs Magic, netgen and KLayout on the layout and judges what the
-project builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until every row
+Verilator, Icarus Verilog and Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`
+(default `/opt/orfs/flow`) and jq for the flow bench, Python 3 with gdstk (for the layout), gnuplot
+for the datasheet's plots, and the sign-off tool `signoff`, which runs Magic, netgen and KLayout on
+the layout and judges what the project builds. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until every row
 is met, the run ends SIGNOFF OPEN with the open items listed in `signoff/pending`.
 
 | Command | What it does |
@@ -152,6 +153,8 @@ is met, the run ends SIGNOFF OPEN with the open items listed in `signoff/pending
 | `make check` | `make test`, then `signoff run` on both configurations in `signoff/` |
 | `make lock` | The loop bench at tt (`signoff sim signoff/safiq.toml loop --corner tt`) and the lock-transient plot |
 | `make flow` | The logic through the stock OpenROAD flow (`signoff sim signoff/safiq.toml flow`), with its slack, derate and route figures |
+| `make datasheet` | Writes `doc/datasheet.md` and its plots from a sign-off run's folders (`SIGNOFF_OUT`, default `build/signoff`) |
+| `make crossings` | Each block's shortest bench at the crossings and the oscillator at the band-drift corners (outside CI), tables in `doc/crossings_table.md` |
 | `make pair-sigma` | The pair bench on 300 mismatch samples at tt, with the sigma and its split (outside CI, about 15 CPU hours) |
 | `make layout` | Draws the rings into `build/gds/safiq_rings.gds` (part of `make all`) |
 | `make node-loads` | Extracts the rings with `signoff extract` and prints each ring node's wiring load |
@@ -173,6 +176,8 @@ configuration in `signoff/`, and prints the open items.
 | `meas/` | C++ measurements (raw-file reader, edge timing, lock, linearity, jitter, spurs) and their tests |
 | `benches/` | Sign-off benches: command benches (`osc.sh`, `core.sh`, `pair.sh`, `pll.sh` with `pll/`, `logic.sh`, `rings.sh`, `flow.sh`) and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`) |
 | `tests/` | Cases the project wrote (`cases/`) and the planted faults (`faults/`, each a patch applied to a copy) |
+| `crossings/` | The crossings configuration and its report script |
+| `datasheet/` | The datasheet's generator, template and plot scripts |
 | `flow/` | The logic's design files for the OpenROAD flow: `config.mk`, the SDC and its hooks |
 | `layout/` | The rings' layout script, the node-load sum and the picture writer |
 | `tables/` | Sizing tables and the decks that make them |

@@ -395,3 +395,14 @@ The falling-edge synchroniser's path through the Gray decode and the lock detect
 subtractions missed by 7.6 ns at the slow corner before placement, because the flow's full-adder map
 builds ripple carries. Without that map (`ADDER_MAP_FILE` empty) it meets setup by 0.22 ns after
 routing, the design's worst setup path.
+
+## Corrector's coupled node beyond the rails
+The first safiq_dcc coupled 90 % of its input ramp onto the slicer's gate node x, so the dcc bench at ff
+read x from -0.44 to 2.19 V, up to 2.33 V across 1.8 V gate oxide. A 37 fF cap from x to vss now divides
+the swing to about 38 %, and an 8.6 kOhm ramp resistor wins the delay back. x stays within 0.26 to 1.58 V
+at ff, worst at start-up, and row dcc_swing checks its headroom to vdd.
+
+## Corrector sensing the slicer
+The first corrector compared the slicer's output with the corrector's output and left up to 0.91 %
+of duty error at ss (600 MHz, 60 % in), because the slicer's edges take the shape of the ramp and its
+average strays from its duty cycle. It now compares its output with that output's own inverse.
