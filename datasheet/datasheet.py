@@ -26,7 +26,7 @@ def figures(log):
     """name = value lines of a bench's command.log"""
     values = {}
     for line in need(log).read_text().splitlines():
-        match = re.fullmatch(r"([A-Za-z0-9_]+) = (\S+)", line.strip())
+        match = re.fullmatch(r"([A-Za-z0-9_]+)\s*=\s*(\S+)", line.strip())
         if match:
             try:
                 values[match[1]] = float(match[2])
@@ -173,6 +173,18 @@ def phase_codes(spec):
     return "\n".join(lines)
 
 
+def corrector(spec):
+    names = [("duty_error_pct", "Duty error, 40 to 60 % in (%)"), ("settle_ns", "Settling (ns)"),
+             ("delay_ps", "Delay, in to out (ps)"), ("power_uw", "Power (uW)"),
+             ("x_headroom_mv", "Coupled node below vdd (mV)")]
+    lines = ["| Figure | tt | ss | ff |", "|---|---|---|---|"]
+    logs = {corner: spec / "dcc" / corner / "run.log" for corner in CORNERS}
+    values = {corner: figures(log) for corner, log in logs.items()}
+    for name, label in names:
+        lines.append(f"| {label} | " + " | ".join(number(figure(values[c], name, logs[c])) for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
 # Plots
 
 def gnuplot(script, **variables):
@@ -238,6 +250,7 @@ def main():
     replace["TUNING"], replace["WINDOWS"] = tuning(spec, build)
     replace["PLL"] = pll_modes(spec)
     replace["CODES"] = phase_codes(spec)
+    replace["CORRECTOR"] = corrector(spec)
 
     report = __import__("json").loads(need(signoff / "safiq_rings" / "report.json").read_text())
     replace["RINGS_AREA"] = f"{report['figures']['safiq_rings.area_um2']:.0f}"

@@ -59,6 +59,14 @@ goes back to 0 once the old tap is off:
 
 ![Coarse step](coarse_step.png)
 
+**Duty-cycle corrector.** `safiq_dcc` brings a data-lane clock to 50 % duty from 40 to 60 % at
+400 to 600 MHz: the input is slowed to a ramp, coupled onto the slicer's gate, and an integrator
+moves the ramp's DC level until the averages of the output and its inverse agree (dcc bench,
+schematic, into the data-lane buffer and 25 fF). It is judged on its own and is not yet placed
+between the data-lane restorers and buffers of the top level.
+
+@CORRECTOR@
+
 ## Specification rows
 
 @ROWS@
