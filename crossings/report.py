@@ -116,7 +116,8 @@ def main():
                     ok = low <= target <= high
                     holds = holds and ok
                     reach.append(f"{other} {low:.0f} to {high:.0f}" + ("" if ok else " (misses)"))
-                print(f"| {group} | {target} | {chosen_at} | {band} | {'; '.join(reach)} | {'yes' if holds else '**no**'} |")
+                verdict = ("yes" if holds else "**no**") if reach else "no other condition ran"
+                print(f"| {group} | {target} | {chosen_at} | {band} | {'; '.join(reach)} | {verdict} |")
 
 
 main()
