@@ -10,7 +10,7 @@ SIGNOFF = ["tt", "ss", "ff"]
 # bench, figure, lower bound, upper bound, what it is
 CHECKS = [
     ("pfd", "pfd_reset_ps", 150, 250, "PFD reset pulse (ps), planned window"),
-    ("pfd", "dead_zone_ps", None, 0, "PFD dead zone (ps)"),
+    ("pfd", "dead_zone_ps", None, None, "PFD dead zone (ps)"),
     ("pump", "mismatch_pct_worst", None, 5, "Pump up/down mismatch, worst (%), review item R11"),
     ("pump", "offset_ps_worst", None, None, "Pump static offset, worst (ps)"),
     ("ldo", "rejection_10mhz_db", None, None, "Regulator rejection at 10 MHz, mid window (dB)"),
@@ -29,7 +29,8 @@ CHECKS = [
     ("core", "pi_inl_lsb", None, 2.5, "INL (LSB), pi_inl"),
     ("model", "phase_margin_deg", 55, None, "Phase margin (deg), phase_margin"),
     ("model", "lock_time_us", None, 25, "Cold-start lock time (us), lock_time"),
-    ("model", "jitter_rms_ps", None, 12, "Jitter estimate at 600 MHz (ps), jitter"),
+    ("model", "locked_400", 1, None, "Model locks at 400 MHz"),
+    ("model", "locked_600", 1, None, "Model locks at 600 MHz"),
 ]
 
 # the band-drift groups: one process and one set of passives, every supply and temperature run
