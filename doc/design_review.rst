@@ -105,8 +105,10 @@ project's pending list with its reason.
      - Silent loss of lock
      - Size tuning and presets so that the chosen band holds over supply and temperature.
      - Logic bench S2 scenario: the rail falls from 1.89 to 1.71 V after lock and the flag, the
-       phase and vctrl hold. Met on the ss curves; the temperature drift run is not built
-       (pending).
+       phase and vctrl hold. Met on the ss curves. The crossings run (doc/crossings.md) adds the osc
+       bench at the other end of supply and temperature for each process: 21 of 24 cases hold, and
+       a band chosen at 1.89 V and -40 C falls short at the slow end for 500 MHz at tt (499 MHz) and
+       600 MHz at ss and ff (580 MHz). Open.
    * - S3
      - The regulator's 5 pF gate capacitor hangs on vctrl through 1 k and is really part of C2,
        which moves the filter pole to 2.3 MHz and the margin to about 42 degrees.
