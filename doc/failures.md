@@ -263,15 +263,53 @@ run with twice the settling when it moves by over 2 degrees. The symmetric state
 13 % slower than quadrature at ss, so the bench's period estimates carry a margin of 1.25.
 
 ## Pair skew from the mux paths and the restorers
-Over 20 mismatch samples at tt the pair bench reads a per-code sigma of 2.6 degrees against the
-0.7 degrees that the row needs, and the row's mean plus and minus three sigma is -14.7 to
-+13.1 degrees against +/-4. The tap pairs on the ring nodes give only 1.1 degrees. A mismatched mux
-input changes the duty cycle that the AC-coupled restorer gets, and the restorer turns duty into
-delay (about 0.68 degrees a percent of P/N duty difference on the nominal sample of an earlier
-core). Not fixed. On the present core (ring NMOS at L 0.15) the 20 samples give a mean of 1.05 and
-a sigma of 5.36 degrees (-15.0 to +17.1), a per-code sigma of 2.97 degrees: tap pairs 1.41, mux
-paths 2.15, restorer and buffer 1.96. The restorers also need about 14 ring cycles to recover after a coarse step, when
-both taps are enabled for a cycle, and the pair bench waits 15.
+The pair_skew row needs the pair error at the worst of the 72 codes within +/-4 degrees as mean plus
+and minus three sigma over 20 mismatch samples at tt. Before any repair the pair bench read a mean of
+-2.63 and a sigma of 6.98 degrees (-23.6 to +18.3), with a per-code sigma of 2.92 degrees split into
+tap pairs 1.45, mux paths 2.31 and restorer and buffer 1.74. A mismatched mux input changes the duty
+cycle that the AC-coupled restorer gets, and the self-biased restorer turns duty into delay (about
+0.68 degrees a percent of P/N duty difference). The restorers also need about 14 ring cycles to
+recover after a coarse step, when both taps are enabled for a cycle, and the pair bench waits 15
+(measured on the self-biased restorer).
+
+Three repairs were tried, each run as `signoff sim signoff/safiq.toml pair --corner tt --samples 20`
+(seeds 1 to 20, extracted rings) and summed with `benches/pair.sh summary`.
+
+| Attempt | Mean | Sigma | Mean +/- 3 sigma | Per-code sigma (tap, mux, restorer and buffer) |
+|---|---|---|---|---|
+| None | -2.63 | 6.98 | -23.6 to +18.3 | 2.92 (1.45, 2.31, 1.74) |
+| Restorer trip inverter 4x wider | -1.02 | 6.93 | -21.8 to +19.8 | 2.70 (1.45, 2.33, 1.27) |
+| Mux gates 2x wider | -2.67 | 6.40 | -21.9 to +16.5 | 2.57 (1.47, 1.63, 1.73) |
+| Replica-biased restorer, 4x trip inverter | 1.02 | 6.39 | -18.2 to +20.2 | 2.66 (1.45, 2.33, 0.95) |
+
+- The restorer's trip inverter went from 0.6/1.4 um to 2.4/5.6 um at L 0.15. Only the restorer part
+  fell, and by less than half, so about 1.4 degrees of it was the trip inverter's offset and about
+  1.1 degrees comes from elsewhere (the mux's duty error, the output inverter and the buffer).
+- Every device of safiq_mux_gates was made twice as wide, on the clock lanes as well so that all
+  twelve ring nodes keep the same load. The mux part fell by 1/sqrt(2), but the heavier ring nodes
+  moved 600 MHz from band 2 into band 1. The osc bench read range_low 391.5 and range_high 807.3 MHz
+  at tt (418.2 and 901.2 before) and range_high 613.6 MHz at ss (686.5 before). On a straight line
+  from the window's middle to its top, band 0 at ss then gives about 580 MHz at the high preset
+  (1.454 V), where the band search needs 600. This change was not kept.
+- The restorer's bias resistor now returns x to a shorted copy of the trip inverter instead of mid,
+  on top of the wider trip inverter. The restorer part fell from 1.27 to 0.95 degrees, but the total
+  hardly moved. Most likely the self-biased restorer had also cancelled part of the mux's own delay
+  error, which the replica bias no longer does. The copy draws about 70 uA a restorer at tt (0.5 mW
+  for the four), the clock lanes share the restorer, and the core, model and loop benches were not
+  run with it, so the schematic keeps the self-biased restorer.
+
+Pelgrom scaling holds where it was tried, so the row can be costed. Over these runs the row's sigma
+is 2.4 to 2.6 times the per-code sigma, because each sample's worst code is taken with its sign, so
++/-4 degrees needs a per-code sigma of about 0.53 degrees (the 0.7 of the review's budget gives
+about +/-5.3). The tap pairs alone (1.45 degrees) would give about +/-11, and bringing them to 0.53
+needs about 7.5 times the area in the ring and follower devices even with every other part at zero.
+With about 0.3 degrees for each of the three parts, that takes some 60 times the mux area, 20 times
+the trip inverter area and 23 times the ring area, while twice the mux area already costs 73 MHz
+of range_high at ss. The row is out of reach by device area. It needs a pair whose two edges share
+their path from the taps onwards, for instance both edges taken from one mux and one restorer with a
+complementary output stage held at 50 % duty by a duty-cycle corrector. Then the tap pairs and mux
+paths drop out, and only the split stage and the corrector's offset remain. That circuit has not been
+simulated.
 
 ## Band 0 short of 600 MHz at ss
 After every ring node got the same mux and tap load, band 0 reached only 555 MHz at ss with vctrl at
