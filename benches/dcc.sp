@@ -4,16 +4,21 @@ SAFIQ data-lane duty-cycle corrector: duty, settling, delay, power and swing on 
 vdd vdd 0 {vdd}
 vdd_dcc vdd_dcc 0 {vdd}
 
-* restorer-like input, 100 ps ramps (80 ps 10-90), duty and frequency set per run
-vin in 0 pulse(0 {vdd} 1n 100p 100p 733p 1667p)
+* input through a real source: 100 ps ramps into 1 kOhm and two of the kit's inverters, duty and
+* frequency set per run; vin senses the current that the driver gives the corrector
+vsrc src 0 pulse(0 {vdd} 1n 100p 100p 733p 1667p)
+rsrc src src_r 1k
+xdrive_1 src_r 0 0 vdd vdd src_b sky130_fd_sc_hd__inv_1
+xdrive_2 src_b 0 0 vdd vdd drv sky130_fd_sc_hd__inv_2
+vin drv in 0
 
 * corrector into the data buffer and the serialiser pin
 xdut vdd_dcc 0 in out safiq_dcc
 xbuf vdd 0 out ck safiq_buf
 cpin ck 0 25f
 
-* power drawn from the input source, which the restorer supplies in the chip
-bdrive drive 0 v=-v(in)*i(vin)
+* power drawn from the input, which the restorer supplies in the chip
+bdrive drive 0 v=v(in)*i(vin)
 
 .option method=trap
 .control
@@ -62,7 +67,7 @@ foreach case 1 2 3 4 5
   set period = "$&per"
   set pulse_width = "$&width"
   set stop = "$&tstop"
-  alter vin pulse = [ 0 $high 1n 100p 100p $pulse_width $period ]
+  alter vsrc pulse = [ 0 $high 1n 100p 100p $pulse_width $period ]
   tran 5p $stop
 
   * final duty at the buffer output, mean of the last ten cycles

@@ -13,7 +13,7 @@ restorer leave them, and that can be several percent away from 50 % at a corner.
 
 ## How it works
 
-The input goes through 8.6 kOhm into node r, which turns its edges into ramps of about 335 ps
+The input goes through 8.6 kOhm into node r, which turns its edges into ramps of about 410 ps
 (10-90 at tt). A capacitive divider (27 fF from r to x, 37 fF from x to vss) puts about 38 % of the
 ramp's swing on node x, whose DC level is vctl, fed through 140 kOhm. A minimum-size inverter
 slices x, and a second inverter gives out.
@@ -73,34 +73,35 @@ the vctl range needed is smaller (0.70 to 1.06 V at ff), well clear of the OTA's
 
 The figures come from the `dcc` bench (`benches/dcc.sp`) on the schematic, run with
 `signoff sim signoff/safiq.toml dcc --corner tt` (then `ss` and `ff`). The bench drives the cell
-from an ideal source with 100 ps ramps (80 ps 10-90) and loads it with a `safiq_buf` into 25 fF.
-Duty cycles are read at the buffer's output, as the mean of the last ten cycles of a 1 us run
-(600 ns for the 50 % run). Settling is counted from the start of the run, at the cycle after which
-every cycle sampled each 5 ns stays within 1 % of the final duty cycle. The 50 % run at 600 MHz is
-counted in duty_error_pct and settle_ns along with the four required cases. x_max_v and x_min_v
-are taken over each whole run, start-up included, and x_headroom_mv is vdd minus x_max_v. x must
-also stay above -0.3 V, which has no row because x_min_v is far from it.
+through a real source: 100 ps ramps into 1 kOhm and two of the kit's inverters (inv_1, then inv_2),
+and loads it with a `safiq_buf` into 25 fF. Duty cycles are read at the buffer's output, as the mean
+of the last ten cycles of a 1 us run (600 ns for the 50 % run). Settling is counted from the start of
+the run, at the cycle after which every cycle sampled each 5 ns stays within 1 % of the final duty
+cycle. The 50 % run at 600 MHz is counted in duty_error_pct and settle_ns along with the four
+required cases. x_max_v and x_min_v are taken over each whole run, start-up included, and
+x_headroom_mv is vdd minus x_max_v. x must also stay above -0.3 V, which has no row because
+x_min_v is far from it.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| duty_error_pct (row dcc_duty, at most 2) | 0.39 | 0.52 | 0.58 |
-| Duty cycle out, 400 MHz, 40 / 60 % in (%) | 50.04 / 49.61 | 49.94 / 49.51 | 50.35 / 49.94 |
-| Duty cycle out, 600 MHz, 40 / 60 % in (%) | 50.11 / 49.64 | 49.97 / 49.48 | 50.58 / 50.13 |
-| Duty cycle out, 600 MHz, 50 % in (%) | 49.89 | 49.73 | 50.39 |
-| vctl, lowest to highest (V) | 0.76 to 0.99 | 0.83 to 0.97 | 0.70 to 1.06 |
-| settle_ns | 194 | 219 | 164 |
-| delay_ps, in to out, rising edge, 600 MHz, 50 % in | 294 | 396 | 209 |
-| Same delay with 40 / 60 % in (ps) | 225 / 397 | 323 / 494 | 145 / 316 |
-| power_uw, from vdd, 600 MHz | 46.8 | 44.7 | 52.1 |
-| drive_power_uw, drawn from the input, 600 MHz | 25.5 | 27.5 | 22.6 |
-| ramp_ps, 10-90 at the input resistor, 600 MHz | 335 | 449 | 252 |
-| x_min_v to x_max_v, over all cases (V) | 0.35 to 1.55 | 0.44 to 1.54 | 0.26 to 1.58 |
-| x_headroom_mv (row dcc_swing, at least 0) | 250 | 166 | 312 |
-| CPU seconds of the run | 116 | 109 | 94 |
+| duty_error_pct (row dcc_duty, at most 2) | 0.40 | 0.55 | 0.54 |
+| Duty cycle out, 400 MHz, 40 / 60 % in (%) | 50.02 / 49.60 | 49.91 / 49.50 | 50.33 / 49.92 |
+| Duty cycle out, 600 MHz, 40 / 60 % in (%) | 50.08 / 49.61 | 49.94 / 49.45 | 50.54 / 50.09 |
+| Duty cycle out, 600 MHz, 50 % in (%) | 49.86 | 49.70 | 50.35 |
+| vctl, lowest to highest (V) | 0.78 to 0.98 | 0.85 to 0.96 | 0.72 to 1.04 |
+| settle_ns | 179 | 204 | 154 |
+| delay_ps, in to out, rising edge, 600 MHz, 50 % in | 330 | 443 | 237 |
+| Same delay with 40 / 60 % in (ps) | 255 / 435 | 366 / 543 | 165 / 349 |
+| power_uw, from vdd, 600 MHz | 47.2 | 45.1 | 52.6 |
+| drive_power_uw, drawn from the input, 600 MHz | 25.7 | 25.2 | 24.4 |
+| ramp_ps, 10-90 at the input resistor, 600 MHz | 410 | 565 | 301 |
+| x_min_v to x_max_v, over all cases (V) | 0.37 to 1.55 | 0.46 to 1.54 | 0.27 to 1.57 |
+| x_headroom_mv (row dcc_swing, at least 0) | 253 | 169 | 319 |
+| ngspice analysis time (s) | 146 | 159 | 161 |
 
-Against the full coupling, the divider and the faster ramp moved the delay by at most 12 ps and
-added 1.4 to 3 uW from vdd, most of it at ff. The input network's power is drawn from the restorer,
-not from the cell's supply.
+The first bench drove the cell from an ideal pulse source. Through the inverters the input edges
+are slower, so the delay is 28 to 47 ps longer, and the duty error and headroom moved by less than
+0.03 % and 10 mV.
 
 ## Things to know when wiring it in
 
@@ -108,10 +109,10 @@ The cell is not yet placed in `spice/safiq_top.spice`, so the pair, core and loo
 see it.
 
 The correction moves both edges, so the rising edge at out shifts by about half the correction.
-With 40 % in at 600 MHz it comes 70 ps earlier than with 50 % in, and with 60 % in about 100 ps
+With 40 % in at 600 MHz it comes 75 ps earlier than with 50 % in, and with 60 % in about 105 ps
 later (tt). In effect the output's edges follow the centre of the input pulse. For the data pair
 this means that the rising-edge skew between dat_p and dat_n becomes the mean of the input's
-rising-edge and falling-edge skews. The delay also moves by about 190 ps from ff to ss, which the
+rising-edge and falling-edge skews. The delay also moves by about 210 ps from ff to ss, which the
 data lane's phase code must absorb against the clock lane, which has no corrector.
 
 With no clock at the input, the loop settles with the slicer at its trip point and out near

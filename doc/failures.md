@@ -444,3 +444,8 @@ at ff, worst at start-up, and row dcc_swing checks its headroom to vdd.
 The first corrector compared the slicer's output with the corrector's output and left up to 0.91 %
 of duty error at ss (600 MHz, 60 % in), because the slicer's edges take the shape of the ramp and its
 average strays from its duty cycle. It now compares its output with that output's own inverse.
+
+## Corrector bench from an ideal source
+The first dcc bench drove the corrector straight from a pulse source, where every bench must feed a
+block through a real source impedance. It now drives it through 1 kOhm and two of the kit's
+inverters. The slower input edges add 28 to 47 ps of delay and leave the duty error within 0.03 %.
