@@ -138,6 +138,25 @@ phase_margin), an inverted compare in band search (model bench, lock_time) and a
 rings drawn with source and drain swapped (LVS of `safiq_rings`, which finds the follower's two tail
 nets merged with each other).
 
+## Datasheet, crossings and the duty-cycle corrector
+
+`doc/datasheet.md` holds the pins, the modes (free-running bands, the PLL at 400, 500 and 600 MHz,
+the phase codes), every row's figure at each corner with the run it comes from, and plots of the
+tuning curves, the lock transient, the phase noise by source, a coarse phase step and the layout.
+`make datasheet` writes it and its plots from a sign-off run's folders; the committed one comes from
+the CI run named above.
+
+`doc/crossings.md` records each block's shortest bench at four crossings of the specification's
+ranges (slow and cold, fast and hot at low supply, and the passives against the transistors at
+both ends), and the oscillator at the other end of supply and temperature for each process, which
+shows whether a band chosen at one condition holds its target at the others. `make crossings` runs
+them outside CI. What failed there stands in `signoff/pending`.
+
+The data-lane duty-cycle corrector (`spice/safiq_dcc.spice`, `doc/dcc.md`) slices a ramp of its
+input against a level that an integrator moves until its output's average and its inverse's agree.
+Its own rows in `signoff/safiq.toml` hold the duty error within 2 % for 40 to 60 % in at 400 and
+600 MHz, and its AC-coupled node below vdd. It is judged alone and not yet placed in the top level.
+
 ## Set-up and commands
 
 The project needs ngspice-45, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), g++, make,
