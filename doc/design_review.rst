@@ -78,7 +78,10 @@ project's pending list with its reason.
      - Risks pair_skew
      - 0.7 degrees sigma a code.
      - Pair bench with 20 samples at tt. The 300-sample make target exists and has not been run
-       (pending). Open: 20 samples give -15.0 to +17.1 degrees; per-code sigma 2.97 degrees.
+       (pending). Open: with the extracted rings 20 samples give -23.6 to +18.3 degrees, a per-code
+       sigma of 2.92 degrees. Three repairs are recorded ("Pair skew from the mux paths and the
+       restorers"); the best gave -18.2 to +20.2, and the row needs a per-code sigma near 0.53
+       degrees, beyond device area.
    * - R11
      - The pump was matched over the wrong window and the preset was too slow.
      - Risks lock_corners, lock_time
@@ -164,7 +167,7 @@ project's pending list with its reason.
      - Follower tails at minimum length could not hold the pair skew.
      - Blocks pair_skew
      - Tails sized for matching (longer and wider, off the ring nodes).
-     - Pair bench with 20 samples at tt, and the 300-sample make target ``pair-sigma``. Tails sized; the 20 samples still give a per-code sigma of 2.97 degrees, of which the tap pairs carry 1.41 and the mux paths 2.15 (open, pair_skew).
+     - Pair bench with 20 samples at tt, and the 300-sample make target ``pair-sigma``. Tails sized; with the extracted rings the 20 samples still give a per-code sigma of 2.92 degrees, of which the tap pairs carry 1.45 and the mux paths 2.31 (open, pair_skew).
    * - B5
      - The static phase offset filled the lock row at ss (about 90 ps).
      - Blocks lock_corners
