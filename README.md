@@ -46,39 +46,42 @@ model fitted by that corner's transistor runs. A row marked open stands in
 | pi_monotonic | core.pi_monotonic | 1 | 1 | 1 | 1 | core | transistors, extracted rings |
 | pi_dnl | core.pi_dnl_lsb | at most 1 | 1.94 (open) | 3.65 (open) | 1.14 (open) | core | transistors, extracted rings |
 | pi_inl | core.pi_inl_lsb | at most 2.5 | 1.64 | 2.49 | 1.70 | core | transistors, extracted rings |
-| pair_skew | pair.skew_deg, 20 samples, mean +/- 3 sigma | -4 to 4 | -23.6 to 18.3 (open; mean -2.63, sigma 6.98) | | | pair | transistors, extracted rings |
-| lock_typical | loop.lock_error_ps | at most 100 | 5.2 | | | loop | transistors, extracted rings |
-| lock_corners | loop.lock_error_ps | at most 100 | 5.2 | 24.8 | 7.1 | loop | transistors, extracted rings |
-| supply_jitter | loop.supply_jitter_pp_ps | at most 40 | 9.4 | 8.2 | 24.8 | loop | transistors, extracted rings |
-| power | loop.power_mw | at most 14 | 5.11 | | | loop | transistors, extracted rings |
-| model_agreement | loop.model_error_pct | at most 20 | 3.5 | 4.3 | 6.1 | loop | model against transistors |
-| ref_spur (stretch) | loop.ref_spur_dbc | at most -35 | -71.2 | -76.4 | -57.9 | loop | transistors, extracted rings |
-| phase_margin | model.phase_margin_deg | at least 55 | 60.3 | 59.4 | 60.5 | model | model |
+| pair_skew | pair.skew_deg, 20 samples, mean +/- 3 sigma | -4 to 4 | -23.6 to 18.3 (open; mean -2.63, sigma 6.98; out of reach by device area, three repairs recorded) | | | pair | transistors, extracted rings |
+| lock_typical | loop.lock_error_ps | at most 100 | 19.2 | | | loop | transistors, extracted rings |
+| lock_corners | loop.lock_error_ps | at most 100 | 19.2 | 2.0 | 25.4 | loop | transistors, extracted rings |
+| supply_jitter | loop.supply_jitter_pp_ps | at most 40 | 15.1 | 9.6 | 17.0 | loop | transistors, extracted rings |
+| power | loop.power_mw | at most 14 | 5.12 | | | loop | transistors, extracted rings |
+| model_agreement | loop.model_error_pct | at most 20 | 4.6 | 3.0 | 6.8 | loop | model against transistors |
+| ref_spur (stretch) | loop.ref_spur_dbc | at most -35 | -72.0 | -71.4 | -66.8 | loop | transistors, extracted rings |
+| phase_margin | model.phase_margin_deg | at least 55 | 60.1 | 59.2 | 60.3 | model | model |
 | lock_time | model.lock_time_us | at most 25 | 21.6 | 23.1 | 21.6 | model | model |
-| jitter | model.jitter_rms_ps (estimate) | at most 12 | | 9.7 | | model | model |
+| jitter | model.jitter_rms_ps (estimate) | at most 12 | | 9.73 | | model | model |
 | jitter_stretch (stretch) | model.jitter_rms_ps (estimate) | at most 9 | | 9.7 (missed) | | model | model |
 | logic_bench | logic.failures | 0 | 1 (open) | | | logic | RTL around the model |
-| logic_scenarios | logic.scenarios | at least 6 | 10 | | | logic | RTL around the model |
+| logic_scenarios | logic.scenarios | at least 6 | 11 | | | logic | RTL around the model |
 | calibration_flag | logic.unreachable_flagged | 1 | 1 | | | logic | RTL around the model |
 | reset_unknowns | logic.reset_unknown_outputs | 0 | 0 | | | logic | RTL (Icarus) |
 | flow_setup | flow.setup_slack_ns | at least 0 | 0.221 | | | flow | routed logic, slow and fast Liberty |
 | flow_hold | flow.hold_slack_ns | at least 0 | 0.115 | | | flow | routed logic, slow and fast Liberty |
 | flow_derate | flow.derate_pct | at least 5 | 5.00 | | | flow | routed logic, slow and fast Liberty |
 | flow_violations | flow.route_violations | 0 | 0 | | | flow | routed logic |
+| dcc_duty (project row) | dcc.duty_error_pct | at most 2 | 0.40 | 0.55 | 0.54 | dcc | schematic |
+| dcc_swing (project row) | dcc.x_headroom_mv | at least 0 | 253 | 169 | 319 | dcc | schematic |
 | rings_order (safiq_rings) | rings.phase_error_deg | at most 10 | 9.27 | 9.43 | 9.90 | rings | transistors, extracted rings |
 
 The logic rows run without corners (RTL around the model on the ss curves of the extracted rings,
 and the Icarus reset test). The jitter estimate at ss is the root sum of the rings (9.3 ps, from
 charge kicks, the rings at -93.9 dBc/Hz at 1 MHz), R1 (2.0 ps), vosc (1.4 ps), bias (1.1 ps) and
-pump (0.7 ps) through the loop's transfer. The logic bench's one miss is its relock scenario: after
-the oscillator drops by 25 % in lock, 600 MHz lies beyond band 0 at ss, so the new search raises
-cal_fail instead of locking. range_low is open at tt because the B/D nodes run 10 to 11 degrees late
+pump (0.7 ps) through the loop's transfer. The logic bench's one miss is its relock scenario at
+600 MHz: after the oscillator drops by 25 % in lock, 600 MHz lies beyond band 0 at ss, so the new
+search raises cal_fail instead of locking. The same relock at 400 MHz locks again. range_low is open at tt because the B/D nodes run 10 to 11 degrees late
 at the window's bottom there, so the osc bench counts band 7 only from its middle. The flow rows come
 from one run of the stock OpenROAD flow, which times the routed logic at the kit's slow and fast
 Liberty corners itself (`rtl/README.md`, Flow).
 
 Block figures from the deck benches (schematic blocks, no rings in them), the core bench and the
-loop bench (both with the extracted rings):
+loop bench (both with the extracted rings). The decks have no rows, so CI does not run them; their
+figures come from `signoff sim signoff/safiq.toml DECK --corner C` on the cells as committed:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -90,7 +93,7 @@ loop bench (both with the extracted rings):
 | Pump release step on vctrl, worst over the window (mV) | 0.25 | 0.23 | 0.26 | pump |
 | Regulator rejection at 10 MHz, mid / top of the window (dB) | -34.1 / -29.5 | -30.8 / -26.7 | -40.8 / -35.8 | ldo |
 | Filter preset settling, slowest tap (ns) | 766 | 793 | 627 | ldo |
-| Static phase offset in lock (ps, at most 30) | 4.8 | 23.8 | -7.0 | loop |
+| Static phase offset in lock (ps, at most 30) | 19.0 | 1.6 | -16.9 | loop |
 | a0 to b0 at mid code in the core bench (degrees) | 90.6 | 92.2 | 84.9 | core |
 | Coarse region span (degrees, 58 to 62 planned) | 50.5 to 53.8 | 41.3 to 45.0 | 55.1 to 56.9 | core |
 | Band chosen for 600 MHz (core bench) | 2 | 0 | 7 | core |
@@ -109,10 +112,11 @@ top (vdd - 0.2 V) of vctrl, from the osc bench, and its mean gain over the windo
 | 6 | 252 / 443 / 550, 572 | 194 / 324 / 395, 416 | 395 / 675 / 830, 783 |
 | 7 | 238 / 418 / 520, 543 | 182 / 304 / 371, 391 | 375 / 644 / 792, 750 |
 
-CPU time of each bench a corner in the same run (seconds): osc 506, 442 and 476; core 510, 382 and
-626; model 346, 625 and 562; loop 1510, 1008 and 1660 (25.2, 16.8 and 27.7 minutes, over the 25
-planned at tt and ff); pair 102 to 209 a sample at tt; rings 33, 36 and 36 (its own configuration's
-run in the same CI); logic about 2.
+CPU time of each bench a corner in the same run (seconds, tt, ss and ff): osc 892, 820 and 789;
+core 829, 649 and 910; model 380, 847 and 842; loop 1580, 1347 and 2162 (26.3, 22.5 and 36.0
+minutes, over the 25 planned at tt and ff); pair 191 to 280 a sample at tt; flow 633 once; logic
+about 2. These are higher than in the previous CI on the same rings (osc 442 to 506, loop 1008 to
+1660), since the flow bench now runs beside the others; the overruns stand in `signoff/pending`.
 
 `doc/lock_tt.png` shows the loop bench at tt: the settling run's PFD error after the 1 ns reference
 offset, and the ten transistor cycles after the reference step beside the model's. `make lock` runs
