@@ -174,7 +174,7 @@ project's pending list with its reason.
      - Equal charge injection on both sides of the pump and matched up and down timing, static
        offset at most 30 ps at every corner.
      - Pump bench: net charge per cycle at zero phase error at the window's ends; loop bench's
-       static offset at every corner. Met: static offset 4.8, 23.8 and -7.0 ps at tt, ss and ff with the extracted rings; pump offset 18.1, 14.3 and 24.5 ps worst over the window.
+       static offset at every corner. Met: static offset 19.0, 1.6 and -16.9 ps at tt, ss and ff with the extracted rings in the last CI run; pump offset 14.2, 11.7 and 18.5 ps worst over the window.
    * - B6
      - The whole transistor loop took up to 39 CPU minutes a corner.
      - Risks the CI time
@@ -194,7 +194,7 @@ project's pending list with its reason.
      - A feed-forward sink: a native device of the pass device's length with its gate coupled to
        vdd takes out the current that the pass device's gds lets through.
      - Regulator bench (vosc over vdd at 10 MHz) and the loop bench's ripple run at tt, ss and ff,
-       with the onset window printed. Met: 9.4, 8.2 and 24.8 ps peak to peak against 40 with the extracted rings, read after a 500 ns onset.
+       with the onset window printed. Met: 15.1, 9.6 and 17.0 ps peak to peak against 40 with the extracted rings in the last CI run, read after a 500 ns onset.
    * - B9
      - The band bank spanned only 1.24 to 1.35 x, too narrow for the corner spread.
      - Blocks range_low, range_high
