@@ -449,3 +449,9 @@ average strays from its duty cycle. It now compares its output with that output'
 The first dcc bench drove the corrector straight from a pulse source, where every bench must feed a
 block through a real source impedance. It now drives it through 1 kOhm and two of the kit's
 inverters. The slower input edges add 28 to 47 ps of delay and leave the duty error within 0.03 %.
+
+## Fault run lost to the oscillator bench's time-out
+In one CI run the band-bit fault was not counted as caught: its rerun of the osc bench at tt ran
+beside the two model faults and the other corners, and passed its 20-minute time-out in wall time
+(the bench alone takes 13 to 15 CPU minutes a corner in that run). The bench's time-out is now 30
+minutes. Its CPU overrun stands on the pending list.
