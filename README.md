@@ -187,7 +187,7 @@ is met, the run ends SIGNOFF OPEN with the open items listed in `signoff/pending
 | `make -C rtl lint synth` | Verilator lint of the logic, and a Yosys synthesis onto sky130_fd_sc_hd |
 
 `.ci/run` checks for the tools, builds from source, runs `make test` and then `signoff run` on every
-configuration in `signoff/`, and prints the open items.
+configuration in `signoff/` (side by side), and prints the open items.
 
 ## Layout of the tree
 
