@@ -1,6 +1,7 @@
 # dat_p against clk_p, edge by edge, across the code 11 to 12 step in the core bench at tt
 set terminal pngcairo size 700,380 font ",9"
 set output output
+set termoption noenhanced
 set grid
 set xlabel "time (ns)"
 set ylabel "dat_p after clk_p (deg)"

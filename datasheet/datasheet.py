@@ -72,6 +72,8 @@ def run_of(row):
     bench = row["figure"].split(".")[0]
     if row["name"] == "model_agreement":
         return "model against transistors"
+    if row["name"] == "reset_unknowns":
+        return "RTL (Icarus)"
     return {"model": "model", "logic": "RTL around the model", "flow": "routed logic",
             "rings": "extracted layout", "dcc": "schematic"}.get(bench, "transistors, extracted rings")
 

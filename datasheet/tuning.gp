@@ -1,6 +1,7 @@
 # Tuning curves from the osc bench, one panel a corner (gnuplot -e "folder='...'; output='...'")
 set terminal pngcairo size 900,330 font ",9"
 set output output
+set termoption noenhanced
 set multiplot layout 1,3
 set grid
 set xlabel "vctrl (V)"

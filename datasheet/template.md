@@ -55,7 +55,8 @@ through all 72 codes at 600 MHz:
 @CODES@
 
 At a coarse step the new tap is enabled beside the old one for a reference cycle, and the fine code
-goes back to 0 once the old tap is off:
+goes back to 0 once the old tap is off. The AC-coupled restorers then need about 14 ring cycles to
+settle, which shows as the swing after the old tap drops:
 
 ![Coarse step](coarse_step.png)
 
