@@ -115,7 +115,7 @@ top (vdd - 0.2 V) of vctrl, from the osc bench, and its mean gain over the windo
 CPU time of each bench a corner in the same run (seconds, tt, ss and ff): osc 892, 820 and 789;
 core 829, 649 and 910; model 380, 847 and 842; loop 1580, 1347 and 2162 (26.3, 22.5 and 36.0
 minutes, over the 25 planned at tt and ff); pair 191 to 280 a sample at tt; flow 633 once; logic
-about 2. These are higher than in the previous CI on the same rings (osc 442 to 506, loop 1008 to
+about 2; rings 30, 30 and 32 (its own configuration). These are higher than in the previous CI on the same rings (osc 442 to 506, loop 1008 to
 1660), since the flow bench now runs beside the others; the overruns stand in `signoff/pending`.
 
 `doc/lock_tt.png` shows the loop bench at tt: the settling run's PFD error after the 1 ns reference
