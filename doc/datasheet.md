@@ -10,7 +10,7 @@ built into it: the fine code moves the B/D rings against A/C, and the data muxes
 B/D taps.
 
 Every figure below was read from one sign-off run (`signoff run` on each configuration in
-`signoff/`; verdicts: safiq FAIL, safiq_rings PASS). The Run column says where a figure comes from: transistors
+`signoff/`; verdicts: safiq OPEN, safiq_rings PASS). The Run column says where a figure comes from: transistors
 (schematic blocks with the drawn rings' extraction), the C++ model fitted at that corner, the RTL
 around the model, the extracted layout, or the routed logic. Corners: tt 1.8 V 27 C, ss 1.71 V
 125 C with high R and C, ff 1.89 V -40 C with low R and C.
