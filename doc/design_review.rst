@@ -92,7 +92,7 @@ project's pending list with its reason.
      - The benches' CPU time was under-counted.
      - Risks the CI and bench time limits
      - Clock muxes without flops, each bench prints its CPU time.
-     - Every bench prints its CPU seconds. In the last CI run: osc 13.2 to 14.9, core 10.8 to 15.2, model 6.3 to 14.1, loop 22.5 to 36.0 CPU minutes a corner, flow 10.6 once (over their figures, open, bench_cpu).
+     - Every bench prints its CPU seconds. In the last CI run: osc 10.7 to 12.5, core 9.1 to 12.6, model 6.4 to 13.4, loop 19.7 to 30.9 CPU minutes a corner, flow 10.0 once (osc, model at ff and loop at ff over their figures, open, bench_cpu).
    * - S1
      - A coarse step down can drop one data-lane pulse when the old tap is disabled before the
        new one is enabled.
@@ -181,7 +181,7 @@ project's pending list with its reason.
      - The two-run loop: a settling run with the oscillator and dividers fitted at the corner, an
        open-loop secant on the whole top, ten transistor cycles from lock after a reference step,
        and the ripple run in lock. Every bench prints its CPU time.
-     - Loop bench at tt, ss and ff. Built: 26.3, 22.5 and 36.0 CPU minutes at tt, ss and ff in the last CI run, over the 25 planned at tt and ff (open, bench_cpu).
+     - Loop bench at tt, ss and ff. Built: 24.0, 19.7 and 30.9 CPU minutes at tt, ss and ff in the last CI run, over the 25 planned at ff (open, bench_cpu).
    * - B7
      - The PFD was two dynamic precharge flops, not the NAND-based detector that the specification
        names.
@@ -235,4 +235,4 @@ project's pending list with its reason.
      - Risks the CI time
      - ff profiled first, window ends from a quadrature start, the middle from the symmetric start,
        shorter read windows, each point's step from an earlier point's period.
-     - Osc bench CPU at tt, ss and ff. 892, 820 and 789 CPU seconds in the last CI run, with the flow bench beside it (442 to 506 in the run before); open, bench_cpu.
+     - Osc bench CPU at tt, ss and ff. 752, 693 and 643 CPU seconds in the last CI run, with the flow bench beside it (442 to 506 in an earlier run); open, bench_cpu.

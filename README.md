@@ -112,11 +112,12 @@ top (vdd - 0.2 V) of vctrl, from the osc bench, and its mean gain over the windo
 | 6 | 252 / 443 / 550, 572 | 194 / 324 / 395, 416 | 395 / 675 / 830, 783 |
 | 7 | 238 / 418 / 520, 543 | 182 / 304 / 371, 391 | 375 / 644 / 792, 750 |
 
-CPU time of each bench a corner in the same run (seconds, tt, ss and ff): osc 892, 820 and 789;
-core 829, 649 and 910; model 380, 847 and 842; loop 1580, 1347 and 2162 (26.3, 22.5 and 36.0
-minutes, over the 25 planned at tt and ff); pair 191 to 280 a sample at tt; flow 633 once; logic
-about 2; rings 30, 30 and 32 (its own configuration). These are higher than in the previous CI on the same rings (osc 442 to 506, loop 1008 to
-1660), since the flow bench now runs beside the others; the overruns stand in `signoff/pending`.
+CPU time of each bench a corner in the same run (seconds, tt, ss and ff): osc 752, 693 and 643;
+core 673, 546 and 758; model 382, 802 and 801; loop 1441, 1184 and 1852 (24.0, 19.7 and 30.9
+minutes, over the 25 planned at ff); pair 157 to 284 a sample at tt; flow 598 once; logic about 2;
+rings 61, 61 and 59 (its own configuration, run beside). These are higher than in an earlier CI on
+the same rings (osc 442 to 506, loop 1008 to 1660), since the flow bench now runs beside the others;
+the overruns stand in `signoff/pending`.
 
 `doc/lock_tt.png` shows the loop bench at tt: the settling run's PFD error after the 1 ns reference
 offset, and the ten transistor cycles after the reference step beside the model's. `make lock` runs
