@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes doc/datasheet.md and its plots from a sign-off run's folders (make datasheet)."""
 import csv
+import json
 import pathlib
 import re
 import subprocess
@@ -254,10 +255,10 @@ def main():
     replace["CODES"] = phase_codes(spec)
     replace["CORRECTOR"] = corrector(spec)
 
-    report = __import__("json").loads(need(signoff / "safiq_rings" / "report.json").read_text())
+    report = json.loads(need(signoff / "safiq_rings" / "report.json").read_text())
     replace["RINGS_AREA"] = f"{report['figures']['safiq_rings.area_um2']:.0f}"
     replace["VERDICTS"] = ", ".join(
-        f"{name} {__import__('json').loads(need(signoff / name / 'report.json').read_text())['verdict']}"
+        f"{name} {json.loads(need(signoff / name / 'report.json').read_text())['verdict']}"
         for name in ("safiq", "safiq_rings"))
     flow = figures(spec / "flow" / "tt" / "command.log")
     replace["FLOW_CELLS"] = f"{figure(flow, 'cells', 'flow'):.0f}"

@@ -71,7 +71,7 @@ xx_p2 x r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 
 xx_p3 x f1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xx_p4 x f2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
-* reset delay, rd = x through a 11 k poly resistor and two inverters
+* reset delay, rd = x through an 11 k poly resistor and two inverters
 * The minimum pulse must stay within 150 to 250 ps, and the loop's gates alone spread 1.6 from ff
 * to ss. A falling nfet edge spreads about 1.9, a rising pfet edge 1.45 and the poly RC 1.35, so
 * the resistor hangs on x, its ramp falls and is caught by a pfet edge (xd), and the one nfet edge
