@@ -77,11 +77,14 @@ let ldo_pole_mhz = ldo_pole_hz/1e6
 print ldo_pole_mhz
 
 * supply rejection, pump idle
+* vosc carries an ideal sink here, not the rings.
 alter iinj acmag=0
 alter vdd acmag=1
 ac dec 40 100k 100meg
 meas ac rejection_1mhz_db find vdb(vosc) at=1meg
 meas ac rejection_10mhz_db find vdb(vosc) at=10meg
+let attenuation = -rejection_10mhz_db
+set attenuation_mid = $&attenuation
 
 * regulator gain at dc, 10 mV either side of 0.78 vdd
 let vctrl_low = 0.78*$vdd_now - 0.01
@@ -109,6 +112,13 @@ print drop_v
 ac dec 40 1meg 100meg
 meas ac rejection_top_10mhz_db find vdb(vosc) at=10meg
 alter vdd acmag=0
+
+* attenuation at 10 MHz, worst of the middle and the top
+let attenuation_10mhz_db = -rejection_top_10mhz_db
+if $attenuation_mid < attenuation_10mhz_db
+  let attenuation_10mhz_db = $attenuation_mid
+end
+echo "attenuation_10mhz_db = $&attenuation_10mhz_db"
 
 * preset, one run per tap, 1 % settling of the C1 node
 alter iload dc=0

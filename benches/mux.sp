@@ -8,8 +8,8 @@ vvosc vosc 0 1.05
 
 * six ring phases 60 degrees apart, each through three inverters of the ring's own size on vosc, in1 lags in0
 .subckt ring_stage in out vosc
-xn out in 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp out in vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn out in 0 0 sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xp out in vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
 .ends ring_stage
 vring0 ring0 0 pulse(0 {vdd} {0*per/6} 100p 100p {per/2-100p} {per})
 vring1 ring1 0 pulse(0 {vdd} {1*per/6} 100p 100p {per/2-100p} {per})
@@ -59,28 +59,10 @@ xsel4 sel4 0 0 vdd vdd s4 sky130_fd_sc_hd__inv_1
 xsel5 sel5 0 0 vdd vdd s5 sky130_fd_sc_hd__inv_1
 
 * data mux and clock mux on the same phases, each into its restorer
+* The clock lane is the analog top's cell, with input 0 always on.
 xmux vosc 0 in0 in1 in2 in3 in4 in5 s0 s1 s2 s3 s4 s5 out safiq_mux
 xlvl vdd 0 out lvl_out safiq_lvl
-* clock lane as the analog top wires it: input 0 always on, taps with the flops' clock gates as dummies
-xclock vosc 0 in0 in1 in2 in3 in4 in5 vosc 0 0 0 0 0 clock_out safiq_mux_gates
-xclock_tap0 vosc 0 in0 clock_clk0 safiq_mux_tap
-xclock_p0 vosc clock_clk0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xclock_n0 0 clock_clk0 0 0 sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xclock_tap1 vosc 0 in1 clock_clk1 safiq_mux_tap
-xclock_p1 vosc clock_clk1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xclock_n1 0 clock_clk1 0 0 sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xclock_tap2 vosc 0 in2 clock_clk2 safiq_mux_tap
-xclock_p2 vosc clock_clk2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xclock_n2 0 clock_clk2 0 0 sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xclock_tap3 vosc 0 in3 clock_clk3 safiq_mux_tap
-xclock_p3 vosc clock_clk3 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xclock_n3 0 clock_clk3 0 0 sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xclock_tap4 vosc 0 in4 clock_clk4 safiq_mux_tap
-xclock_p4 vosc clock_clk4 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xclock_n4 0 clock_clk4 0 0 sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xclock_tap5 vosc 0 in5 clock_clk5 safiq_mux_tap
-xclock_p5 vosc clock_clk5 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xclock_n5 0 clock_clk5 0 0 sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xclock vosc 0 in0 in1 in2 in3 in4 in5 clock_out safiq_mux_clock
 xlvl_clock vdd 0 clock_out lvl_clock_out safiq_lvl
 
 .option method=trap klu

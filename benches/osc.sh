@@ -44,6 +44,8 @@ run() {
   echo "set from = \"\$&from\""
   echo "set stop = \"\$&stop\""
   echo "tran \$&step \$&stop \$&from \$&step"
+  echo "echo profile $name"
+  echo "rusage time totiter traniter tranpoints rejected trantime"
   echo "write $name.raw"
   echo "echo \"timing $name \$&step \$from \$stop\""
   cat <<EOF

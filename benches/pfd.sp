@@ -71,6 +71,13 @@ let charge_p20_fc = 1e15*charge_p20
 let charge_p100_fc = 1e15*charge_p100
 print charge_m100_fc charge_m20_fc charge_m5_fc charge_0_fc charge_p5_fc charge_p20_fc charge_p100_fc
 
+* 1 when the charge rises at every step from -100 to +100 ps and changes sign on the way
+* vosc carries an ideal 2.5 mA sink here, not the rings.
+let rises = (charge_m20 gt charge_m100) * (charge_m5 gt charge_m20) * (charge_0 gt charge_m5)
+let rises = rises * (charge_p5 gt charge_0) * (charge_p20 gt charge_p5) * (charge_p100 gt charge_p20)
+let pfd_through_zero = rises * (charge_m100 lt 0) * (charge_p100 gt 0)
+echo "pfd_through_zero = $&pfd_through_zero"
+
 * phase error at the detector's inputs in each read cycle, fb late is positive
 let half = v(vdd)[0]/2
 meas tran ref_m100 when v(ref)=$&half rise=1 td=41n
@@ -112,6 +119,7 @@ let gain_above_zero_ua = 1e18*(charge_p5 - charge_0)/(phase_p5_ps - phase_0_ps)
 print pfd_gain_ua pfd_gain_100_ua dead_zone_ps pfd_offset_ps gain_below_zero_ua gain_above_zero_ua
 
 * minimum up and down pulses at zero phase error, at the detector's core (u and d, active low)
+* vosc carries an ideal 2.5 mA sink here, not the rings.
 meas tran u_fall when v(xpfd.u)=$&half fall=1 td=161n
 meas tran u_rise when v(xpfd.u)=$&half rise=1 td=161n
 meas tran d_fall when v(xpfd.d)=$&half fall=1 td=161n

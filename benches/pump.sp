@@ -124,6 +124,8 @@ foreach index 0 1 2
     end
   end
 end
+
+* vosc carries an ideal 2.5 mA sink here, not the rings.
 echo "offset_ps_worst = $offset_ps_worst"
 echo "mismatch_pct_worst = $mismatch_pct_worst"
 

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 bench=rings
-source "$(dirname "$0")/lib.sh"
+source "$(dirname "$0")/lib/bench.sh"
 cd "$work"
 
 wrapped_error() {
@@ -11,7 +11,7 @@ wrapped_error() {
     if (x > 180) x -= 360; if (x < -180) x += 360; printf "%.6g", (x < 0 ? -x : x) }'
 }
 
-start_cpu=$(cpu_ticks)
+start_cpu=$(cpu_seconds)
 stop_ns=60
 from_ns=40
 supplies=(1.0 1.2)
@@ -22,31 +22,22 @@ declare -A grid=([a0]=0 [d2]=30 [c1]=60 [b0]=90 [a2]=120 [d1]=150
 
 # The DAC and the bias are not part of the drawn block, so they come from their schematics
 {
-  echo "* SAFIQ rings alone at ${SIGNOFF_CORNER:-corner}"
-  echo ".include \"$header\""
-  echo ".include \"$netlist\""
+  deck_head "rings alone"
   echo ".include \"$root/spice/safiq_bias.spice\""
   echo ".include \"$root/spice/safiq_dac.spice\""
-  echo ".include \"$cells\""
-  echo ".param vdd=$vdd"
-  echo "vdd vdd 0 {vdd}"
   echo "vosc vosc 0 ${supplies[0]}"
+  drivers
 
-  # control levels through kit inverters: bias on, middle fine code (six units late)
-  echo "vhigh_in high_in 0 0"
-  echo "vlow_in low_in 0 {vdd}"
-  echo "xdrive_high high_in 0 0 vdd vdd hi sky130_fd_sc_hd__inv_1"
-  echo "xdrive_low low_in 0 0 vdd vdd lo sky130_fd_sc_hd__inv_1"
+  # bias on, middle fine code (six units late)
   echo "xbias vdd 0 hi lo lo icp idac safiq_bias"
   echo "vicp vdd icp 0"
   echo "xdac vdd vosc 0 idac hi hi hi hi hi hi lo lo lo lo lo lo vbn_e vbp_e vbn_l vbp_l vbn_fb vbp_fb safiq_dac"
   echo "xrings vosc 0 a0 a1 a2 b0 b1 b2 c0 c1 c2 d0 d1 d2 vbn_e vbp_e vbn_l vbp_l vbn_fb vbp_fb safiq_rings"
 
-  # symmetric start a_j = c_j, b_j = d_j
-  echo ".ic v(a0)=0 v(c0)=0 v(a1)=1 v(c1)=1 v(a2)=0 v(c2)=0"
-  echo ".ic v(b0)=0 v(d0)=0 v(b1)=0 v(d1)=0 v(b2)=1 v(d2)=1"
+  # symmetric start, high level 1 V at both supplies
+  ring_start "" 1 symmetric
   echo ".option method=trap klu"
-  echo ".save v(a0) v(a1) v(a2) v(b0) v(b1) v(b2) v(c0) v(c1) v(c2) v(d0) v(d1) v(d2)"
+  echo ".save $(printf 'v(%s) ' "${ring_nodes[@]}")"
   echo ".control"
   echo "set num_threads=1"
   for volts in "${supplies[@]}"; do
@@ -59,30 +50,28 @@ declare -A grid=([a0]=0 [d2]=30 [c1]=60 [b0]=90 [a2]=120 [d1]=150
   echo ".end"
 } > rings.sp
 
-ngspice -b rings.sp > rings.log 2>&1 || fail "ngspice failed, see $work/rings.log"
-if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix' rings.log; then
-  fail "ngspice reported an error, see $work/rings.log"
-fi
+simulate rings.sp $(printf 'rings_%s.raw ' "${supplies[@]}")
 
 # Worst node error over both supplies, wrapped to +/-180 degrees
 worst=0
 for volts in "${supplies[@]}"; do
-  [ -s "rings_$volts.raw" ] || fail "no waveform for vosc = $volts V"
-  frequency=$("$meas" freq "rings_$volts.raw" a0 --from ${from_ns}e-9 --to ${stop_ns}e-9 --threshold "$(calc "$volts / 2")" | value freq_hz)
+  threshold=$(calc "$volts / 2")
+  frequency=$("$meas" freq "rings_$volts.raw" a0 --from ${from_ns}e-9 --to ${stop_ns}e-9 --threshold "$threshold" | value freq_hz)
   [ -n "$frequency" ] || fail "no frequency at vosc = $volts V"
   label=${volts/./v}
   echo "f_${label}_mhz = $(calc "$frequency / 1e6")"
+
   local_worst=0
   for node in "${!grid[@]}"; do
     [ "$node" = a0 ] && continue
-    phase=$("$meas" phase "rings_$volts.raw" a0 "$node" --from ${from_ns}e-9 --to ${stop_ns}e-9 --threshold "$(calc "$volts / 2")" | value phase_deg)
+    phase=$("$meas" phase "rings_$volts.raw" a0 "$node" --from ${from_ns}e-9 --to ${stop_ns}e-9 --threshold "$threshold" | value phase_deg)
     [ -n "$phase" ] || fail "no phase for $node at vosc = $volts V"
     error=$(wrapped_error "$phase" "${grid[$node]}")
     echo "${node}_${label}_deg = $phase"
-    local_worst=$(calc "$error > $local_worst ? $error : $local_worst")
+    local_worst=$(calc "max($error, $local_worst)")
   done
   echo "phase_error_${label}_deg = $local_worst"
-  worst=$(calc "$local_worst > $worst ? $local_worst : $worst")
+  worst=$(calc "max($local_worst, $worst)")
 done
 echo "phase_error_deg = $worst"
 echo "rings_cpu_s = $(cpu_since "$start_cpu")"

@@ -9,7 +9,7 @@ SIGNOFF = ["tt", "ss", "ff"]
 
 # bench, figure, lower bound, upper bound, what it is
 CHECKS = [
-    ("pfd", "pfd_reset_ps", 150, 250, "PFD reset pulse (ps), planned window"),
+    ("pfd", "pfd_reset_ps", 150, 250, "PFD reset pulse (ps)"),
     ("pfd", "dead_zone_ps", None, None, "PFD dead zone (ps)"),
     ("pump", "mismatch_pct_worst", None, 5, "Pump up/down mismatch, worst (%), review item R11"),
     ("pump", "offset_ps_worst", None, None, "Pump static offset, worst (ps)"),

@@ -10,6 +10,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss", "ff"]
+ONCE = ("logic", "flow")
 
 
 def fail(message):
@@ -70,13 +71,17 @@ def read_rows(config_dir, config):
 
 
 def run_of(row):
-    bench = row["figure"].split(".")[0]
+    bench, name = row["figure"].split(".")
     if row["name"] == "model_agreement":
-        return "model against transistors"
+        return "model against the transistor step run"
     if row["name"] == "reset_unknowns":
         return "RTL (Icarus)"
+    if name == "lock_error_ps":
+        return "settling run (behavioural oscillator and dividers)"
+    if bench in ("mux", "pfd", "pump", "ldo", "dcc"):
+        return "schematic block, no rings"
     return {"model": "model", "logic": "RTL around the model", "flow": "routed logic",
-            "rings": "extracted layout", "dcc": "schematic"}.get(bench, "transistors, extracted rings")
+            "rings": "extracted layout"}.get(bench, "transistors, extracted rings")
 
 
 def limit_text(row):
@@ -188,6 +193,59 @@ def corrector(spec):
     return "\n".join(lines)
 
 
+def bench_cpu(*specs):
+    """CPU seconds each bench printed at each corner, from its own log"""
+    lines = ["| Bench | tt | ss | ff |", "|---|---|---|---|"]
+    for folder in sorted((path for spec in specs for path in spec.iterdir() if path.is_dir()), key=lambda p: p.name):
+        cells = {}
+        for corner in CORNERS:
+            log = folder / corner / "command.log"
+            if log.is_file():
+                values = figures(log)
+                name = f"{folder.name}_cpu_s"
+                if name in values:
+                    cells[corner] = f"{values[name]:.0f}"
+        samples = sorted(folder.glob("tt_sample_*/command.log"))
+        if samples:
+            spread = [figures(log).get("pair_cpu_s") for log in samples]
+            spread = [value for value in spread if value is not None]
+            if len(spread) != len(samples):
+                fail(f"a sample under {folder} printed no pair_cpu_s")
+            cells["tt"] = f"{min(spread):.0f} to {max(spread):.0f} a sample ({len(spread)} samples)"
+        if not cells:
+            continue
+        if folder.name in ONCE:
+            lines.append(f"| {folder.name} | {cells.get('tt', '')} (once) | | |")
+        else:
+            lines.append(f"| {folder.name} | " + " | ".join(cells.get(c, "") for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def block_figures(spec):
+    names = [("mux", "mux_spread_rise_ps", "Mux input-to-input spread, rise (ps)"),
+             ("mux", "mux_spread_fall_ps", "Mux input-to-input spread, fall (ps)"),
+             ("pfd", "pfd_reset_ps", "PFD reset pulse (ps)"),
+             ("pfd", "charge_0_fc", "PFD net charge at zero phase error (fC)"),
+             ("pump", "mismatch_pct_worst", "Pump up/down mismatch, worst over the window (%)"),
+             ("pump", "offset_ps_worst", "Pump static offset, worst over the window (ps)"),
+             ("pump", "release_step_mv", "Pump release step on vctrl (mV)"),
+             ("ldo", "rejection_10mhz_db", "Regulator rejection at 10 MHz, middle of the window (dB)"),
+             ("ldo", "rejection_top_10mhz_db", "Regulator rejection at 10 MHz, top of the window (dB)"),
+             ("ldo", "preset_settle_ns", "Filter preset settling, slowest tap (ns)"),
+             ("loop", "static_offset_ps", "Static phase offset in lock, settling run (ps)"),
+             ("loop", "tr_bad_counts", "Transistor step run, cycles that did not count N"),
+             ("core", "band", "Band chosen for 600 MHz (core bench)")]
+    lines = ["| Figure | tt | ss | ff | Bench |", "|---|---|---|---|---|"]
+    for bench, name, label in names:
+        cells = []
+        for corner in CORNERS:
+            folder = spec / bench / corner
+            log = folder / ("command.log" if (folder / "command.log").is_file() else "run.log")
+            cells.append(number(figure(figures(log), name, log)))
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {bench} |")
+    return "\n".join(lines)
+
+
 # Plots
 
 def gnuplot(script, **variables):
@@ -254,6 +312,8 @@ def main():
     replace["PLL"] = pll_modes(spec)
     replace["CODES"] = phase_codes(spec)
     replace["CORRECTOR"] = corrector(spec)
+    replace["BLOCKS"] = block_figures(spec)
+    replace["CPU"] = bench_cpu(spec, signoff / "safiq_rings" / "spec")
 
     report = json.loads(need(signoff / "safiq_rings" / "report.json").read_text())
     replace["RINGS_AREA"] = f"{report['figures']['safiq_rings.area_um2']:.0f}"

@@ -1,11 +1,20 @@
 Design review of the plan
 =========================
 
-The plan was reviewed once before design work, by reviewers who had no part in it and worked concrete
-cases by hand. A second review added cases S1 to S6. Each finding is kept here with the test or run
-that covers it. B1 to B9 come from the review of the first transistor loop and F1 to F5 from the
-review of the revised plan. Figures are from the schematic; "open" means the item stands in the
-project's pending list with its reason.
+The plan was reviewed before design work, with concrete cases worked by hand (R1 to R12), and
+a second pass added S1 to S6. Later reviews covered the first transistor loop (B1 to B9), the
+revised plan (F1 to F5), the drawn rings (D1 to D8) and the revised interpolator chain (E1 to E5).
+Each finding is kept here with its failing case, severity and fix, and with the bench and row that
+cover it. The figures in a failing case are the ones that showed the fault when it was reviewed.
+The reviews of the drawn rings and of the interpolator chain give no severity, so for D1 to E5 the
+column names what the failing case puts at risk.
+
+The status carries no figures. Measured results are kept only in ``doc/datasheet.md``, which
+``make datasheet`` writes from the sign-off run. Met means the row was within its limit in the last
+CI run (README.md, Results). The block decks (mux, pfd, pump and ldo) now carry rows of their own at
+every corner, and "Met, last sign-off run" on one of those rows means that README.md's block
+figures hold it at tt, ss and ff. An open item stands in ``signoff/pending`` under the key given,
+with its reason, and "Not built yet" means the fix and its test are not in the tree yet.
 
 .. list-table::
    :header-rows: 1
@@ -23,76 +32,87 @@ project's pending list with its reason.
      - Blocks lock_time
      - Preset at 0.78 vdd, 64 reference cycles a count, successive approximation then the
        neighbour on the other side, cal_fail beyond 2 counts.
-     - Logic-bench scenarios at 0.91, 0.98 and 1.09 of a band's preset and one beyond band 0, on
-       the ss curves of the model bench. Met: lock at 0.91, 0.98 and 1.09 x in bands 4, 3 and 2 (21.6 us), cal_fail beyond band 0.
+     - Logic bench, the R1 band-reach scenario (targets at 0.91, 0.98 and 1.09 of a band's middle
+       preset) and the unreachable scenario beyond band 0, on the ss curves. Model bench, row
+       lock_time, tt ss ff, and the band-search fault. Met.
    * - R2
      - A fixed pump holds 55 degrees only over a 1.8 x loop-gain window, while Kvco spreads 3 x.
      - Blocks phase_margin
      - Icp = V/R with a res_high_po matched to R1, icp[1:0] chosen from a gain count, C2 counted
        with the pass gate.
-     - Model bench phase margin (worst of M = 4, 5, 6) at tt, ss and ff, the logic bench's gain
-       count at 300 and 1000 MHz/V, and the C2 fault. Met: 60.0 to 60.8 degrees at tt, ss and ff; 62.1 and 61.2 degrees at 300 and 1000 MHz/V.
+     - Model bench, row phase_margin (worst of M = 4, 5, 6), tt ss ff, and the C2 fault. The
+       logic bench's S6 scenario sets the gain count at 300 and 1000 MHz/V. Met.
    * - R3
      - A -92 dBc/Hz ring gives 10 to 11.5 ps through this loop, not 6 ps.
      - Blocks jitter
-     - Ring target -99 dBc/Hz at 1 MHz at ss; every term through the loop's transfer.
-     - Model bench at ss: ring ISF from charge kicks and .noise of pump, regulator, R1 and bias,
-       each term printed; a unit test integrates a -92 dBc/Hz profile through a known loop. Met against 12 ps: 9.7 ps at ss with the extracted rings, the rings 9.3 ps of it at -93.9 dBc/Hz at 1 MHz, above the -99 target (open, see the failure notes).
+     - Ring target -99 dBc/Hz at 1 MHz at ss, and every term taken through the loop's transfer.
+     - Model bench at ss, row jitter, with the ring ISF from charge kicks and the .noise terms of
+       pump, regulator, R1 and bias printed one by one. A unit test in ``make test`` takes a
+       -92 dBc/Hz profile through a known loop. Met. The stretch row jitter_stretch is missed.
+       The rings' own -99 dBc/Hz target is not a row, and the design failures keep it open
+       ("Ring noise of the faster core").
    * - R4
      - A coarse boundary step spends span error and INL together (S = 50 degrees gives DNL 1.8).
      - Blocks pi_dnl, pi_monotonic
-     - Budget (11/12)|S - 60| + |e(11) - e(0)| at most 4 degrees.
-     - Core bench spans and boundary steps at tt, ss and ff. Open: with the extracted rings the regions span 41 to 57 degrees and the boundary steps are 7 to 23 degrees (B1).
+     - Budget (11/12) \|S - 60\| + \|e(11) - e(0)\| at most 4 degrees.
+     - Core bench, rows pi_dnl and pi_monotonic, tt ss ff, with each region's span and the
+       boundary steps printed. Open, pending safiq:spec:pi_dnl and b1_fine_span.
    * - R5
      - Followers between nodes 30 degrees apart never leave their dead zone.
      - Blocks pi_dnl, pair_skew
      - Every follower's source 90 degrees from its destination, lvt devices in both halves,
        pump to vdd - 0.2 V and a native regulator.
-     - The rings carry this fix. The osc bench checks the 30-degree grid at both window ends at
-       every corner; the slow-cold crossing is not run yet (pending).
+     - The rings carry this fix. Osc bench, the 30-degree grid at both window ends, tt ss ff,
+       which bounds the window and so sets range_low, and the crossings run at ss, 1.71 V and
+       -40 C. Open, pending safiq:spec:range_low and crossings_ss_cold.
    * - R6
      - The state A = C, B = D is self-consistent, and a symmetric start lands in it.
      - Blocks pair_skew and the complementary outputs
      - Weak cross-coupled inverters between a_j and c_j and between b_j and d_j.
-     - The osc bench starts every band's middle point from a_j = c_j, b_j = d_j and prints a0 to
-       c0 and b0 to d0 (quadrature row) at tt, ss and ff. Met: 0.016, 0.019 and 0.016 degrees at tt, ss and ff.
+     - Osc bench, row quadrature (a0 to c0 and b0 to d0), tt ss ff, with every band's middle
+       started from a_j = c_j, b_j = d_j. Met.
    * - R7
      - The lock detector samples the divided count at the edge the loop aligns.
      - Risks logic_bench, lock_time
      - Read the Gray count on the falling edge of ref, 32-cycle windows.
-     - Logic scenarios at -200, -50, 0, +50 and +200 ps with 20 ps of jitter, 1000 windows held.
-       Met.
+     - Logic bench, the R7 scenario at -200, -50, 0, +50 and +200 ps with 20 ps of jitter, 1000
+       windows held. Met.
    * - R8
      - A binary bank cannot give even steps, and points below the followers' range were planned.
      - Risks band_overlap
      - Each band tunes 1.04 x the largest step over its usable window, weights free.
-     - Osc bench band_overlap at tt, ss and ff. Met: at least 85.5, 71.1 and 52.1 % at tt, ss and ff.
+     - Osc bench, row band_overlap, tt ss ff, and the band-bit fault. Met.
    * - R9
      - The regulator's rejection assumed a held gate, and the ripple read started at its onset.
      - Risks supply_jitter
      - Gate RC in the regulator, ripple read after 0.5 us.
-     - The regulator bench (vosc over vdd at 10 MHz) and the loop bench's ripple run, read after a
-       500 ns onset, at tt, ss and ff. Met: supply jitter 14.4, 10.6 and 9.0 ps peak to peak at tt, ss and ff; rejection at 10 MHz -34.1, -30.8 and -40.8 dB at the middle of the window (-29.5, -26.7, -35.8 at its top).
+     - The ldo deck, row ldo_rejection (vosc over vdd at 10 MHz), and the loop bench's ripple run,
+       row supply_jitter, read after the 500 ns onset, tt ss ff. supply_jitter is Met, and
+       ldo_rejection is Met, last sign-off run.
    * - R10
      - The pair-skew budget ignored the worst-of-codes and the 20-sample statistic.
      - Risks pair_skew
      - 0.7 degrees sigma a code.
-     - Pair bench with 20 samples at tt. The 300-sample make target exists and has not been run
-       (pending). Open: with the extracted rings 20 samples give -23.6 to +18.3 degrees, a per-code
-       sigma of 2.92 degrees. Three repairs are recorded ("Pair skew from the mux paths and the
-       restorers"); the best gave -18.2 to +20.2, and the row needs a per-code sigma near 0.53
-       degrees, beyond device area.
+     - Pair bench, row pair_skew, 20 samples at tt, and the 300-sample make target
+       ``pair-sigma``, which has not been run. Open, pending safiq:spec:pair_skew and
+       pair_sigma_300. The repairs tried are in the design failures ("Pair skew from the mux
+       paths and the restorers"), and the repair now planned is D2.
    * - R11
      - The pump was matched over the wrong window and the preset was too slow.
      - Risks lock_corners, lock_time
      - Mismatch at most 5 % from 0.3 V to vdd - 0.2 V, preset switches on both capacitor nodes.
-     - Pump bench at tt, ss and ff (mismatch and offset at both window ends), loop bench static
-       offset at every corner. Met: mismatch 2.34, 2.23 and 2.21 % at tt, ss and ff with the pump deck at reltol 1e-5 (at 1e-4 the simulator's error read as up to 6.9 %); offset 14.2, 11.7 and 18.5 ps. While cp_en is low both currents stay in the dump path, and vctrl steps by at most 0.26 mV at release (pump deck). The preset settles in 793 ns at ss.
+     - The pump deck, row pump_offset, tt ss ff, with the mismatch and the release step on vctrl
+       printed at both window ends. Loop bench, row lock_corners. The ldo deck prints the
+       preset's settling. lock_corners is Met, pump_offset is Met, last sign-off run, and the
+       mismatch is within its limit at tt, ss and ff. The mismatch at the low-R-and-C crossing is
+       open, pending crossings_ss_rc_low, and so is the pump fit of the model and loop benches,
+       pending pump_fit_tolerance.
    * - R12
      - The benches' CPU time was under-counted.
      - Risks the CI and bench time limits
-     - Clock muxes without flops, each bench prints its CPU time.
-     - Every bench prints its CPU seconds. In the last CI run: osc 10.7 to 12.5, core 9.1 to 12.6, model 6.4 to 13.4, loop 19.7 to 30.9 CPU minutes a corner, flow 10.0 once (osc, model at ff and loop at ff over their figures, open, bench_cpu).
+     - Clock muxes without flops, and every bench prints its CPU time.
+     - Every bench prints its CPU seconds, and the CI time is recorded at each landing. Open,
+       pending bench_cpu.
    * - S1
      - A coarse step down can drop one data-lane pulse when the old tap is disabled before the
        new one is enabled.
@@ -100,139 +120,318 @@ project's pending list with its reason.
      - Each input's enable is now set from its synchroniser stage and cleared only from the second
        flop, so a new tap is enabled a falling edge before the old one is dropped. The decoder
        will also hold the old select a reference cycle longer.
-     - The logic bench's S1 scenario: a one-cycle overlap at every boundary, both directions and
-       through the wrap. The mux bench's select steps print the longest period and shortest pulse
-       at the output. Met in the logic bench; the mux's select steps are printed, not judged.
+     - Logic bench, the S1 scenario with a one-cycle overlap at every boundary, in both
+       directions and through the wrap. The mux deck's select steps print the longest period and
+       the shortest pulse at the output, which no row judges. Met in the logic bench. The
+       excursion at a coarse step is D5.
    * - S2
      - A band chosen at 1.89 V cannot hold lock when the supply falls to 1.71 V.
      - Silent loss of lock
      - Size tuning and presets so that the chosen band holds over supply and temperature.
-     - Logic bench S2 scenario: the rail falls from 1.89 to 1.71 V after lock and the flag, the
-       phase and vctrl hold. Met on the ss curves. The crossings run (doc/crossings.md) adds the osc
-       bench at the other end of supply and temperature for each process: 21 of 24 cases hold, and
-       a band chosen at 1.89 V and -40 C falls short at the slow end for 500 MHz at tt (499 MHz) and
-       600 MHz at ss and ff (580 MHz). Open.
+     - Logic bench, the S2 scenario on the ss curves, in which the rail falls from 1.89 to 1.71 V
+       after lock and the flag, the phase and vctrl must hold. The crossings run
+       (``doc/crossings.md``) adds the osc bench at the other end of supply and temperature for
+       each process. Met in the logic bench. Open in the crossings run, pending
+       band_temperature_drift.
    * - S3
      - The regulator's 5 pF gate capacitor hangs on vctrl through 1 k and is really part of C2,
        which moves the filter pole to 2.3 MHz and the margin to about 42 degrees.
      - Blocks phase_margin
      - The gate capacitor is C2 (4.7 pF), no other C2 is drawn, R1 = 3.78 k, C1 = 170 pF and the
        pump current is scaled by 3.2.
-     - The plan's values in one AC run with the gate network on vctrl give a filter phase of -41
-       degrees at 1.5 MHz, against -19 degrees with the adopted values (review deck
-       plan_filter.sp, ideal elements). The kit filter and regulator together give a pole of 9.2 MHz
-       and a zero of 241 kHz at tt. Fixed.
+     - The review deck ``doc/review/plan_filter.sp`` compares the plan's filter with the adopted
+       one in one AC run with the gate network on vctrl (ideal elements). Model bench, row
+       phase_margin, tt ss ff, with the gate capacitor as C2. Met.
    * - S4
      - The rings can start in the mirrored quadrature order, which the quadrature row accepts.
      - Breaks interpolator monotonicity
      - Held in simulation: symmetric starts of the planned rings settled with b0 at 243 to 275
        degrees. One weak inverter from a(j+1) and one from c(j+2) into each b(j) remove the
        reversed mode, in place of a forced start.
-     - About 80 symmetric starts of the oscillator bench over bands, supplies, codes and corners
-       settled with b0 lagging a0. The loop bench prints a0 to b0 at tt. Fixed, and the osc
-       bench will check it at every corner.
+     - Rings bench of ``safiq_rings``, row rings_order, tt ss ff, from a symmetric start at vosc
+       1.0 and 1.2 V. The osc bench prints a0 to b0 for every band's middle from the symmetric
+       start, and the loop bench prints it at tt. Met. Start-up from a rising vosc is D8.
    * - S5
      - The lock flag is set and stays set with the output 1 % off frequency.
      - Lets lock_time pass on an unlocked loop
      - Track the running count difference, and require a settled phase error for lock_time.
-     - Logic bench S5/F2 scenario: 0.5 % and 1 % off in both directions never show lock. Met.
+     - Logic bench, the S5/F2 scenario, in which loops 0.5 % and 1 % off in both directions must
+       never show lock. Met.
    * - S6
      - The gain count is too coarse to keep the loop gain within 25 %.
      - Risks phase_margin
      - Count the divide-by-2 output in a stopped ripple counter.
-     - Logic bench S6 scenario: the gain count at 300 and 1000 MHz/V and the margin that results.
-       Met: icp code 3 at 300 MHz/V and 0 at 1000 MHz/V, margins 62.1 and 61.2 degrees.
+     - Logic bench, the S6 scenario, which prints the pump code and the phase margin that result
+       at 300 and 1000 MHz/V. Met.
    * - B1
      - The fine range spans about 40 degrees a region, not 60, so every coarse boundary steps by
        about 23 degrees.
      - Blocks pi_dnl
      - Early and late follower groups stronger against the fixed couplings, floors reconsidered,
        every region 58 to 62 degrees at every corner.
-     - Core bench: each region's span and the six boundary steps at tt, ss and ff. Open: with the extracted rings 51 to 54 degrees at tt, 41 to 45 at ss, 55 to 57 at ff; the attempts are in the design failures ("Fine span lost to the faster ring", "Ring order of the drawn rings").
+     - Core bench, each region's span and the six boundary steps, and row pi_dnl, tt ss ff. Open,
+       pending b1_fine_span and safiq:spec:pi_dnl. The attempts are in the design failures ("Fine
+       span lost to the faster ring", "Ring order of the drawn rings"), and the repair now
+       planned is D1.
    * - B2
      - B and D ran 31 degrees late at mid code in the loop, because only the B/D nodes carried the
        data-mux inputs and their flops' clocks.
      - Blocks pi_dnl, pi_inl
-     - Every ring node carries two mux inputs and two tap inverters; the retiming flops hang on the
-       tap inverters, and the clock-lane taps carry their gates as dummies.
-     - The loop and core benches print a0 to b0 at mid code; the rings bench holds the twelve-node
-       order (rings_order). With the extracted rings a0 to b0 at mid code is 90.6, 92.2 and 84.9 degrees at tt, ss and ff (core bench), open at ff; rings_order 9.27, 9.43 and 9.90 degrees on the drawn block. The drawn node tracks are all the same length, and the twelve wiring loads lie between 28.9 and 34.7 fF.
+     - Every ring node carries two mux inputs and two tap inverters. The retiming flops hang on
+       the tap inverters, and the clock-lane taps carry their gates as dummies.
+     - Core and loop benches, a0 to b0 at mid code, tt ss ff. Rings bench of ``safiq_rings``,
+       row rings_order, tt ss ff, on the drawn block, whose node loads are in
+       ``doc/rings_floorplan.md``. rings_order is Met. a0 to b0 at mid code in the core bench is
+       open, pending b2_mid_code.
    * - B3
      - The data mux's inputs differed by about 190 ps.
      - Blocks pi_inl
-     - Every input reaches the output through the same gates: its own NAND2, one input of a NAND3
-       of three rotated stacks, one input of a NOR2 of two swapped stacks.
-     - Mux bench at tt, ss and ff prints the input-to-input spread. Met: spread 1.8/5.9 ps (rise/fall) at tt, 2.6/8.9 at ss, 1.1/4.6 at ff.
+     - Every input reaches the output through the same gates (its own NAND2, one input of a NAND3
+       of three rotated stacks, one input of a NOR2 of two swapped stacks). Spread at most 12 ps
+       at every corner.
+     - The mux deck, row mux_spread (rise and fall), tt ss ff, and the core bench's row pi_inl. Met,
+       last sign-off run. Open at the slow-cold crossing, pending crossings_ss_cold.
    * - B4
      - Follower tails at minimum length could not hold the pair skew.
      - Blocks pair_skew
      - Tails sized for matching (longer and wider, off the ring nodes).
-     - Pair bench with 20 samples at tt, and the 300-sample make target ``pair-sigma``. Tails sized; with the extracted rings the 20 samples still give a per-code sigma of 2.92 degrees, of which the tap pairs carry 1.45 and the mux paths 2.31 (open, pair_skew).
+     - Pair bench, row pair_skew, 20 samples at tt, and the 300-sample make target
+       ``pair-sigma``, which gives the sigma and each tap's share. The tails are sized. Open,
+       pending safiq:spec:pair_skew and pair_sigma_300.
    * - B5
      - The static phase offset filled the lock row at ss (about 90 ps).
      - Blocks lock_corners
      - Equal charge injection on both sides of the pump and matched up and down timing, static
        offset at most 30 ps at every corner.
-     - Pump bench: net charge per cycle at zero phase error at the window's ends; loop bench's
-       static offset at every corner. Met: static offset 19.0, 1.6 and -16.9 ps at tt, ss and ff with the extracted rings in the last CI run; pump offset 14.2, 11.7 and 18.5 ps worst over the window.
+     - The pump deck, row pump_offset (the static offset from the net charge a cycle at zero phase
+       error, at the window's ends), tt ss ff. The loop bench prints the static offset in lock, row lock_corners. Met, last
+       sign-off run.
    * - B6
      - The whole transistor loop took up to 39 CPU minutes a corner.
      - Risks the CI time
      - The two-run loop: a settling run with the oscillator and dividers fitted at the corner, an
        open-loop secant on the whole top, ten transistor cycles from lock after a reference step,
        and the ripple run in lock. Every bench prints its CPU time.
-     - Loop bench at tt, ss and ff. Built: 24.0, 19.7 and 30.9 CPU minutes at tt, ss and ff in the last CI run, over the 25 planned at ff (open, bench_cpu).
+     - Loop bench at tt, ss and ff in the two-run form. Every bench prints its CPU seconds, and
+       the CI time is recorded at each landing. Open, pending bench_cpu.
    * - B7
      - The PFD was two dynamic precharge flops, not the NAND-based detector that the specification
        names.
      - Blocks the specification's PFD
-     - Static NAND-based three-state detector with a reset delay.
-     - PFD bench: charge through zero phase error and the reset pulse at tt, ss and ff. Met: charge rises through zero phase error at every corner (0.43, 0.16, 0.72 fC at zero); reset pulse 199.4, 239.1 and 160.6 ps, inside the 150 to 250 planned, with the reset resistor's ramp caught by a PMOS edge.
+     - Static NAND-based three-state detector with a reset delay, reset pulse 150 to 250 ps and
+       the charge rising through zero phase error at every corner.
+     - The pfd deck, rows pfd_reset and pfd_through_zero, tt ss ff, and the loop bench. pfd_reset is
+       Met, last sign-off run, and open at the slow-cold crossing, pending crossings_ss_cold.
+       pfd_through_zero takes its status from the last sign-off run.
    * - B8
      - The regulator's rejection (-20.5 dB at 10 MHz) left the rings most of the ripple budget.
      - Blocks supply_jitter
      - A feed-forward sink: a native device of the pass device's length with its gate coupled to
-       vdd takes out the current that the pass device's gds lets through.
-     - Regulator bench (vosc over vdd at 10 MHz) and the loop bench's ripple run at tt, ss and ff,
-       with the onset window printed. Met: 15.1, 9.6 and 17.0 ps peak to peak against 40 with the extracted rings in the last CI run, read after a 500 ns onset.
+       vdd takes out the current that the pass device's gds lets through. Rejection at 10 MHz at
+       most -26 dB at every corner.
+     - The ldo deck, row ldo_rejection, and the loop bench's ripple run, row supply_jitter, with the
+       onset window printed, tt ss ff. supply_jitter is Met, and ldo_rejection is Met, last
+       sign-off run.
    * - B9
      - The band bank spanned only 1.24 to 1.35 x, too narrow for the corner spread.
      - Blocks range_low, range_high
      - Caps of 11, 24 and 50 fF a node (about 2 x), sized against the rings' wire loads from a
-       floorplan; the drawn rings' extracted loads are in "Rings layout and node wire loads".
-     - Osc bench range and overlap rows at tt, ss and ff. Bank of 11, 24 and 50 fF a node. With the
-       extracted rings and 15 % wider ring devices the range is 418 to 901 MHz at tt (open at the bottom, where
-       the grid fails, see range_low), 279 to 686 at ss and 375 to 1058 at ff; the smallest overlap is 9.4 %.
+       floorplan. The drawn rings' extracted loads are in ``doc/rings_floorplan.md``.
+     - Osc bench, rows range_low, range_high and band_overlap, tt ss ff, on the extracted rings.
+       range_high and band_overlap are Met. range_low is open, pending safiq:spec:range_low.
+       Band 0's reach at ss also keeps the logic bench's relock at 600 MHz open, pending
+       safiq:spec:logic_bench.
    * - F1
      - A preset from the oscillator deck ran the first loop 1.2 % fast, so the transistor run would
        not start in lock.
      - Blocks model_agreement
      - An open-loop run of the whole transistor top corrects the preset by secant steps to within
        0.01 %, and the model is given the residual.
-     - Loop bench: the secant runs' errors, the ten cycles' counts and errors beside the model's.
-       Met: residual frequency error 0.008, 0.001 and 0.007 % at tt, ss and ff; every transistor cycle counts 12 and corrects in the right sign; model error 4.1, 4.3 and 7.6 %.
+     - Loop bench, tt ss ff, which prints the secant's residual frequency error and the ten
+       transistor cycles' counts and errors beside the model's. Rows model_agreement, tr_counts
+       and tr_sign. model_agreement is Met. tr_counts and tr_sign take their status from the
+       last sign-off run.
    * - F2
      - The lock detector showed lock on a loop 0.5 % off.
      - Lets lock_time pass on an unlocked loop
      - Lock after eight unchanged windows (256 reference cycles).
-     - Logic bench: loops 0.5 % and 1 % off in both directions never show lock. Met.
+     - Logic bench, the S5/F2 scenario, in which loops 0.5 % and 1 % off in both directions must
+       never show lock. Met.
    * - F3
      - cal_fail rose for a target in the gap between two bands that the nearer band reaches.
      - Risks calibration_flag
      - The chosen band is counted at the low and high presets, and cal_fail rises only outside
        that measured reach.
-     - Logic bench: a mid-gap target locks without cal_fail, a target beyond band 0 raises it.
-       Met.
+     - Logic bench, the F3 scenario (a mid-gap target locks without cal_fail) and row
+       calibration_flag (a target beyond band 0 raises it). Met.
    * - F4
      - The pair bench's worst-of-72-codes rule did not fit into the CPU.
      - Risks the CI time
      - The 72 errors are built from the tap pairs at every fine code and the six mux and common
-       paths in one transient ("Data-lane pair skew").
+       paths in one transient (``doc/pair_sigma.md``).
      - Pair bench CPU a sample, and the comparison with the direct 72-code sweep on the nominal
-       sample. Met: 165 to 235 CPU seconds a sample. The decomposition matched the direct 72-code sweep within 0.78 degrees on the nominal sample of an earlier core ("Data-lane pair skew"); not repeated on this core.
+       sample (``doc/pair_sigma.md``, "Check against the direct sweep"). Met for the CPU. The
+       comparison was made on an earlier core and has not been repeated on this one.
    * - F5
      - Oscillator points at ff took several times their CPU figure.
      - Risks the CI time
      - ff profiled first, window ends from a quadrature start, the middle from the symmetric start,
        shorter read windows, each point's step from an earlier point's period.
-     - Osc bench CPU at tt, ss and ff. 752, 693 and 643 CPU seconds in the last CI run, with the flow bench beside it (442 to 506 in an earlier run); open, bench_cpu.
+     - Osc bench CPU at tt, ss and ff. Open, pending bench_cpu.
+   * - D1
+     - At ss the regions span 41 to 45 degrees (boundary steps 18 to 25 degrees, pi_dnl 3.65
+       LSB). A 2/0.15 um lvt follower needs about 0.77 V of gate drive for the 46 uA of an end
+       code's tail, so at vosc about 1.17 V it cuts off near 0.55 V, before the crossing, while
+       the weak group, the spring, the floors and the feedback followers stay tail-limited. More
+       DAC current then narrows the span (units of 5, 10 and 12.5 uA gave 47, 41.7 and 38.8
+       degrees at ss). Followers of 4 um gave 55 to 62 degrees until their source junctions put
+       B and D 11 to 19 degrees late.
+     - Blocks pi_dnl
+     - Class-A early and late followers, with gates AC-coupled from their source nodes and
+       biased, because width does not move the gate-drive limit (E3). Any width or junction
+       added on a ring node stays within the load budget of band 0 at ss (at least 630 MHz at
+       the high preset) and is matched on A/C.
+     - Core bench, the region spans (58 to 62 degrees) and row pi_dnl, tt ss ff and at the
+       slow-cold crossing. Not built yet.
+   * - D2
+     - pair_skew reads -23.6 to +18.3 degrees, a per-code sigma of 2.92 degrees (tap pairs 1.45,
+       mux paths 2.31, restorer and buffer 1.74), against about 0.5 for +/-4. The conclusion
+       "out of reach by device area" holds only for two single-ended paths. The specification's
+       two muxes pick a complementary tap pair, which allows one pair restorer whose two outputs
+       both switch at the pair's crossings.
+     - Blocks pair_skew
+     - One AC-coupled pair restorer a lane, with cross-coupled inverters between its outputs and
+       between the buffers' first stages. The data lane's duty corrector senses dat_p against
+       dat_n at the pins and moves the restorer's crossing, so the residual is its offset (about
+       0.1 degree a millivolt) and the buffers' mismatch.
+     - Pair bench, row pair_skew, 20 samples at tt, with each sample's worst code run with the
+       corrector closed and its residual printed. The 300-sample target ``pair-sigma`` is
+       recorded once the design is final. Not built yet.
+   * - D3
+     - At tt the osc bench finds B/D 10.2 to 11.2 degrees late at mid code at 0.6 vdd in bands 1
+       to 7, so range_low reads band 7's middle (418 MHz). The early mode inverter (0.84/0.15
+       regular NMOS, 0.84/0.35 lvt PMOS) needs about 0.91 and 0.97 V for its 25 uA and gets 7 to
+       20 uA at vosc about 0.88 V, while the late inverter, the feedback followers and the late
+       floor keep their currents.
+     - Blocks range_low
+     - Both mode inverters lvt in both halves, about 2 um, each tail-limited down to the lowest
+       vosc in use, with the A/C gate load matched.
+     - Rings bench at vosc 0.85, 1.0 and 1.2 V, with 0.85 V as a row of the project's own (the
+       bench runs 1.0 and 1.2 V today), and the osc bench's grid at each band's floor. Not built
+       yet.
+   * - D4
+     - At ss, 1.71 V and -40 C, a crossing inside the specification's range, the grid breaks at
+       the bottom of every band (11.6 to 14.2 degrees), the codes are not monotonic (DNL 5.6,
+       INL 4.9 LSB) and band 0 spans 179 to 654 MHz. Vtn + \|Vtp\| of the followers is about
+       1.05 V cold, against vosc about 0.83 V at the window's bottom.
+     - Breaks the grid and pi_monotonic at a crossing
+     - A usable window for each corner and crossing where the grid holds, with the band-search
+       presets inside it, and class-A followers where the window is too narrow.
+     - Core and osc benches at ss, 1.71 V and -40 C, as rows of the project's own once mended.
+       Until then the crossings run lists them. Not built yet, and the crossing is open, pending
+       crossings_ss_cold.
+   * - D5
+     - The coarse-step plot at tt (code 11 to 12) shows dat_p creeping from 125 to 137 degrees
+       during the 20 ns overlap, dipping to 122, rising to 161 one cycle after the old tap drops
+       and settling to 133 over about 12 ns. That is 5.6 LSB and not monotonic. The restorer's
+       self-bias (about 100 kOhm and 105 fF) integrates a whole reference cycle of two ORed taps
+       at 67 % duty.
+     - Risks the glitch-free coarse step
+     - The pair restorer (D2), which holds its state through the overlap so that both edges
+       follow the later tap, and a decoder sequence timed for the smallest excursion (E1, E2).
+       The B/D rotation by one span is physical, so the excursion is bounded, printed and given
+       in the datasheet rather than held to 1 LSB.
+     - Core bench driven by the decoder's own sequence, with each boundary's excursion printed,
+       and a row of the project's own that no edge at the pins is lost, added or shorter than
+       35 % of a period through any boundary. Not built yet.
+   * - D6
+     - Read independently from the core bench's waveforms, dat_p's phase still moves by 1.0
+       degree on average and by up to 4.0 degrees (tt) and 4.9 degrees (ss) between the halves
+       of a code's 5 ns read window, 7 ns after the step. The last code of a region then reads
+       late and the boundary step large. Two readers of the same waveforms differ by up to 1.7
+       degrees a code, and pi_inl at ss reads 2.49 LSB by the bench and 2.58 by the second
+       reader, against 2.5.
+     - Risks pi_dnl, pi_inl
+     - Each code is read once its drift is under 0.5 degrees. The step response of the rings and
+       the DAC mirrors is measured and made faster if it is slow.
+     - Core bench, its largest in-window drift printed at tt, ss and ff. Not built yet.
+   * - D7
+     - The osc bench reads the grid only at 0.6 vdd, 0.78 vdd and vdd - 0.2 V. Band 7 at tt
+       misses by 0.2 to 1.2 degrees at 0.6 vdd (238 MHz) and holds at 0.78 vdd (418 MHz), while
+       the loop's own 400 MHz point is band 7 at about 0.77 vdd, beside the point that holds.
+     - Risks range_low
+     - Each band's grid floor found on vctrl (by a secant on the grid error, E5), and range_low
+       taken from the floors.
+     - Osc bench, each band's floor printed and row range_low, tt ss ff. Not built yet.
+   * - D8
+     - Every bench starts the core with vosc already up and an initial condition on the nodes.
+       On silicon vosc rises through the followers' dead zone with only the cross-coupled and
+       mode inverters acting, and the mode inverters are weakest at low vosc. An earlier core
+       settled in the reversed order at ff (a0 to b0 227 degrees for 90 ns), which would lock
+       and run the codes backwards.
+     - Risks reversed phase codes after power-up
+     - The core must settle in the forward order from vosc = 0 on the sequencer's ramp.
+     - A start bench at ss cold and at ff, with a0 to b0 between 0 and 180 degrees as a row of
+       the project's own. Not built yet.
+   * - E1
+     - At 600 MHz with both taps on, P = old OR new and N likewise are both high for 240 degrees,
+       so P - N is exactly zero for 60 degrees twice a cycle (278 ps). The restorer sees only its
+       offset there, so its edges follow the first or the last tap, or one edge each (a 60 degree
+       pair error). The fine code's 11-unit jump turns B and D back by a span over about four
+       ring cycles (a time constant of about 3.6 ns), while the mux switches within one edge, so
+       no switch time keeps the excursion under half a span.
+     - Risks a 60 degree pair error at a coarse step
+     - The restorer holds its state through zero difference (hysteresis from its cross-coupled
+       outputs), so both edges follow the later tap. The excursion is bounded by half a span
+       with the drop timed near the middle of the rotation, printed and given in the datasheet,
+       and the pins show no lost, extra or runt edge.
+     - Core bench, the boundary figures, driven by the decoder's own sequence. Not built yet.
+   * - E2
+     - safiq_phase_dec holds the old and new selects for a reference cycle (20 ns), drops the old
+       one and moves the fine code from 11 to 0 a reference cycle later. For those 20 ns the
+       output sits on the new tap with the old fine end, about 48 degrees late at tt. The core
+       bench moves the fine code at the instant of the drop, so no bench sees the logic's order.
+     - Leaves the coarse-step order untested
+     - The decoder asserts the new select, drops the old one and moves the fine code in one short
+       sequence timed for the smallest excursion, and the core bench drives the core with that
+       sequence.
+     - The decoder's Icarus test, which must check the new order and timing, and the core
+       bench's boundary figures. Not built yet.
+   * - E3
+     - Each A/C node gates four early and late followers and two mode inverters. Followers from 2
+       to 4 um and mode inverters from 0.84 to 2 um add about 3 um2 of gate a node, twice what
+       the rejected mux widening added (1.5 um2), which took band 0 at ss from about 650 to
+       580 MHz at the high preset, where the band search needs 600. A follower's N half also
+       cuts off at a Vgs of about 0.62 V whatever its width, and at the crossing (vosc 1.17 V) it
+       gets about 0.585 V.
+     - Risks range_high at ss and the band search at 600 MHz
+     - Class-A followers (AC-coupled, biased gates) as the first repair, mode inverters sized
+       only for their tail at the lowest vosc, and a ring-node load budget that keeps band 0 at
+       ss at or above 630 MHz at the high preset.
+     - Osc bench, band 0 at ss at the high preset printed, and the core bench's region spans.
+       Not built yet.
+   * - E4
+     - safiq_dcc's 2/1 um lvt input pair gives about 10.9 mV of offset and its mirror 3.4 mV with
+       the kit's coefficients, 11.4 mV in all, about 1.14 degrees at the pins' 10 mV a degree,
+       against 0.3. The residual is the same at every code, so the row's sigma is then about 1.2
+       degrees and the row reads about +/-3.5 degrees plus the mean, which passes 4 in only some
+       seed sets. Its DC gain of 44 also leaves about 0.45 degrees per 0.2 V of trim, which
+       varies with the code.
+     - Risks pair_skew
+     - Input devices sized for about 3 mV (about 38 um2 each in pfet_01v8_lvt, or a regular NMOS
+       pair of at least 4 um2 with a matched mirror), and enough DC gain that the largest trim
+       over the 72 codes costs under 0.1 degree.
+     - Pair bench, the corrector's residual printed in every sample. The dcc deck, rows dcc_duty and
+       dcc_swing, tt ss ff. Not built yet.
+   * - E5
+     - Bisecting each band's grid floor to 5 mV adds about six osc points a band (about 20 CPU
+       minutes a corner). A start from vosc = 0 needs about 0.9 us of core (the filter preset
+       alone takes 630 to 790 ns), 11 to 15 CPU minutes a corner, and a pair bench of 8 minutes
+       a sample is 160 CPU minutes. With the band-bit fault's osc rerun that is about 190 CPU
+       minutes on top of the 300 behind the 65-minute CI, about 105 minutes in all.
+     - Risks the CI time
+     - Each floor by a secant on the grid error from the bottom and middle points (or one slow
+       downward ramp of vctrl read continuously), the corrector closed at one code a sample, and
+       the start bench timed at ff first and shortened before it becomes a row.
+     - Every bench prints its CPU seconds, and the CI time is recorded at the landing, under 90
+       minutes. Not built yet. The present benches' CPU is open, pending bench_cpu.

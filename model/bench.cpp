@@ -20,7 +20,9 @@ namespace {
 const char* usage =
     "usage: safiq_logic_bench CASE_FILE\n"
     "Runs the logic scenarios on the band curves of CASE_FILE (fit-file format) and prints\n"
-    "each check, each scenario's figures, failures, scenarios and unreachable_flagged.\n";
+    "each check, each scenario's figures, failures, failures_in_reach, scenarios and\n"
+    "unreachable_flagged. A case that asks for a lock beyond band 0's top counts apart from\n"
+    "failures_in_reach.\n";
 
 const double lock_limit = 25e-6;  // the specification's lock_time
 const int window_cycles = 32;
@@ -30,26 +32,41 @@ public:
     void scenario(const std::string& name, const std::string& description)
     {
         current_ = name;
+        beyond_reach_ = false;
         ++scenarios_;
         std::printf("# scenario %d, %s: %s\n", scenarios_, name.c_str(), description.c_str());
+    }
+
+    // A case that asks for a lock the curves cannot give counts its misses apart
+    void reach(bool within, const std::string& why)
+    {
+        beyond_reach_ = !within;
+        if (!within)
+            std::printf("# %s: beyond reach, %s\n", current_.c_str(), why.c_str());
     }
 
     void check(bool ok, const std::string& what, const std::string& figure = "")
     {
         std::string line = current_ + ": " + what + (figure.empty() ? "" : " (" + figure + ")");
         std::printf("%s %s\n", ok ? "pass" : "FAIL", line.c_str());
-        if (!ok)
-            misses_.push_back(line);
+        if (ok)
+            return;
+        misses_.push_back(line + (beyond_reach_ ? ", beyond reach" : ""));
+        if (!beyond_reach_)
+            ++misses_in_reach_;
     }
 
     void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
 
     int scenarios() const { return scenarios_; }
     const std::vector<std::string>& misses() const { return misses_; }
+    int misses_in_reach() const { return misses_in_reach_; }
 
 private:
     std::string current_;
+    bool beyond_reach_ = false;
     int scenarios_ = 0;
+    int misses_in_reach_ = 0;
     std::vector<std::string> misses_;
 };
 
@@ -405,35 +422,97 @@ void phase_steps(Checks& checks, const Fit& fit)
     checks.check(jumps == 0, "one unit a cycle away from boundaries", std::to_string(jumps) + " jumps");
 }
 
-// A frequency jump drops lock and a new search locks again. At 600 MHz the 25 % drop asks band 0
-// for 800 MHz on its own curve, beyond the slow curves' reach; at 400 MHz faster bands are left.
-void relock(Checks& checks, const Fit& fit, const std::string& name, int m)
+// Sequencer state from the status register
+const int status_address = 4;
+const int state_search = 2;
+const int state_release = 3;
+
+int sequencer_state(Pll& pll) { return pll.logic().read(status_address) >> 4; }
+
+// A step of the oscillator curves after lock, from before to after times the case file's curves.
+// When the band in use cannot reach the target on the new curves, the flag must drop and a new
+// search must lock again. When it can, the loop may also hold its lock through the step.
+void curve_step(Checks& checks, const Fit& fit, const std::string& name, int m, double before, double after)
 {
-    const double scale = 0.75;
-    checks.scenario(name, "loss of lock at " + std::to_string(100 * m) +
-                              " MHz after the oscillator drops 25 %, then a new search");
-    double jumped_at = -1, lost_at = -1, searched_at = -1;
-    Run run = cold_run(fit, m, 1.0, 110e-6, 0, [&](Pll& pll, const CycleRecord& cycle, const Run& so_far) {
+    double target = 2 * m * fit.ref_hz;
+    std::string at = " at " + std::to_string(100 * m) + " MHz";
+    auto reach = [&](double scale) {
+        double top = scale * curve_frequency(fit.bands[0], fit.window_high);
+        checks.reach(target <= top, "band 0 tops out at " + text(top / 1e6, "MHz") + " against " +
+                                        text(target / 1e6, "MHz"));
+    };
+
+    double jumped_at = -1, lost_at = -1, searched_at = -1, found_at = -1, relocked_at = -1;
+    int band_before = -1;
+    bool cal_fail = false;
+    Run run = cold_run(fit, m, before, 110e-6, 0, [&](Pll& pll, const CycleRecord& cycle, const Run& so_far) {
         if (jumped_at < 0 && so_far.locked && cycle.time - pll.released_at() - so_far.lock_time > 2e-6) {
-            pll.loop().set_curve_scale(scale);
+            pll.loop().set_curve_scale(after);
             jumped_at = cycle.time;
+            band_before = cycle.outputs.band;
         }
         if (jumped_at < 0)
             return;
+
+        int state = sequencer_state(pll);
+        cal_fail = cal_fail || cycle.outputs.cal_fail;
         if (lost_at < 0 && !cycle.outputs.locked)
             lost_at = cycle.time;
-        if (lost_at >= 0 && searched_at < 0 && cycle.outputs.preset)
+        if (lost_at >= 0 && searched_at < 0 && state == state_search)
             searched_at = cycle.time;
+        if (searched_at >= 0 && found_at < 0 && state == state_release)
+            found_at = cycle.time;
+        if (found_at >= 0 && relocked_at < 0 && cycle.outputs.locked)
+            relocked_at = cycle.time;
     });
+
+    checks.figure(name + "_band_before", band_before);
     checks.figure(name + "_lost_after_us", lost_at < 0 ? -1 : 1e6 * (lost_at - jumped_at));
+    if (relocked_at >= 0)
+        checks.figure(name + "_relock_us", 1e6 * (relocked_at - jumped_at));
     checks.figure(name + "_band", run.last.band);
     checks.figure(name + "_vctrl_v", run.vctrl);
-    checks.check(jumped_at >= 0, "locks before the jump");
-    checks.check(lost_at >= 0, "lock flag drops after the jump");
-    checks.check(searched_at >= 0, "a new search starts");
-    bool again = run.locked && jumped_at >= 0 && run.release + run.lock_time > jumped_at;
-    checks.check(again, "locks again", lock_text(run.lock_time));
-    checks.check(in_window(fit, run, fit.vdd), "vctrl inside the window after relock", text(run.vctrl, "V"));
+
+    reach(before);
+    checks.check(jumped_at >= 0, "locks before the jump" + at);
+    if (jumped_at < 0)
+        return;
+
+    reach(after);
+
+    double band_top = after * curve_frequency(fit.bands[band_before], fit.window_high);
+    std::string band_text =
+        "band " + std::to_string(band_before) + " tops out at " + text(band_top / 1e6, "MHz");
+    bool must_drop = band_top < target;
+    if (must_drop)
+        checks.check(lost_at >= 0, "lock flag drops after the jump" + at, band_text);
+
+    // The final stretch of lock must start after the new search, so the old lock never counts
+    bool locked_at_end = false;
+    if (lost_at >= 0 || must_drop) {
+        checks.check(searched_at >= 0, "a new band search runs" + at);
+        checks.check(found_at >= 0 && !cal_fail, "the search finds a band" + at, cal_fail ? "cal_fail" : "");
+        locked_at_end = relocked_at >= 0 && run.locked && run.release + run.lock_time > found_at;
+        std::string relock_text =
+            relocked_at < 0 ? "no lock" : text(1e6 * (relocked_at - jumped_at), "us after the jump");
+        checks.check(locked_at_end, "locked asserts again and holds" + at, relock_text);
+    } else {
+        locked_at_end = run.locked && !cal_fail;
+        checks.check(locked_at_end, "lock holds through the jump" + at, band_text);
+    }
+    checks.check(locked_at_end && in_window(fit, run, fit.vdd), "vctrl inside the window at the end" + at,
+                 locked_at_end ? text(run.vctrl, "V") : "no lock");
+}
+
+// Lock on the fast curves of ss at 1.89 V and -40 C, then back to the case file's curves. The
+// speed is band 1's top there against ss (742 and 619 MHz).
+void cold_to_slow(Checks& checks, const Fit& fit)
+{
+    const double cold = 742.0 / 619.0;
+    checks.scenario("relock_cold", "lock at 400, 500 and 600 MHz on curves " + text(cold, "x") +
+                                       " as fast, then back to them");
+    for (int m : {4, 5, 6})
+        curve_step(checks, fit, "relock_cold_" + std::to_string(100 * m), m, cold, 1.0);
 }
 
 // Cold-start lock time at each output frequency
@@ -468,6 +547,7 @@ int main(int argc, char** argv)
             try {
                 scenario();
             } catch (const std::exception& problem) {
+                checks.reach(true, "");
                 checks.check(false, "runs to its end", problem.what());
             }
         };
@@ -480,13 +560,23 @@ int main(int argc, char** argv)
         guarded([&] { supply_drift(checks, fit); });
         guarded([&] { gain_count(checks, fit); });
         guarded([&] { phase_steps(checks, fit); });
-        guarded([&] { relock(checks, fit, "relock", 6); });
-        guarded([&] { relock(checks, fit, "relock_400", 4); });
+        // At 600 MHz the 25 % drop asks band 0 for 800 MHz of its own curve, beyond the slow curves
+        guarded([&] {
+            checks.scenario("relock",
+                            "loss of lock at 600 MHz after the oscillator drops 25 %, then a new search");
+            curve_step(checks, fit, "relock", 6, 1.0, 0.75);
+        });
+        guarded([&] {
+            checks.scenario("relock_400", "the same at 400 MHz, where faster bands are left");
+            curve_step(checks, fit, "relock_400", 4, 1.0, 0.75);
+        });
+        guarded([&] { cold_to_slow(checks, fit); });
         guarded([&] { lock_times(checks, fit); });
 
         for (const std::string& miss : checks.misses())
             std::printf("miss: %s\n", miss.c_str());
         std::printf("failures = %zu\n", checks.misses().size());
+        std::printf("failures_in_reach = %d\n", checks.misses_in_reach());
         std::printf("scenarios = %d\n", checks.scenarios());
         std::printf("unreachable_flagged = %d\n", flagged ? 1 : 0);
         std::printf("logic_bench_cpu_s = %.3f\n", static_cast<double>(std::clock()) / CLOCKS_PER_SEC);

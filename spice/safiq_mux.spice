@@ -92,7 +92,7 @@ cwire_out out vss 5f
 .ends safiq_mux_gates
 
 * Tap inverter: the retiming flops hang on it instead of the ring node. Every clock-lane input carries
-* the same inverter with dummy clock gates (safiq_mux_clock in the analog top), so all twelve ring
+* the same inverter with dummy clock gates (safiq_mux_clock below), so all twelve ring
 * nodes see the same load.
 .subckt safiq_mux_tap vosc vss in clk
 * minimum size on the ring node; 280 ps from the input's fall to clk rising at vosc 1.05 V tt
@@ -154,3 +154,27 @@ xret4 vosc vss clk4 s4 e4 safiq_mux_retime
 xret5 vosc vss clk5 s5 e5 safiq_mux_retime
 xgates vosc vss in0 in1 in2 in3 in4 in5 e0 e1 e2 e3 e4 e5 out safiq_mux_gates
 .ends safiq_mux
+
+* Clock-lane mux: the data lane's gates and taps with input 0 always on, and on every tap the two
+* retiming flops' clock gates as dummies, so a clock-lane tap loads its ring node like a data-lane tap.
+.subckt safiq_mux_clock vosc vss in0 in1 in2 in3 in4 in5 out
+xgates vosc vss in0 in1 in2 in3 in4 in5 vosc vss vss vss vss vss out safiq_mux_gates
+xtap0 vosc vss in0 clk0 safiq_mux_tap
+xtap1 vosc vss in1 clk1 safiq_mux_tap
+xtap2 vosc vss in2 clk2 safiq_mux_tap
+xtap3 vosc vss in3 clk3 safiq_mux_tap
+xtap4 vosc vss in4 clk4 safiq_mux_tap
+xtap5 vosc vss in5 clk5 safiq_mux_tap
+xp_dummy0 vosc clk0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy0 vss clk0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp_dummy1 vosc clk1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy1 vss clk1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp_dummy2 vosc clk2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy2 vss clk2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp_dummy3 vosc clk3 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy3 vss clk3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp_dummy4 vosc clk4 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy4 vss clk4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp_dummy5 vosc clk5 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn_dummy5 vss clk5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+.ends safiq_mux_clock

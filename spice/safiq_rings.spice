@@ -4,14 +4,9 @@
 * ring inverters
 * PMOS is lvt at its minimum L of 0.35 because pfet_01v8 at 0.3 gives only 2.4 uA/um at 1 V
 * against 32 for lvt (tables/pfet_01v8_gmid.csv, pfet_01v8_lvt_gmid.csv, Vds 0.6).
-* NMOS at its minimum L of 0.15: at L 0.3 band 0 topped out at 555 MHz at ss with vctrl at the
-* window's top, short of 600. At 0.15 the same point runs 698 MHz, and band 7 at the window's bottom
-* at ff rises only from 263 to 336 MHz (single core runs at the band's corner; nfet_01v8_lvt at 0.3
-* gave 630 and 342 MHz).
-* Widths 4.6 and 5.75 um: with the drawn rings' 28 to 34 fF of wiring a node, band 0 at ss gave
-* 597 MHz at the high preset (1.454 V), so the band search could not reach 600. Devices 15 % wider
-* give 572 MHz at the middle preset and 686 at the window's top (osc bench), about 650 at the high
-* preset; 10 % wider ones put the rings bench over its limit at ff (10.2 degrees).
+* NMOS at its minimum L of 0.15 and both widths 15 % over the first drawing, so band 0 at ss reaches
+* 600 MHz below the high preset with the drawn wiring (Design failures, "Band 0 short of the high
+* preset at ss").
 xn_a0 a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
 xp_a0 a1 a0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=5.75 l=0.35 ad=1.667 as=1.667 pd=12.08 ps=12.08
 xn_a1 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
@@ -73,9 +68,7 @@ xpx_db2 b2 d2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29
 * current-starved from the feedback bias so the spring tracks the followers over corners. The early
 * one gets 25 uA and the late one 10 uA, which moves the spring early to cancel the feedback
 * followers' late push, so mid code lands near 90 degrees. A weaker spring bends the fine curve into
-* an S, a stronger one narrows the range. On the extracted rings 30 and 10 uA left B/D 10.8 degrees
-* early at ff and vosc 1.2 V (rings bench); 25 and 10 uA hold 9.9 there, and the 10-degree limit
-* leaves little room either way (Design failures, Ring order of the drawn rings).
+* an S, a stronger one narrows the range (Design failures, "Ring order of the drawn rings").
 * inputs 0.84/0.15 and 0.84/0.35 lvt, so the A/C nodes carry little more gate than B/D; the tails are
 * 5 and 2 units of the 5 uA feedback unit
 xnm_ab0 b0 a1 nm_ab0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -132,12 +125,9 @@ xpmt_ad2 pm_ad2 vbp_fb vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32
 * at L 0.15 and 0.28 for the p half at L 0.35 (Vds 0.6, tables/nfet_01v8_lvt_gmid.csv,
 * nfet_01v8_gmid.csv, pfet_01v8_lvt_gmid.csv). 2 um, so the tail and not the follower sets the pull up
 * to the 46 uA that a tail carries at the end codes.
-* Tails for matching, off the ring nodes. Pelgrom with the kit's coefficients (models_global.spice,
-* sw_mm_vth0): nfet_01v8 3.36 mV um over sqrt(4 um2) is 1.7 mV, times gm/ID 8 at 24 uA gives 1.3 %;
-* pfet_01v8_lvt 10.9 mV um over sqrt(4 um2) is 5.4 mV, times gm/ID 6.5 gives 3.5 %. The old 1/0.3
-* and 2/0.15 (pfet_01v8) tails came to 5 % and 9 %. The P tail stays at L 0.5 because its master sits
-* on vosc: at L 1 it would need Vgs 0.95 at 6 uA/um and push the N mirror under it into triode at
-* vosc 1 V (tables/pfet_01v8_lvt_gmid.csv).
+* Tails for matching, off the ring nodes, about 1.3 % (N) and 3.5 % (P) of current sigma, and the P
+* tail at L 0.5 to leave the N mirror under it in saturation at vosc 1 V (Design failures,
+* "Follower tails at minimum length").
 * followers column 0
 xtp_ab0 pt_ab0 vbp_e vosc vosc sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfn_ab0 pt_ab0 a0 b0 vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,74 @@
+# Deck pieces and result files shared by the block fits
+
+ref_period=20e-9
+target_hz=600e6
+
+# Value of a fit's result file, which must hold it
+result() {
+  local found
+  found=$(value "$2" < "$1")
+  [ -n "$found" ] || fail "no $2 in $work/$1"
+  echo "$found"
+}
+
+# Pin settings as name=net words
+set_pins() {
+  local setting
+  for setting in "$@"; do pin[${setting%%=*}]=${setting#*=}; done
+}
+
+# Drain current of the regulator's pass device, the whole vosc load, under an instance path
+pass_current() {
+  local name model
+  read -r name model < <(awk '
+    tolower($1) == ".subckt" && $2 == "safiq_ldo" { on = 1; next }
+    on && tolower($1) == ".ends" { exit }
+    on && $2 == "vdd" && $4 == "vosc" { print $1, $6; exit }' "$netlist") || true
+  [ -n "${name:-}" ] || fail "no pass device from vdd to vosc in safiq_ldo"
+  echo "@m.$1.$name.m$model[id]"
+}
+
+# Bias, pump, filter and regulator, pump output through an ammeter
+loop_blocks() {
+  local suffix=$1; shift
+  pin=([vdd]=vdd [vss]=0 [en]=hi [cp_en]=hi [icp0]=lo [icp1]=lo [icp]=icp$suffix [idac]=idac$suffix
+       [up]=up$suffix [upb]=upb$suffix [dn]=dn$suffix [dnb]=dnb$suffix [preset]=lo [psel]=lo [plow]=lo
+       [vosc]=vosc$suffix)
+  set_pins "$@"
+  instance "xbias$suffix" safiq_bias
+  # No DAC here, so its reference current returns straight to vdd
+  echo "vidac$suffix vdd idac$suffix 0"
+  pin[vctrl]=pump$suffix
+  instance "xcp$suffix" safiq_cp
+  echo "vsense$suffix pump$suffix vctrl$suffix 0"
+  pin[vctrl]=vctrl$suffix
+  instance "xlpf$suffix" safiq_lpf
+  instance "xldo$suffix" safiq_ldo
+}
+
+# Clock through 1 k and two kit inverters
+clock_path() {
+  local source=$1 name=$2
+  echo "r${name}_in $source ${name}_in 1k"
+  echo "x${name}_1 ${name}_in 0 0 io io ${name}_b sky130_fd_sc_hd__inv_1"
+  echo "x${name}_2 ${name}_b 0 0 io io $name sky130_fd_sc_hd__inv_1"
+}
+
+# Bias, idle pump, core and restorers. Net names take the suffix, so a deck can hold copies.
+core_lines() {
+  local core=$1 band=$2 volts=$3 suffix=$4 lane node; shift 4
+  echo "vctrl$suffix vctrl$suffix 0 $volts"
+  pin=([vdd]=vdd [vss]=0 [en]=hi [cp_en]=lo [icp0]=lo [icp1]=lo [icp]=icp$suffix [idac]=idac$suffix
+       [up]=lo [upb]=hi [dn]=lo [dnb]=hi [vctrl]=vctrl$suffix)
+  instance "xbias$suffix" safiq_bias
+  instance "xcp$suffix" safiq_cp
+  control_pins "$band" 0
+  for lane in clk_p clk_n dat_p dat_n; do pin[mux_$lane]=mux_$lane$suffix; done
+  for node in "${ring_nodes[@]}" vosc; do pin[$node]=$node$suffix; done
+  set_pins "$@"
+  instance "xcore$suffix" "$core"
+  for lane in clk_p clk_n dat_p dat_n; do
+    pin=([vdd]=vdd [vss]=0 [in]=mux_$lane$suffix [out]=lvl_$lane$suffix)
+    instance "xlvl_$lane$suffix" safiq_lvl
+  done
+}

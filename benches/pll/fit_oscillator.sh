@@ -1,0 +1,237 @@
+# Oscillator points, band choice and phase per code
+
+# The first point's period estimate comes from osc_top_hz, above every corner's fastest point, so
+# that its step holds 50 a cycle. A read lasts osc_read_cycles estimated periods and at least
+# osc_read_min, which holds three periods of band 0 at the window's top at ss.
+osc_top_hz=1.6e9
+osc_read_min=6e-9
+osc_read_cycles=5
+
+# Settling from a cold quadrature start, and from the last state of a point of the same deck at
+# the same vctrl. A warm start only needs vosc and the band bank to follow a band change.
+osc_settle=8e-9
+osc_settle_warm=2e-9
+
+# Phase per code, cycles a step. The fine code moves the ring's frequency by a few percent, so a
+# read of two nominal cycles can hold only one rising edge. Three always hold two.
+code_settle_cycles=3
+code_read_cycles=3
+
+# Bias points of the cycle
+bias_points=12
+
+# Nets that a warm start leaves to their sources and drivers, since they differ from point to point
+osc_driven='vdd|io|high_in|low_in|hi|lo|vctrl|band[012]|band[012]_in'
+
+# One oscillator point in its own run. The estimate is a period in seconds that sets the step, so
+# it must not exceed the point's own period. The start is "cold" or the name of an earlier point at
+# the same vctrl. With bias set, the run also reads every ring node and vosc at bias_points instants
+# of its last cycle. The point's figures go to NAME.out.
+oscillator_point() {
+  local name=$1 band=$2 volts=$3 estimate=$4 start=$5 bias=${6:-} settle bit step read stop node i
+  local saves="v(xcore.a0) v(xcore.vosc) $(pass_current xcore.xldo)"
+  if [ "$start" = cold ]; then settle=$osc_settle; else settle=$osc_settle_warm; fi
+  step=$(precise "$estimate / 50")
+  read=$(precise "$osc_read_cycles * $estimate")
+  if is_true "$read < $osc_read_min"; then read=$osc_read_min; fi
+  stop=$(precise "$settle + $read")
+  if [ -n "$bias" ]; then for node in "${ring_nodes[@]}"; do saves+=" v(xcore.$node)"; done; fi
+  {
+    deck_head "oscillator point"
+    drivers
+    for bit in 0 1 2; do driven_pin "band$bit" $(( band >> bit & 1 )); done
+    core_lines safiq_core 0 "$volts" "" band0=band0 band1=band1 band2=band2
+    echo ".option method=trap klu noinit"
+    if [ "$start" = cold ]; then
+      ring_start xcore. 1.0 quadrature
+    else
+      [ -s "$start.ic" ] || fail "no node voltages in $work/$start.ic"
+      grep '^\.ic' "$start.ic" | grep -vE "^\.ic v\(($osc_driven)\)="
+    fi
+    echo ".save $saves"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "tran $step $stop $settle $step"
+    echo "write $name.raw"
+    echo "wrnodev $name.ic"
+    if [ -n "$bias" ]; then
+      echo "meas tran middle avg v(xcore.vosc)"
+      echo "let half = middle / 2"
+      echo "meas tran last_rise when v(xcore.a0)=\$&half rise=last"
+      echo "meas tran cycle trig v(xcore.a0) val=\$&half rise=1 targ v(xcore.a0) val=\$&half rise=2"
+      for i in $(seq 0 $(( bias_points - 1 ))); do
+        echo "let at = last_rise - cycle * (1 - $i / $bias_points)"
+        for node in "${ring_nodes[@]}" vosc; do
+          echo "meas tran bias_${i}_$node find v(xcore.$node) at=\$&at"
+          echo "echo \"bias_${i}_$node = \$&bias_${i}_$node\""
+        done
+      done
+    fi
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  simulate "$name.sp" "$name.raw" "$name.ic"
+
+  # The saved run starts at the first step past the settling time, and its end is printed to six digits
+  local window=(--from "$(calc "$settle + $step")" --to "$(calc "$stop - $step")") hz vosc current
+  hz=$("$meas" freq "$name.raw" xcore.a0 "${window[@]}" | value freq_hz)
+  vosc=$("$meas" average "$name.raw" 'v(xcore.vosc)' "${window[@]}" | value average)
+  current=$("$meas" average "$name.raw" "i($(pass_current xcore.xldo))" "${window[@]}" | value average)
+  [ -n "$hz" ] && [ -n "$vosc" ] && [ -n "$current" ] || fail "no reading from $name.raw"
+  is_true "$hz * $step <= 1 / 49.5" ||
+    fail "band $band at $volts V runs at $hz Hz, faster than its estimate, so under 50 steps a cycle"
+  {
+    echo "band = $band"
+    echo "vctrl = $volts"
+    echo "hz = $hz"
+    echo "period = $(precise "1 / $hz")"
+    echo "vosc = $vosc"
+    echo "current = $current"
+    echo "settle = $settle"
+    if [ -n "$bias" ]; then grep '^bias_' "$name.log"; fi
+  } > "$name.out"
+}
+
+# Points as "band vctrl hz" lines of the fit file
+point_line() { echo "$(result "$1.out" band) $(result "$1.out" vctrl) $(result "$1.out" hz)"; }
+
+# Band curve read linearly between two points, as "vctrl hz" pairs
+vctrl_on_line() {
+  awk -v f="$3" -v line="$1 $2" 'BEGIN {
+    split(line, p, " ")
+    printf "%.9g\n", p[1] + (p[3] - p[1]) * (f - p[2]) / (p[4] - p[2]) }'
+}
+
+# Model: every band at both window ends, which the band search and the lock time read. Each
+# chain starts cold at band 0 and carries on band by band, slowing down, so every estimate comes
+# from the faster neighbour. Loop: the band that the logic's search keeps, then its ends.
+# Both: the 600 MHz point of the chosen band, which starts cold, because the ISF fit times its
+# own cold start from it.
+fit_oscillator() {
+  local out=$1 mode=$2 preset_mid=$3 window_low=$4 window_high=$5 band best
+  local fastest low high lock_vctrl
+  fastest=$(precise "1 / $osc_top_hz")
+  : > "$out"
+  if [ "$mode" = model ]; then
+    oscillator_point high_0 0 "$window_high" "$fastest" cold
+    for band in 1 2 3 4 5 6 7; do
+      oscillator_point "high_$band" "$band" "$window_high" "$(result "high_$(( band - 1 )).out" period)" "high_$(( band - 1 ))"
+    done
+    oscillator_point low_0 0 "$window_low" "$(result high_0.out period)" cold
+    for band in 1 2 3 4 5 6 7; do
+      oscillator_point "low_$band" "$band" "$window_low" "$(result "low_$(( band - 1 )).out" period)" "low_$(( band - 1 ))"
+    done
+    local error best_error=1e99 hz
+    for band in 0 1 2 3 4 5 6 7; do
+      low=$(result "low_$band.out" hz) high=$(result "high_$band.out" hz)
+      is_true "$high > $low" || fail "band $band does not rise over the window"
+      hz=$(calc "$low + ($high - $low) * ($preset_mid - $window_low) / ($window_high - $window_low)")
+      echo "band${band}_middle_mhz = $(calc "$hz / 1e6")"
+      error=$(calc "abs($hz - $target_hz)")
+      if is_true "$error < $best_error"; then best=$band best_error=$error; fi
+      echo "point = $(point_line "high_$band")" >> "$out"
+      echo "point = $(point_line "low_$band")" >> "$out"
+    done
+  else
+    best=$(band_search "$preset_mid" "$fastest")
+    oscillator_point "high_$best" "$best" "$window_high" "$fastest" cold
+    oscillator_point "low_$best" "$best" "$window_low" "$(result "high_$best.out" period)" cold
+    echo "point = $(point_line "high_$best")" >> "$out"
+    echo "point = $(point_line "low_$best")" >> "$out"
+  fi
+
+  # 600 MHz point
+  low=$(result "low_$best.out" hz) high=$(result "high_$best.out" hz)
+  is_true "$low < $target_hz && $target_hz < $high" ||
+    fail "band $best spans $low to $high Hz over the window, so 600 MHz is out of its reach"
+  lock_vctrl=$(vctrl_on_line "$window_low $low" "$window_high $high" "$target_hz")
+  # The curve bends, so the estimate allows the point to run up to 25 % fast
+  oscillator_point lock "$best" "$lock_vctrl" "$(precise "1 / (1.25 * $target_hz)")" cold bias
+  echo "point = $(point_line lock)" >> "$out"
+
+  local lock_hz
+  lock_hz=$(result lock.out hz)
+  {
+    echo "band_chosen = $best"
+    echo "lock_vctrl = $lock_vctrl"
+    echo "lock_hz = $lock_hz"
+    echo "lock_vosc = $(result lock.out vosc)"
+    echo "lock_current = $(result lock.out current)"
+    echo "lock_raw = lock.raw"
+    echo "lock_settle = $(result lock.out settle)"
+    grep '^bias_' lock.out
+  } >> "$out"
+  echo "band_chosen = $best"
+  echo "lock_vctrl_v = $lock_vctrl"
+  echo "lock_mhz = $(calc "$lock_hz / 1e6")"
+  echo "kvco_low_mhz_per_v = $(calc "($lock_hz - $low) / ($lock_vctrl - $window_low) / 1e6")"
+  echo "kvco_high_mhz_per_v = $(calc "($high - $lock_hz) / ($window_high - $lock_vctrl) / 1e6")"
+  echo "ring_current_ma = $(calc "$(result lock.out current) * 1e3")"
+}
+
+# The logic's band search at the middle tap: three trials of successive approximation, band 0 when
+# every trial ran slow, and the nearer of the two bands around 600 MHz. Bands slow down from 0 to
+# 7. Each trial carries on from the last, and the estimate comes from the fastest band run so far.
+band_search() {
+  local volts=$1 estimate=$2 band=4 bit previous=cold fast=-1 slow=-1 hz
+  for bit in 2 1 0; do
+    oscillator_point "search_$band" "$band" "$volts" "$estimate" "$previous"
+    hz=$(result "search_$band.out" hz)
+    echo "band${band}_middle_mhz = $(calc "$hz / 1e6")" >&2
+    previous=search_$band
+    if is_true "$hz >= $target_hz"; then
+      fast=$band
+      if (( bit > 0 )); then band=$(( band | 1 << (bit - 1) )); fi
+    else
+      slow=$band
+      estimate=$(result "search_$band.out" period)
+      if (( bit > 0 )); then band=$(( (band & ~(1 << bit)) | 1 << (bit - 1) )); fi
+    fi
+  done
+  if (( fast < 0 )); then
+    oscillator_point search_0 0 "$volts" "$estimate" "$previous"
+    hz=$(result search_0.out hz)
+    echo "band0_middle_mhz = $(calc "$hz / 1e6")" >&2
+    fast=0
+  fi
+  if (( slow < 0 )) || is_true "abs($(result "search_$fast.out" hz) - $target_hz) <= abs($(result "search_$slow.out" hz) - $target_hz)"; then
+    echo "$fast"
+  else
+    echo "$slow"
+  fi
+}
+
+# Phase per code over coarse region 0, data lane against clock lane, at the 600 MHz point
+fit_code_phase() {
+  local out=$1 band=$2 volts=$3 hz=$4 period step start=$osc_settle k j phase
+  period=$(calc "1 / $hz")
+  step=$(calc "($code_settle_cycles + $code_read_cycles) * $period")
+  {
+    deck_head "phase per code"
+    drivers
+    for j in $(seq 0 11); do
+      echo "vt${j}_in t${j}_in 0 pwl(0 {vdd} $(calc "$start + ($j + 1) * $step") {vdd} $(calc "$start + ($j + 1) * $step + 50e-12") 0)"
+      echo "xdrive_t$j t${j}_in 0 0 io io t$j sky130_fd_sc_hd__inv_1"
+    done
+    core_lines safiq_core "$band" "$volts" "" $(for j in $(seq 0 11); do printf 't%s=t%s ' "$j" "$j"; done)
+    echo ".option method=trap klu noinit"
+    ring_start xcore. 1.0 quadrature
+    echo ".save v(mux_clk_p) v(mux_dat_p)"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "tran $(calc "$period / 50") $(calc "$start + 13 * $step")"
+    echo "write code.raw"
+    echo ".endc"
+    echo ".end"
+  } > code.sp
+  simulate code.sp code.raw
+  : > "$out"
+  for k in $(seq 0 12); do
+    phase=$("$meas" phase code.raw mux_clk_p mux_dat_p \
+      --from "$(calc "$start + $k * $step + $code_settle_cycles * $period")" \
+      --to "$(calc "$start + ($k + 1) * $step")" | value phase_deg)
+    [ -n "$phase" ] || fail "no data-lane phase at fine code $k"
+    echo "code_$k = $phase" >> "$out"
+  done
+  echo "code_span_deg = $(calc "$(result "$out" code_12) - $(result "$out" code_0)")"
+}

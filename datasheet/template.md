@@ -11,9 +11,11 @@ B/D taps.
 
 Every figure below was read from one sign-off run (`signoff run` on each configuration in
 `signoff/`; verdicts: @VERDICTS@). The Run column says where a figure comes from: transistors
-(schematic blocks with the drawn rings' extraction), the C++ model fitted at that corner, the RTL
-around the model, the extracted layout, or the routed logic. Corners: tt 1.8 V 27 C, ss 1.71 V
-125 C with high R and C, ff 1.89 V -40 C with low R and C.
+(schematic blocks with the drawn rings' extraction), the loop's settling run (transistor PFD, pump,
+filter, regulator and bias around a behavioural oscillator and dividers fitted at the corner), a
+schematic block deck with no rings in it, the C++ model fitted at that corner, the RTL around the
+model, the extracted layout, or the routed logic. Corners: tt 1.8 V 27 C, ss 1.71 V 125 C with high
+R and C, ff 1.89 V -40 C with low R and C.
 
 ## Pins
 
@@ -79,6 +81,13 @@ Drawn rings (`safiq_rings`, @RINGS_AREA@ um2):
 A row that is not met stands with its reason, attempts and analysis in `signoff/pending` and in
 doc/failures.md.
 
+## Block figures
+
+Figures of the block decks (schematic blocks; the PFD, pump and regulator decks load vosc with an
+ideal sink, not the rings), the loop bench and the core bench:
+
+@BLOCKS@
+
 ## Noise
 
 The random jitter is an estimate, not a simulation: ngspice devices are silent in transient. The
@@ -95,3 +104,9 @@ The control logic goes through the stock OpenROAD flow on sky130hd: @FLOW_CELLS@
 ## Layout
 
 ![Drawn rings](safiq_rings.png)
+
+## Bench CPU
+
+CPU seconds that each bench printed in the same run, at each corner:
+
+@CPU@

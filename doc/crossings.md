@@ -35,7 +35,7 @@ the earlier pump (gmin and source stepping both failed); with the present pump i
 
 - **ss_cold.** The twelve-phase grid breaks at the window's bottom in every band (B/D 11.6 to 14.2
   degrees off), so the band's usable range starts at its middle. The phase codes lose monotonicity
-  (DNL 5.6 LSB, INL 4.9 LSB), the PFD reset pulse is 263.8 ps against the 250 planned, and the mux's
+  (DNL 5.6 LSB, INL 4.9 LSB), the PFD reset pulse is 263.8 ps against its 250 ps limit, and the mux's
   fall spread is 13.6 ps against 12. The model bench stopped: at the window's bottom band 0 runs at
   179 MHz against 654 MHz at its top, and its band-fit run, sized from the top's period, ends before
   two cycles of the bottom point.

@@ -2,7 +2,7 @@
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| PFD reset pulse (ps), planned window | >= 150 and <= 250 | **263.8** (missed) | 176.9 | 217.8 | 180.6 |
+| PFD reset pulse (ps) | >= 150 and <= 250 | **263.8** (missed) | 176.9 | 217.8 | 180.6 |
 | PFD dead zone (ps) | printed | 0 | 0 | 0.119 | 0.9565 |
 | Pump up/down mismatch, worst (%), review item R11 | <= 5 | 3.293 | 2.312 | **7.374** (missed) | 2.956 |
 | Pump static offset, worst (ps) | printed | 44.9 | 5.59 | 20.3 | 21.19 |

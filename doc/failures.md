@@ -24,6 +24,15 @@ units, a 40 um switch on the C1 node and wider gating switches give 0.73 us at s
 0.771 and 0.850 vdd. The low tap added later (0.71 vdd) took 686 ns at ss with 60 um, so the C1
 switch is now 80 um (641 ns at ss on the regulator bench).
 
+## Follower tails at minimum length
+The first follower tails (1/0.3 nfet_01v8 and 2/0.15 pfet_01v8) came to about 5 % and 9 % of current
+sigma by Pelgrom with the kit's coefficients, which spread the fine steps of every sample. The tails
+are now 4 um2 each, off the ring nodes: nfet_01v8 at 3.36 mV um over 2 um gives 1.7 mV, times gm/ID 8
+at 24 uA 1.3 %, and pfet_01v8_lvt at 10.9 mV um over 2 um gives 5.4 mV, times gm/ID 6.5 3.5 %
+(models_global.spice, sw_mm_vth0). The P tail stays at L 0.5 because its master sits on vosc: at L 1
+it would need Vgs 0.95 V at 6 uA/um and push the N mirror under it into triode at vosc 1 V
+(tables/pfet_01v8_lvt_gmid.csv).
+
 ## Interpolating followers with sources 180 degrees apart
 With the early group from a_j and the late group from c_j into b_j, the two pulls cancel at mid code
 instead of interpolating. At the late end (k of 10 to 12) nothing links A to B, and the late

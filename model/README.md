@@ -155,10 +155,12 @@ end
 ## Logic bench
 
 `safiq_logic_bench CASE_FILE` closes the logic around the model on the band curves of a fit file and
-checks ten scenarios. `benches/logic.sh` (sign-off bench `logic`) builds it, runs it on
+checks twelve scenarios. `benches/logic.sh` (sign-off bench `logic`) builds it, runs it on
 `tests/cases/model/ss_curves.fit` (the model bench's fits at ss, written by `make ss-curves`), runs the Icarus reset test of `rtl/`, and prints `failures`,
 `scenarios`, `unreachable_flagged`, `reset_unknown_outputs` and `logic_cpu_s`. Every failed check
 counts in `failures`, and each one is listed again at the end as a `miss:` line with its figure.
+`failures_in_reach` counts the failed checks except those of a case that asks for a lock beyond
+band 0's top on its scaled curves (today the relock at 600 MHz).
 
 | Scenario | What it does | Checks |
 |---|---|---|
@@ -170,14 +172,15 @@ counts in `failures`, and each one is listed again at the end as a `miss:` line 
 | S2 supply | Cold start at 1.89 V, then the rail falls to 1.71 V over 20 us | the flag holds, the phase settles, vctrl stays inside the window at 1.71 V |
 | S6 gain count | Straight curves of 300 and 1000 MHz/V | lock, and at least 55 degrees of margin with the icp code the gain count chose |
 | S1 phase steps | Phase code 0 to 30, 30 to 6, 6 to 66 and 66 to 6 (through the wrap) | sel_p never empty, one-cycle overlap of neighbouring taps at each of the six boundaries, no other tap change, one unit a cycle elsewhere, sel_n equal to sel_p, each code reached |
-| relock | At 600 MHz, after lock the oscillator curves drop 25 % at once | the flag drops, a new search starts, and the loop locks again inside the window |
+| relock | At 600 MHz, after lock the oscillator curves drop 25 % at once | the flag drops, a new search runs and finds a band without cal_fail, locked asserts again after it and the phase holds, and vctrl ends inside the window |
 | relock_400 | The same at 400 MHz, where faster bands are left | the same |
-| lock time | Cold start at 400, 500 and 600 MHz | lock within the specification's 25 us, no cal_fail |
+| relock_cold | Lock at 400, 500 and 600 MHz on curves 1.2 times as fast (band 1's top at ss, 1.89 V, -40 C against ss), then back to the case file's curves | lock holds through the step while the band in use still reaches the target, otherwise the relock checks, and vctrl ends inside the window |
+| lock time | Cold start at 400, 500 and 600 MHz | lock within 25 us, no cal_fail |
 
 In the R7 and S5/F2 cases a generator replaces the oscillator and divider (fb and div2 at N times
-its frequency), because they test the lock detector alone. The curves in the case file are a
-stand-in built from the architecture's figures, as its header says, until a file generated from the
-slow-corner fits replaces it. The S2 case assumes the rail reaches the rings only through
+its frequency), because they test the lock detector alone. The case file is the model bench's fit
+at ss, written by `make ss-curves`, and it must be regenerated whenever a block that it fits changes.
+The S2 case assumes the rail reaches the rings only through
 `ldo_rail_gain`, the preset taps scale with vdd, and the window's top stays 0.2 V below vdd.
 
 ## Build and tests
