@@ -3,7 +3,7 @@
 set -euo pipefail
 
 bench=core
-source "$(dirname "$0")/lib.sh"
+source benches/lib/bench.sh
 cd "$work"
 
 target_hz=600e6
@@ -20,99 +20,107 @@ overlap_ns=20
 boundary_ns=25
 window_ns=5
 
+# Oscillator points from the quadrature start, read over the last 6 ns
+point_ns=12
+read_from_ns=6
 
-simulate() {
-  local deck=$1
-  ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 || fail "ngspice failed on $deck, see $work/${deck%.sp}.log"
-  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix' "${deck%.sp}.log"; then
-    fail "ngspice reported an error on $deck, see $work/${deck%.sp}.log"
-  fi
-}
+start_cpu=$(cpu_seconds)
 
+# Kit inverter from a driver input onto a core pin
+drive() { echo "xdrive_$2 $1 0 0 io io $2 sky130_fd_sc_hd__inv_1"; }
 
-# Driver output high for a logic 1, so the PWL input is its complement
-level_in() { [ "$1" = 1 ] && echo 0 || echo "$vdd"; }
-
-# Core, bias, restorers and buffers into the pins, every control pin from a kit inverter on its own rail
+# Core, bias, restorers, buffers into 25 fF and the divide-by-2 pair as in the top. The t and sel
+# driver inputs are left to the caller.
 core_deck() {
-  local band=$1 start=$2
-  echo "* SAFIQ core at ${SIGNOFF_CORNER:-corner}"
-  echo ".include \"$header\""
-  echo ".include \"$netlist\""
-  echo ".include \"$root/spice/safiq_top.spice\""
-  echo ".include \"$cells\""
-  echo ".param vdd=$vdd"
-  echo "vdd vdd 0 {vdd}"
-  echo "vio io 0 {vdd}"
-  echo "vhigh_in high_in 0 0"
-  echo "vlow_in low_in 0 {vdd}"
-  echo "xdrive_high high_in 0 0 io io hi sky130_fd_sc_hd__inv_1"
-  echo "xdrive_low low_in 0 0 io io lo sky130_fd_sc_hd__inv_1"
-  echo "vctrl vctrl 0 1"
+  local title=$1 band=$2 volts=$3 k lane
+  deck_head "$title"
+  drivers
+  echo "vctrl vctrl 0 $volts"
   echo "vicp vdd icp 0"
-  echo "xbias vdd 0 hi lo lo icp idac safiq_bias"
-  local bit
-  for bit in 0 1 2; do
-    echo "vband${bit}_in band${bit}_in 0 $(level_in $(( band >> bit & 1 )))"
-    echo "xdrive_band$bit band${bit}_in 0 0 io io band$bit sky130_fd_sc_hd__inv_1"
+
+  pin[vdd]=vdd pin[vss]=0 pin[en]=hi pin[icp0]=lo pin[icp1]=lo pin[icp]=icp pin[idac]=idac
+  instance xbias safiq_bias
+
+  for k in 0 1 2; do
+    driven_pin band$k $(( band >> k & 1 ))
+    pin[band$k]=band$k
   done
-  local j
-  for j in $(seq 0 11); do echo "xdrive_t$j t${j}_in 0 0 io io t$j sky130_fd_sc_hd__inv_1"; done
-  for j in $(seq 0 5); do
-    echo "xdrive_selp$j sel${j}_in 0 0 io io selp$j sky130_fd_sc_hd__inv_1"
-    echo "xdrive_seln$j sel${j}_in 0 0 io io seln$j sky130_fd_sc_hd__inv_1"
+  for k in $(seq 0 11); do
+    drive t${k}_in t$k
+    pin[t$k]=t$k
   done
-  echo "xcore vdd 0 vctrl idac band0 band1 band2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11"
-  echo "+ selp0 selp1 selp2 selp3 selp4 selp5 seln0 seln1 seln2 seln3 seln4 seln5"
-  echo "+ mux_clk_p mux_clk_n mux_dat_p mux_dat_n safiq_core"
-  local lane
+  for k in $(seq 0 5); do
+    drive sel${k}_in selp$k
+    drive sel${k}_in seln$k
+    pin[selp$k]=selp$k pin[seln$k]=seln$k
+  done
+  pin[vctrl]=vctrl
+  for lane in clk_p clk_n dat_p dat_n; do pin[mux_$lane]=mux_$lane; done
+  instance xcore safiq_core
+
   for lane in clk_p clk_n dat_p dat_n; do
-    echo "xlvl_$lane vdd 0 mux_$lane lvl_$lane safiq_lvl"
-    echo "xbuf_$lane vdd 0 lvl_$lane $lane safiq_buf"
+    pin[in]=mux_$lane pin[out]=lvl_$lane
+    instance xlvl_$lane safiq_lvl
+    pin[in]=lvl_$lane pin[out]=$lane
+    instance xbuf_$lane safiq_buf
     echo "cload_$lane $lane 0 25f"
   done
-  local p=xcore
-  if [ "$start" = symmetric ]; then
-    echo ".ic v($p.a0)=0 v($p.c0)=0 v($p.a1)=1 v($p.c1)=1 v($p.a2)=0 v($p.c2)=0"
-    echo ".ic v($p.b0)=0 v($p.d0)=0 v($p.b1)=0 v($p.d1)=0 v($p.b2)=1 v($p.d2)=1"
-  else
-    echo ".ic v($p.a0)=0 v($p.a1)=1 v($p.a2)=0 v($p.c0)=1 v($p.c1)=0 v($p.c2)=1"
-    echo ".ic v($p.b0)=0 v($p.b1)=1 v($p.b2)=1 v($p.d0)=1 v($p.d1)=0 v($p.d2)=0"
+
+  # clk_p is the reference of every phase, so its restorer carries the feedback divider's clock pin
+  pin[clk]=lvl_clk_p pin[q]=div2_q pin[qb]=div2_qb
+  instance xdiv2 safiq_div2
+  pin[clk]=lvl_clk_n pin[q]=dummy_q pin[qb]=dummy_qb
+  instance xdiv2_dummy safiq_div2
+
+  echo ".option method=trap klu noinit"
+}
+
+# Oscillator points
+# Every point is a cold quadrature start at the middle fine code on tap 0. One ngspice in pipe mode
+# runs them all, because expanding the kit models and the extracted rings costs as much CPU as a
+# point's transient and is done once this way.
+{
+  core_deck "core oscillator points" 0 0
+  for k in $(seq 0 11); do echo "vt${k}_in t${k}_in 0 $(drive_level $(( k < 6 )))"; done
+  for k in $(seq 0 5); do echo "vsel${k}_in sel${k}_in 0 $(drive_level $(( k == 0 )))"; done
+  ring_start xcore. 1 quadrature
+  echo ".save v(xcore.a0)"
+  echo ".control"
+  echo "set num_threads=1"
+  echo ".endc"
+  echo ".end"
+} > oscillator.sp
+
+: > oscillator.log
+coproc session { exec ngspice -p oscillator.sp 2> oscillator.err; }
+
+# Commands to the session. Its reply up to the marker is logged and checked like a batch run.
+ask() {
+  local line reply=""
+  printf '%s\n' "$@" "echo @@ready" >&"${session[1]}"
+  while IFS= read -r line <&"${session[0]}"; do
+    [ "$line" = "@@ready" ] && break
+    reply+="$line"$'\n'
+  done
+  printf '%s' "$reply" >> oscillator.log
+  [ "$line" = "@@ready" ] || fail "the ngspice session ended early, see $work/oscillator.log and oscillator.err"
+  if printf '%s' "$reply" | cat - oscillator.err | grep -qiE "$ngspice_errors"; then
+    fail "ngspice reported an error in the session, see $work/oscillator.log and oscillator.err"
   fi
-  echo ".option method=trap klu"
 }
 
-# Oscillator points at the middle fine code on tap 0, from a quadrature start
-oscillator_deck() {
-  local name=$1 band=$2; shift 2
-  {
-    core_deck "$band" quadrature
-    local j
-    for j in $(seq 0 11); do echo "vt${j}_in t${j}_in 0 $(level_in $(( j < 6 ? 1 : 0 )))"; done
-    for j in $(seq 0 5); do echo "vsel${j}_in sel${j}_in 0 $(level_in $(( j == 0 ? 1 : 0 )))"; done
-    echo ".save v(xcore.a0)"
-    echo ".control"
-    echo "set num_threads=1"
-    local volts
-    for volts in "$@"; do
-      echo "alter vctrl dc = $volts"
-      echo "tran $step 12n"
-      echo "write ${name}_${volts}.raw"
-    done
-    echo ".endc"
-    echo ".end"
-  } > "$name.sp"
-  simulate "$name.sp"
-}
-
-frequency() {
-  local hz
-  hz=$("$meas" freq "$1" xcore.a0 --from 6e-9 --to 12e-9 | value freq_hz)
-  [ -n "$hz" ] || fail "no frequency in $1"
+# Frequency of one point, band and vctrl in volts
+oscillator_point() {
+  local name=$1 band=$2 volts=$3 k hz
+  local -a commands=()
+  for k in 0 1 2; do commands+=("alter vband${k}_in dc = $(drive_level $(( band >> k & 1 )))"); done
+  commands+=("alter vctrl dc = $volts" "tran $step ${point_ns}n" "write $name.raw")
+  ask "${commands[@]}"
+  [ -s "$name.raw" ] || fail "ngspice wrote no $name.raw, see $work/oscillator.log"
+  hz=$("$meas" freq "$name.raw" xcore.a0 --from ${read_from_ns}e-9 --to ${point_ns}e-9 | value freq_hz)
+  [ -n "$hz" ] || fail "no frequency in $name.raw"
   echo "$hz"
 }
-
-start_cpu=$(cpu_ticks)
 
 # Band nearest 600 MHz at the middle preset, by bisection over the band code (frequency falls as
 # the code rises)
@@ -120,22 +128,21 @@ middle=$(calc "0.78 * $vdd")
 declare -A band_hz=()
 measure_band() {
   [ -n "${band_hz[$1]:-}" ] && return
-  oscillator_deck "band$1" "$1" "$middle"
-  band_hz[$1]=$(frequency "band$1_$middle.raw")
+  band_hz[$1]=$(oscillator_point "band$1" "$1" "$middle")
   echo "band${1}_mid_mhz = $(calc "${band_hz[$1]} / 1e6")"
 }
 low=0 high=8
 while [ $low -lt $high ]; do
   band=$(( (low + high) / 2 ))
   measure_band $band
-  if awk "BEGIN { exit !(${band_hz[$band]} >= $target_hz) }"; then low=$(( band + 1 )); else high=$band; fi
+  if is_true "${band_hz[$band]} >= $target_hz"; then low=$(( band + 1 )); else high=$band; fi
 done
 band=$(( low > 7 ? 7 : low ))
 measure_band $band
 if [ $band -gt 0 ]; then
   measure_band $(( band - 1 ))
-  awk "BEGIN { a = ${band_hz[$((band - 1))]} - $target_hz; b = ${band_hz[$band]} - $target_hz
-    exit !((a < 0 ? -a : a) < (b < 0 ? -b : b)) }" && band=$(( band - 1 ))
+  is_true "$(calc "abs(${band_hz[$((band - 1))]} - $target_hz)") < $(calc "abs(${band_hz[$band]} - $target_hz)")" &&
+    band=$(( band - 1 ))
 fi
 
 # vctrl for 600 MHz in that band, one secant step from a second point and one refinement. The pump
@@ -143,18 +150,21 @@ fi
 # plan and not the interpolator decides whether the loop reaches 600 MHz.
 f_middle=${band_hz[$band]}
 other=$(calc "$middle + ($f_middle > $target_hz ? -0.08 : 0.08)")
-oscillator_deck slope "$band" "$other"
-f_other=$(frequency "slope_$other.raw")
+f_other=$(oscillator_point slope "$band" "$other")
 gain=$(calc "($f_other - $f_middle) / ($other - $middle)")
-awk "BEGIN { exit !($gain > 0) }" || fail "oscillator gain is not positive in band $band"
+is_true "$gain > 0" || fail "oscillator gain is not positive in band $band"
 vctrl=$(calc "$other + ($target_hz - $f_other) / $gain")
-awk "BEGIN { exit !($vctrl > 0.3 && $vctrl < $vdd) }" || fail "vctrl for 600 MHz ($vctrl V) lies outside the supply"
-oscillator_deck refine "$band" "$vctrl"
-f_refine=$(frequency "refine_$vctrl.raw")
+is_true "$vctrl > 0.3 && $vctrl < $vdd" || fail "vctrl for 600 MHz ($vctrl V) lies outside the supply"
+f_refine=$(oscillator_point refine "$band" "$vctrl")
 gain=$(calc "($f_refine - $f_other) / ($vctrl - $other)")
-awk "BEGIN { exit !($gain > 0) }" || fail "oscillator gain is not positive in band $band"
+is_true "$gain > 0" || fail "oscillator gain is not positive in band $band"
 vctrl=$(calc "$vctrl + ($target_hz - $f_refine) / $gain")
-awk "BEGIN { exit !($vctrl > 0.3 && $vctrl < $vdd) }" || fail "vctrl for 600 MHz ($vctrl V) lies outside the supply"
+is_true "$vctrl > 0.3 && $vctrl < $vdd" || fail "vctrl for 600 MHz ($vctrl V) lies outside the supply"
+
+printf 'quit\n' >&"${session[1]}"
+wait "$session_PID" || fail "ngspice session exited with an error, see $work/oscillator.log and oscillator.err"
+! grep -qiE "$ngspice_errors" oscillator.err || fail "ngspice reported an error in the session, see $work/oscillator.err"
+
 echo "band = $band"
 echo "vctrl_v = $vctrl"
 echo "pump_headroom_v = $(calc "$vdd - 0.2 - $vctrl")"
@@ -166,10 +176,10 @@ declare -a read_from=() read_to=()
 declare -A t_edges=() sel_edges=()
 add_edge() {  # array name, pin, time in ns, new logic level
   local -n edges=$1
-  edges[$2]+=" $3n $(level_in $4)"
+  edges[$2]+=" $3n $(drive_level $4)"
 }
-for j in $(seq 0 11); do t_edges[t$j]="0 $(level_in 0)"; done
-for j in $(seq 0 5); do sel_edges[sel$j]="0 $(level_in $(( j == 0 ? 1 : 0 )))"; done
+for j in $(seq 0 11); do t_edges[t$j]="0 $(drive_level 0)"; done
+for j in $(seq 0 5); do sel_edges[sel$j]="0 $(drive_level $(( j == 0 )))"; done
 read_from[0]=$(( start_ns - window_ns )); read_to[0]=$start_ns
 now=$start_ns
 for step_index in $(seq 1 $codes); do
@@ -209,21 +219,21 @@ pwl() {
   echo "pwl(${out[*]})"
 }
 
+# Code sweep from the symmetric start
 {
-  core_deck "$band" symmetric
+  core_deck "core code sweep" "$band" "$vctrl"
   for j in $(seq 0 11); do echo "vt${j}_in t${j}_in 0 $(pwl "${t_edges[t$j]}")"; done
   for j in $(seq 0 5); do echo "vsel${j}_in sel${j}_in 0 $(pwl "${sel_edges[sel$j]}")"; done
+  ring_start xcore. 1 symmetric
   echo ".save v(clk_p) v(dat_p) v(dat_n) v(xcore.a0) v(xcore.b0) v(xcore.c0) v(xcore.d0)"
   echo ".control"
   echo "set num_threads=1"
-  echo "alter vctrl dc = $vctrl"
   echo "tran $step ${stop_ns}n"
   echo "write sweep.raw"
   echo ".endc"
   echo ".end"
 } > sweep.sp
-simulate sweep.sp
-[ -s sweep.raw ] || fail "no waveform from the code sweep"
+simulate sweep.sp sweep.raw
 
 phase() {
   local degrees
@@ -250,7 +260,7 @@ for code in $(seq 0 $(( codes - 1 ))); do
   data=$(phase clk_p dat_p ${read_from[$code]} ${read_to[$code]})
   pair=$(phase dat_p dat_n ${read_from[$code]} ${read_to[$code]})
   echo "$code $data" >> phases.txt
-  worst_pair=$(awk -v p="$pair" -v w="$worst_pair" 'BEGIN { e = p - 180; e = e < 0 ? -e : e; printf "%.6g", (e > w ? e : w) }')
+  worst_pair=$(calc "max(abs($pair - 180), $worst_pair)")
 done
 echo "pair_error_max_deg = $worst_pair"
 back=$(phase clk_p dat_p $return_from $return_to)

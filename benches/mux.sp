@@ -173,5 +173,7 @@ echo "mux_lane_offset_ps = $&offset_ps"
 echo "mux_delay_ps = $&delay_ps"
 echo "mux_step_max_period_deg = $&max_period"
 echo "mux_step_min_pulse_deg = $&min_pulse"
+
+rusage time
 .endc
 .end

@@ -3,13 +3,10 @@
 set -euo pipefail
 
 bench=osc
-source "$(dirname "$0")/lib.sh"
+source benches/lib/bench.sh
 cd "$work"
 
-
-
-
-start_cpu=$(cpu_ticks)
+start_cpu=$(cpu_seconds)
 
 # Usable window in vctrl
 # The top is the pump's limit. The bottom is where the followers still hold the 30-degree grid
@@ -34,8 +31,7 @@ bands="0 1 2 3 4 5 6 7"
 run() {
   local name=$1 band=$2 volts=$3 settle=$4 bit
   for bit in 0 1 2; do
-    # band bit set: driver input low, so the inverter turns the bank switch on
-    echo "alter vband${bit}_in dc = $( (( band >> bit & 1 )) && echo 0 || echo "$vdd" )"
+    echo "alter vband${bit}_in dc = $(drive_level $(( band >> bit & 1 )))"
   done
   echo "alter vctrl dc = $volts"
   echo "let step = \$estimate / $steps"
@@ -44,8 +40,6 @@ run() {
   echo "set from = \"\$&from\""
   echo "set stop = \"\$&stop\""
   echo "tran \$&step \$&stop \$&from \$&step"
-  echo "echo profile $name"
-  echo "rusage time totiter traniter tranpoints rejected trantime"
   echo "write $name.raw"
   echo "echo \"timing $name \$&step \$from \$stop\""
   cat <<EOF
@@ -102,41 +96,12 @@ point() {
   echo "end"
 }
 
-# Kit inverters drive every control pin from the rail, as the logic would
-drivers() {
-  cat <<EOF
-vio io 0 {vdd}
-vhigh_in high_in 0 0
-vlow_in low_in 0 {vdd}
-xdrive_high high_in 0 0 io io hi sky130_fd_sc_hd__inv_1
-xdrive_low low_in 0 0 io io lo sky130_fd_sc_hd__inv_1
-EOF
-  local bit
-  for bit in 0 1 2; do
-    echo "vband${bit}_in band${bit}_in 0 {vdd}"
-    echo "xdrive_band$bit band${bit}_in 0 0 io io band$bit sky130_fd_sc_hd__inv_1"
-  done
-}
-
-# Ring start, symmetric (a_j = c_j, b_j = d_j) for quadrature = 0 and in quadrature for 1
-start() {
-  local node=xcore
-  echo ".ic v($node.a0)=0 v($node.a1)={ring_high} v($node.a2)=0"
-  echo ".ic v($node.c0)={ring_high*quadrature} v($node.c1)={ring_high*(1-quadrature)} v($node.c2)={ring_high*quadrature}"
-  echo ".ic v($node.b0)=0 v($node.b1)={ring_high*quadrature} v($node.b2)={ring_high}"
-  echo ".ic v($node.d0)={ring_high*quadrature} v($node.d1)=0 v($node.d2)={ring_high*(1-quadrature)}"
-}
-
 # Core at mid fine code (t0 to t5 high), data muxes on tap 0, the output path as the load
 {
-  echo "* SAFIQ oscillator bands at ${SIGNOFF_CORNER:-corner}"
-  echo ".include \"$header\""
-  echo ".include \"$netlist\""
-  echo ".include \"$root/spice/safiq_top.spice\""
-  echo ".include \"$cells\""
-  echo ".param vdd=$vdd quadrature=0 ring_high=1.0"
-  echo "vdd vdd 0 {vdd}"
+  deck_head "oscillator bands"
+  echo ".param quadrature_start=0"
   drivers
+  for bit in 0 1 2; do driven_pin "band$bit" 0; done
   echo "vctrl vctrl 0 $mid_v"
   echo "vicp vdd icp 0"
   echo "xbias vdd 0 hi lo lo icp idac safiq_bias"
@@ -151,30 +116,39 @@ start() {
   # iterations at ff, so they drive their buffers and the divide-by-2 clock pins as in the top.
   echo "xdiv2 vdd 0 lvl_clk_p div2_q div2_qb safiq_div2"
   echo "xdiv2_dummy vdd 0 lvl_clk_n dummy_q dummy_qb safiq_div2"
-  start
-  echo ".option method=trap klu noinit"
+  ring_start xcore. 1 quadrature_start
+  # The plain Newton attempt never converges from the ring start, so the operating point goes
+  # straight to gmin stepping and skips its hundred wasted iterations.
+  echo ".option method=trap klu noinit noopiter"
   echo ".save v(xcore.a0) v(xcore.b0) v(xcore.c0) v(xcore.d0)"
   echo ".control"
   echo "set num_threads=1"
 
-  # Band 0 from the symmetric start, a few nanoseconds at a fixed 10 ps, only for the time scale
+  # Band 0 from the symmetric start, a few nanoseconds at a fixed step, only for the time scale.
+  # The first cycles run short while the rings leave the symmetric state, so the estimate is the
+  # last full period.
   echo "let value = 1n"
   echo "set estimate = \"\$&value\""
-  run probe 0 "$mid_v" 1 | sed 's/^let step = .*/let step = 10p/'
+  run probe 0 "$mid_v" 1 | sed 's/^let step = .*/let step = 20p/'
+  echo "if count > 2"
+  echo "let rises = rise_a * cross_a"
+  echo "let last = vecmax(rises)"
+  echo "let period = last - vecmax(rises * (rises lt last))"
+  echo "set period_probe = \"\$&period\""
+  echo "end"
 
   # Middles from the symmetric start, each band estimated a step slower than the one before
   previous=probe
   for band in $bands; do
     estimate="1.1 * \$period_$previous"
-    # the probe sees the rings still in the symmetric state, which runs up to 13 % slow at ss
-    [ "$band" = 0 ] && estimate="\$period_probe / 1.25"
+    [ "$band" = 0 ] && estimate="\$period_probe"
     point "mid_$band" "$band" "$mid_v" "$estimate" $settle_symmetric
     previous=mid_$band
   done
+  echo "rusage time traniter tranpoints rejected"
 
   # Ends from the quadrature start, scaled by the previous band's end against its middle
-  echo "rusage traniter tranpoints time"
-  echo "alterparam quadrature=1"
+  echo "alterparam quadrature_start=1"
   echo "reset"
   for band in $bands; do
     if [ "$band" = 0 ]; then
@@ -187,17 +161,14 @@ start() {
     point "high_$band" "$band" "$high_v" "$high" $settle_quadrature
     point "low_$band" "$band" "$low_v" "$low" $settle_quadrature
   done
-  echo "rusage everything"
+  echo "rusage time traniter tranpoints rejected"
   echo ".endc"
   echo ".end"
 } > osc.sp
 
-# Simulation, any error line voids it
-# Notes on stderr land in the middle of echoed lines, so the two streams go to their own files.
-ngspice -b osc.sp > osc.log 2> osc.err || fail "ngspice failed, see $work/osc.log and osc.err"
-if cat osc.log osc.err | grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix'; then
-  fail "ngspice reported an error, see $work/osc.log and osc.err"
-fi
+raws=(probe.raw)
+for band in $bands; do raws+=("mid_$band.raw" "high_$band.raw" "low_$band.raw"); done
+simulate osc.sp "${raws[@]}"
 
 declare -A step_of from_of stop_of
 number='^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$'
@@ -222,9 +193,9 @@ measure() {
     return 1
   fi
   rises=$("$meas" edges "$raw" xcore.a0 "${window_args[@]}" | grep -c '^edge = ' || true)
-  awk "BEGIN { exit !($rises >= $window - 1) }" \
+  is_true "$rises >= $window - 1" \
     || fail "$label: only $rises cycles in the saved window, the period estimate was too short"
-  awk "BEGIN { exit !(1 / $frequency >= 50 * ${step_of[$name]} * 0.999) }" \
+  is_true "1 / $frequency >= 50 * ${step_of[$name]} * 0.999" \
     || fail "$label: fewer than 50 steps a cycle, the period estimate was too long"
   a0_b0=$("$meas" phase "$raw" xcore.a0 xcore.b0 "${window_args[@]}" | value phase_deg)
   a0_c0=$("$meas" phase "$raw" xcore.a0 xcore.c0 "${window_args[@]}" | value phase_deg)
@@ -272,14 +243,14 @@ declare -A reach_low reach_high
 for band in $bands; do
   for name in "low_$band" "mid_$band" "high_$band"; do
     [ -n "${mhz[$name]:-}" ] || continue
-    awk "BEGIN { exit !(${grid[$name]} <= $grid_limit) }" || {
+    is_true "${grid[$name]} <= $grid_limit" || {
       echo "osc: band $band ${name%_*} is off the grid by ${grid[$name]} degrees" >&2
       continue
     }
     frequency=${mhz[$name]}
-    [ -n "${reach_low[$band]:-}" ] && awk "BEGIN { exit !($frequency >= ${reach_low[$band]}) }" \
+    [ -n "${reach_low[$band]:-}" ] && is_true "$frequency >= ${reach_low[$band]}" \
       || reach_low[$band]=$frequency
-    [ -n "${reach_high[$band]:-}" ] && awk "BEGIN { exit !($frequency <= ${reach_high[$band]}) }" \
+    [ -n "${reach_high[$band]:-}" ] && is_true "$frequency <= ${reach_high[$band]}" \
       || reach_high[$band]=$frequency
   done
 done
@@ -288,10 +259,10 @@ done
 fmin="" fmax="" overlap_min="" step_max="" tuning_min=""
 for band in $bands; do
   if [ -n "${reach_low[$band]:-}" ]; then
-    [ -n "$fmin" ] && awk "BEGIN { exit !(${reach_low[$band]} >= $fmin) }" || fmin=${reach_low[$band]}
-    [ -n "$fmax" ] && awk "BEGIN { exit !(${reach_high[$band]} <= $fmax) }" || fmax=${reach_high[$band]}
+    [ -n "$fmin" ] && is_true "${reach_low[$band]} >= $fmin" || fmin=${reach_low[$band]}
+    [ -n "$fmax" ] && is_true "${reach_high[$band]} <= $fmax" || fmax=${reach_high[$band]}
     tuning=$(calc "${reach_high[$band]} / ${reach_low[$band]}")
-    [ -n "$tuning_min" ] && awk "BEGIN { exit !($tuning >= $tuning_min) }" || tuning_min=$tuning
+    [ -n "$tuning_min" ] && is_true "$tuning >= $tuning_min" || tuning_min=$tuning
   else
     echo "osc: band $band holds the grid nowhere in its window" >&2
   fi
@@ -305,15 +276,15 @@ for band in $bands; do
   # The band search walks the codes in order, so each code must run slower than the one before it at
   # the window's middle; a pair out of that order has no overlap
   if [ -n "${mhz[mid_$band]:-}" ] && [ -n "${mhz[mid_$next]:-}" ] &&
-     awk "BEGIN { exit !(${mhz[mid_$next]} >= ${mhz[mid_$band]}) }"; then
+     is_true "${mhz[mid_$next]} >= ${mhz[mid_$band]}"; then
     echo "osc: band $next runs at ${mhz[mid_$next]} MHz at the middle, not slower than band $band" >&2
     overlap=-100
   fi
   echo "band_${band}_${next}_overlap_pct = $overlap"
-  [ -n "$overlap_min" ] && awk "BEGIN { exit !($overlap >= $overlap_min) }" || overlap_min=$overlap
+  [ -n "$overlap_min" ] && is_true "$overlap >= $overlap_min" || overlap_min=$overlap
   if [ -n "${mhz[mid_$band]:-}" ] && [ -n "${mhz[mid_$next]:-}" ]; then
     step=$(calc "${mhz[mid_$band]} / ${mhz[mid_$next]}")
-    [ -n "$step_max" ] && awk "BEGIN { exit !($step <= $step_max) }" || step_max=$step
+    [ -n "$step_max" ] && is_true "$step <= $step_max" || step_max=$step
   fi
 done
 

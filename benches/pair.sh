@@ -2,21 +2,11 @@
 # Pair bench: data-lane pair error at the worst of the 72 codes, from tap pairs and mux paths
 set -euo pipefail
 
-root=$(pwd)
-meas=$root/meas/build/safiq_meas
-
-fail() { echo "pair: $*" >&2; exit 1; }
-calc() { awk "BEGIN { printf \"%.6g\", ($1) }"; }
-magnitude() { awk "BEGIN { x = ($1); printf \"%.6g\", (x < 0 ? -x : x) }"; }
-larger() { awk "BEGIN { a = ($1); b = ($2); printf \"%.6g\", (a > b ? a : b) }"; }
-value() { sed -n "s/^$1 = //p" | tail -n 1; }
-cpu_seconds() { awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat; }
-
-# Statistics over sample folders (benches/pair.sh summary FOLDER)
+# Statistics over sample folders (benches/pair.sh summary FOLDER), run outside a sign-off
 if [ "${1:-}" = summary ]; then
   folder=${2:?usage: benches/pair.sh summary FOLDER}
   files=("$folder"/*/pair_codes.txt)
-  [ -f "${files[0]}" ] || fail "no pair_codes.txt under $folder"
+  [ -f "${files[0]}" ] || { echo "pair: no pair_codes.txt under $folder" >&2; exit 1; }
   awk -v samples="${#files[@]}" '
     function spread(sum, square) { return sqrt((square - sum * sum / samples) / (samples - 1)) }
     function count_lines() { if (sample && lines != 72) { print "pair: " name " has " lines " codes" > "/dev/stderr"; bad = 1; exit 1 } }
@@ -68,14 +58,8 @@ if [ "${1:-}" = summary ]; then
   exit
 fi
 
-header=${SIGNOFF_HEADER:?}
-netlist=${SIGNOFF_NETLIST:?}
-work=${SIGNOFF_DIR:?}
-vdd=${SIGNOFF_VDD:?}
-cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-top=$root/spice/safiq_top.spice
-[ -x "$meas" ] || fail "$meas is missing; run make first"
-[ -f "$top" ] || fail "$top is missing"
+bench=pair
+source "$(dirname "$0")/lib/bench.sh"
 cd "$work"
 start_cpu=$(cpu_seconds)
 
@@ -107,19 +91,9 @@ for tap in "${p_taps[@]}" "${n_taps[@]}"; do
   [[ $tap =~ ^[bd][012]$ ]] || fail "data mux input $tap is not a B/D tap"
 done
 
-simulate() {
-  local deck=$1
-  ngspice -b "$deck.sp" > "$deck.log" 2>&1 || fail "ngspice failed on $deck, see $work/$deck.log"
-  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix' "$deck.log"; then
-    fail "ngspice reported an error on $deck, see $work/$deck.log"
-  fi
-  [ -f "$deck.raw" ] || [ "$deck" = search ] || fail "ngspice wrote no $deck.raw, see $work/$deck.log"
-}
-
 # Control pins and their levels over time
 pins=(t{0..11} selp{0..5} seln{0..5})
 declare -A level=() level_of=() start_level=() events=()
-input_of() { [ "$1" = 1 ] && echo 0 || echo "$vdd"; }
 
 code_levels() {
   local coarse=$1 fine=$2 j
@@ -146,7 +120,8 @@ set_code() {
   code_levels "$1" "$2"
   for pin in "${pins[@]}"; do
     [ "${level_of[$pin]}" = "${level[$pin]}" ] && continue
-    events[$pin]+=" $clock $(input_of "${level[$pin]}") $(calc "$clock + 100e-12") $(input_of "${level_of[$pin]}")"
+    [ "$clock" = 0 ] || events[$pin]+=" $clock $(drive_level "${level[$pin]}")"
+    events[$pin]+=" $(calc "$clock + 100e-12") $(drive_level "${level_of[$pin]}")"
     level[$pin]=${level_of[$pin]}
   done
 }
@@ -161,28 +136,20 @@ measure_here() {
 # Core, bias, restorers and buffers into 25 fF, every control pin through a kit inverter. Every
 # deck has the same devices in the same order, so a mismatch sample draws the same values in each.
 circuit() {
-  local source=$1 band=$2 volts=$3 pin bit lane
-  echo ".include \"$header\""
-  echo ".include \"$netlist\""
-  echo ".include \"$top\""
-  echo ".include \"$cells\""
-  echo ".param vdd=$vdd"
-  echo "vdd vdd 0 {vdd}"
-  echo "vio io 0 {vdd}"
+  local title=$1 band=$2 volts=$3 pin bit lane
+  deck_head "$title"
+  drivers
   echo "vctrl vctrl 0 $volts"
   echo "vicp vdd icp 0"
-  echo "vhigh_in high_in 0 0"
-  echo "xdrive_high high_in 0 0 io io hi sky130_fd_sc_hd__inv_1"
-  echo "vlow_in low_in 0 {vdd}"
-  echo "xdrive_low low_in 0 0 io io lo sky130_fd_sc_hd__inv_1"
   echo "xbias vdd 0 hi lo lo icp idac safiq_bias"
-  for bit in 0 1 2; do
-    echo "vband${bit}_in band${bit}_in 0 $(input_of $(( band >> bit & 1 )))"
-    echo "xdrive_band$bit band${bit}_in 0 0 io io band$bit sky130_fd_sc_hd__inv_1"
-  done
+  for bit in 0 1 2; do driven_pin "band$bit" $(( band >> bit & 1 )); done
   for pin in "${pins[@]}"; do
-    echo "v${pin}_in ${pin}_in 0 $($source "$pin")"
-    echo "xdrive_$pin ${pin}_in 0 0 io io $pin sky130_fd_sc_hd__inv_1"
+    if [ -n "${events[$pin]}" ]; then
+      echo "v${pin}_in ${pin}_in 0 pwl(0 $(drive_level "${start_level[$pin]}")${events[$pin]})"
+      echo "xdrive_$pin ${pin}_in 0 0 io io $pin sky130_fd_sc_hd__inv_1"
+    else
+      driven_pin "$pin" "${start_level[$pin]}"
+    fi
   done
   echo "xcore vdd 0 vctrl idac band0 band1 band2 ${pins[*]}"
   echo "+ mux_clk_p mux_clk_n mux_dat_p mux_dat_n safiq_core"
@@ -191,35 +158,29 @@ circuit() {
     echo "xbuf_$lane vdd 0 lvl_$lane $lane safiq_buf"
     echo "cload_$lane $lane 0 25f"
   done
-  echo ".option method=trap klu"
+  echo ".option method=trap klu noinit"
 }
 
-static_source() { echo "dc $(input_of "${level[$1]}")"; }
-timed_source() { echo "pwl(0 $(input_of "${start_level[$1]}")${events[$1]})"; }
-
-# Ring starts, quadrature and symmetric (a_j = c_j, b_j = d_j)
-quadrature_start() {
-  echo ".ic v(xcore.a0)=0 v(xcore.a1)=1 v(xcore.a2)=0 v(xcore.c0)=1 v(xcore.c1)=0 v(xcore.c2)=1"
-  echo ".ic v(xcore.b0)=0 v(xcore.b1)=1 v(xcore.b2)=1 v(xcore.d0)=1 v(xcore.d1)=0 v(xcore.d2)=0"
-}
-symmetric_start() {
-  echo ".ic v(xcore.a0)=0 v(xcore.c0)=0 v(xcore.a1)=1 v(xcore.c1)=1 v(xcore.a2)=0 v(xcore.c2)=0"
-  echo ".ic v(xcore.b0)=0 v(xcore.d0)=0 v(xcore.b1)=0 v(xcore.d1)=0 v(xcore.b2)=1 v(xcore.d2)=1"
-}
-
-# One search run and the frequency of a0
-search_run() {
-  local trial=$1 volts=$2 bit
-  echo "let bit2 = floor($trial / 4)"
-  echo "let bit1 = floor($trial / 2) - 2 * bit2"
-  echo "let bit0 = $trial - 2 * floor($trial / 2)"
+# Band bits and vctrl of a run
+set_point() {
+  local band=$1 volts=$2 bit
+  echo "let bit2 = floor($band / 4)"
+  echo "let bit1 = floor($band / 2) - 2 * bit2"
+  echo "let bit0 = $band - 2 * floor($band / 2)"
   for bit in 0 1 2; do
     echo "let drive = $vdd * (1 - bit$bit)"
     echo "alter vband${bit}_in dc = \$&drive"
   done
   echo "let volts = $volts"
   echo "alter vctrl dc = \$&volts"
+}
+
+# One search run and the frequency of a0
+search_run() {
+  local trial=$1 volts=$2 after=${3:-}
+  set_point "$trial" "$volts"
   echo "tran \$&step \$&stop \$&from \$&step"
+  [ -z "$after" ] || echo "$after"
   echo "let x = v(xcore.a0)"
   echo "let n = length(x)"
   echo "let half = (vecmax(x) + vecmin(x)) / 2"
@@ -235,9 +196,12 @@ search_run() {
   echo "echo \"search \$&$trial \$&volts \$&frequency\""
 }
 
-# Band search deck
+# Band search, then the start of the timed run
 # Successive approximation over the bands at the window's middle (band 0 is the fastest), the nearer
-# of the two bands around the target, then one secant step in vctrl from a 1 GHz/V guess.
+# of the two bands around the target, then one secant step in vctrl from a 1 GHz/V guess. The search
+# runs start in quadrature, so they need only a few cycles. The vctrl step runs from the symmetric
+# start through the timed run's opening hold, at the timed run's steps, and its end state is where
+# the timed run starts.
 search_deck() {
   local centre low high vector
   centre=$(calc "0.78 * $vdd")
@@ -245,11 +209,12 @@ search_deck() {
   high=$(calc "$vdd - 0.2")
   start_code 0 6
   {
-    echo "* SAFIQ pair bench, band search at ${SIGNOFF_CORNER:-corner}"
-    circuit static_source 0 "$centre"
-    quadrature_start
-    echo ".save v(xcore.a0)"
+    circuit "pair bench, band search and start" 0 "$centre"
+    echo ".param mix=1"
+    ring_start xcore. 1 mix
+    echo ".save v(xcore.a0) v(xcore.c0) v(xcore.b0)"
     echo ".control"
+    echo "set num_threads=1"
     echo "let target = $target"
     echo "let step = 1 / (target * 30)"
     echo "let from = 4 / target"
@@ -264,6 +229,8 @@ search_deck() {
     for vector in trial frequency volts drive bit0 bit1 bit2 chosen_frequency first_volts first_frequency next_volts; do
       echo "let $vector = 0"
     done
+
+    # bands
     echo "while bit > 0.5"
     echo "let trial = band + bit"
     search_run trial "$centre"
@@ -288,6 +255,8 @@ search_deck() {
     echo "    let chosen_frequency = above_frequency"
     echo "  end"
     echo "end"
+
+    # vctrl
     echo "let first_volts = $centre + (target - chosen_frequency) / 1e9"
     echo "if first_volts > $high"
     echo "  let first_volts = $high"
@@ -295,7 +264,12 @@ search_deck() {
     echo "if first_volts < $low"
     echo "  let first_volts = $low"
     echo "end"
-    search_run band first_volts
+    echo "alterparam mix=0"
+    echo "reset"
+    echo "let step = 1 / (target * $steps)"
+    echo "let from = $(( settle_start - tap_window - 1 )) / target"
+    echo "let stop = $settle_start / target"
+    search_run band first_volts "$(printf 'wrnodev start.ic\nwrite start.raw')"
     echo "let first_frequency = frequency"
     echo "let next_volts = first_volts"
     echo "if abs(first_frequency - chosen_frequency) > 1e6"
@@ -307,26 +281,28 @@ search_deck() {
     echo "if next_volts < $low"
     echo "  let next_volts = $low"
     echo "end"
-    echo "echo \"found \$&band \$&next_volts \$&first_frequency\""
+    echo "print band next_volts first_frequency"
+    echo "rusage totiter traniter tranpoints rejected time"
     echo ".endc"
     echo ".end"
   } > search.sp
 }
 
-# Timed deck from the symmetric start
+# Timed deck from the saved start
 timed_deck() {
   local name=$1 title=$2 first
   first=$(echo "${windows[0]}" | awk -v period="$period" '{ printf "%.6g", $1 - 2 * period }')
   step=$(calc "$period / $steps")
   {
-    echo "* SAFIQ pair bench, $title at ${SIGNOFF_CORNER:-corner}"
-    circuit timed_source "$band" "$vctrl"
-    symmetric_start
+    circuit "pair bench, $title" "$band" "$vctrl"
+    echo ".include \"timed.ic\""
     echo ".save v(xcore.a0) v(xcore.c0) v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.d0) v(xcore.d1) v(xcore.d2)"
     echo ".save v(mux_dat_p) v(mux_dat_n) v(dat_p) v(dat_n)"
     echo ".control"
+    echo "set num_threads=1"
     echo "tran $step $clock $first $step"
     echo "write $name.raw"
+    echo "rusage totiter traniter tranpoints rejected time"
     echo ".endc"
     echo ".end"
   } > "$name.sp"
@@ -340,32 +316,39 @@ phase() {
   echo "$result"
 }
 fold() { awk "BEGIN { x = ($1); x -= 360 * int(x / 360); if (x > 180) x -= 360; if (x <= -180) x += 360; printf \"%.6g\", x }"; }
-pair_error() { fold "$(phase dat_p dat_n "$1" "$2") - 180"; }
 
-# Symmetric-start check
-check_start() {
-  local from to a0_c0 a0_b0
-  read -r from to _ <<< "${windows[0]}"
-  a0_c0=$(phase xcore.a0 xcore.c0 "$from" "$to")
-  a0_b0=$(phase xcore.a0 xcore.b0 "$from" "$to")
-  awk "BEGIN { exit !($a0_c0 > 150 && $a0_c0 < 210) }" || fail "$raw: A and C are $a0_c0 degrees apart, near the symmetric state"
-  awk "BEGIN { exit !($a0_b0 > 0 && $a0_b0 < 180) }" || fail "$raw: b0 is $a0_b0 degrees after a0, the reversed order"
+# Ring order: A against C near 180 degrees and b0 after a0, not the reversed order
+ring_order() {
+  local a0_c0 a0_b0
+  a0_c0=$(phase xcore.a0 xcore.c0 "$1" "$2")
+  a0_b0=$(phase xcore.a0 xcore.b0 "$1" "$2")
+  is_true "$a0_c0 > 150 && $a0_c0 < 210" || fail "$raw: A and C are $a0_c0 degrees apart, near the symmetric state"
+  is_true "$a0_b0 > 0 && $a0_b0 < 180" || fail "$raw: b0 is $a0_b0 degrees after a0, the reversed order"
   echo "$a0_c0 $a0_b0"
 }
 
-# Band and vctrl
+# Band and vctrl, and the start
 search_deck
-simulate search
-read -r _ band vctrl frequency < <(grep '^found ' search.log | tail -n 1) || fail "no band found, see $work/search.log"
+simulate search.sp
+band=$(deck_value search.sp band)
+vctrl=$(deck_value search.sp next_volts)
+frequency=$(deck_value search.sp first_frequency)
 band=$(awk -v b="$band" 'BEGIN { printf "%d", b + 0.5 }')
-awk "BEGIN { exit !($frequency > 0) }" || fail "band $band does not oscillate at vctrl $vctrl"
+is_true "$frequency > 0" || fail "band $band does not oscillate at vctrl $vctrl"
 period=$(calc "1 / $frequency")
 echo "band = $band"
-echo "vctrl_v = $vctrl"
+echo "vctrl_v = $(calc "$vctrl")"
+[ -s start.raw ] && [ -s start.ic ] || fail "ngspice wrote no start.raw or start.ic, see $work/search.log"
+
+# The timed run starts from the end of the vctrl step, without that run's own vctrl
+grep -v '^\.ic v(vctrl) ' start.ic > timed.ic
+
+# Symmetric-start check over the opening hold's last cycles, half a cycle clear of its end
+raw=start.raw
+ring_order "$(calc "($settle_start - $tap_window - 0.5) / $target")" "$(calc "($settle_start - 0.5) / $target")" > /dev/null
 
 # Tap pairs and paths
 start_code 0 6
-hold $settle_start
 for coarse in 0 1 2 3 4 5; do
   set_code $coarse "${outer[$coarse]}"
   hold $settle_jump
@@ -375,26 +358,31 @@ for coarse in 0 1 2 3 4 5; do
   measure_here $path_window $coarse "${middle[$coarse]}"
 done
 timed_deck main "tap pairs and paths"
-simulate main
+simulate main.sp main.raw
 raw=main.raw
-read -r a0_c0 a0_b0 < <(check_start)
+read -r from to _ <<< "${windows[0]}"
+order=$(ring_order "$from" "$to")
+read -r a0_c0 a0_b0 <<< "$order"
 echo "a0_c0_deg = $a0_c0"
 echo "a0_b0_deg = $a0_b0"
+
 # Frequency at the fine code of the search (the fine code moves it by about 1 %)
 for entry in "${windows[@]}"; do
   read -r from to _ fine <<< "$entry"
   [ "$fine" = 6 ] && break
 done
 measured=$("$meas" freq "$raw" xcore.a0 --from "$from" --to "$to" | value freq_hz) || fail "no frequency in $raw"
+[ -n "$measured" ] || fail "no frequency in $raw"
 echo "pair_mhz = $(calc "$measured / 1e6")"
-awk "BEGIN { exit !($measured > 0.98 * $target && $measured < 1.02 * $target) }" \
+is_true "$measured > 0.98 * $target && $measured < 1.02 * $target" \
   || fail "the core runs at $measured Hz, more than 2 % from the target"
 
 declare -A tap=() mux=() common=()
 for entry in "${windows[@]}"; do
   read -r from to coarse fine <<< "$entry"
   for pair in 0 1 2 3 4 5; do
-    tap[$pair,$fine]=$(fold "$(phase "xcore.${p_taps[$pair]}" "xcore.${n_taps[$pair]}" "$from" "$to") - 180")
+    reading=$(phase "xcore.${p_taps[$pair]}" "xcore.${n_taps[$pair]}" "$from" "$to")
+    tap[$pair,$fine]=$(fold "$reading - 180")
   done
   [ "$fine" = "${middle[$coarse]}" ] || continue
   p_in=$(phase "xcore.${p_taps[$coarse]}" mux_dat_p "$from" "$to")
@@ -410,14 +398,14 @@ worst=0 worst_code=0 tap_max=0 path_max=0
 : > pair_codes.txt
 for coarse in 0 1 2 3 4 5; do
   path=$(calc "${mux[$coarse]} + ${common[$coarse]}")
-  path_max=$(larger "$(magnitude "$path")" "$path_max")
+  path_max=$(calc "max(abs($path), $path_max)")
   for fine in $(seq 0 11); do
     code=$(( 12 * coarse + fine ))
     part=${tap[$coarse,$fine]}
     total=$(calc "$part + $path")
     echo "$code $total $part ${mux[$coarse]} ${common[$coarse]}" >> pair_codes.txt
-    tap_max=$(larger "$(magnitude "$part")" "$tap_max")
-    if awk "BEGIN { exit !($(magnitude "$total") > $(magnitude "$worst")) }"; then
+    tap_max=$(calc "max(abs($part), $tap_max)")
+    if is_true "$(calc "abs($total) > abs($worst)")"; then
       worst=$total worst_code=$code
     fi
   done
@@ -431,7 +419,6 @@ echo "skew_deg = $worst"
 if [ "${PAIR_DIRECT:-0}" = 1 ]; then
   direct_cpu=$(cpu_seconds)
   start_code 0 6
-  hold $settle_start
   for coarse in 0 1 2 3 4 5; do
     for fine in $(seq 0 11); do
       set_code $coarse "$fine"
@@ -440,29 +427,29 @@ if [ "${PAIR_DIRECT:-0}" = 1 ]; then
     done
   done
   timed_deck direct "direct sweep"
-  simulate direct
+  simulate direct.sp direct.raw
   raw=direct.raw
-  check_start > /dev/null
   declare -A direct=()
   for entry in "${windows[@]}"; do
     read -r from to coarse fine <<< "$entry"
-    direct[$(( 12 * coarse + fine ))]=$(pair_error "$from" "$to")
+    reading=$(phase dat_p dat_n "$from" "$to")
+    direct[$(( 12 * coarse + fine ))]=$(fold "$reading - 180")
   done
   error=0 direct_worst=0 direct_code=0
   : > pair_direct.txt
   while read -r code total _; do
     echo "$code ${direct[$code]} $total" >> pair_direct.txt
-    error=$(larger "$(magnitude "${direct[$code]} - ($total)")" "$error")
-    if awk "BEGIN { exit !($(magnitude "${direct[$code]}") > $(magnitude "$direct_worst")) }"; then
+    error=$(calc "max(abs(${direct[$code]} - ($total)), $error)")
+    if is_true "$(calc "abs(${direct[$code]}) > abs($direct_worst)")"; then
       direct_worst=${direct[$code]} direct_code=$code
     fi
   done < pair_codes.txt
   echo "skew_direct_deg = $direct_worst"
   echo "skew_direct_code = $direct_code"
   echo "decomposition_error_deg = $error"
-  echo "direct_cpu_s = $(calc "($(cpu_seconds) - $direct_cpu) / $(getconf CLK_TCK)")"
+  echo "direct_cpu_s = $(cpu_since "$direct_cpu")"
 fi
 
 # Waveforms are removed once read (about 1 MB a sample), decks and logs stay for a rerun
-rm -f main.raw direct.raw
-echo "pair_cpu_s = $(calc "($(cpu_seconds) - $start_cpu) / $(getconf CLK_TCK)")"
+rm -f main.raw direct.raw start.raw start.ic timed.ic
+echo "pair_cpu_s = $(cpu_since "$start_cpu")"

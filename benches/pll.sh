@@ -5,7 +5,7 @@ set -euo pipefail
 mode=${1:?usage: pll.sh model|loop}
 case $mode in model|loop) ;; *) echo "pll: unknown mode $mode" >&2; exit 1 ;; esac
 bench=$mode
-source benches/pll/common.sh
+source benches/lib/bench.sh
 start_cpu=$(cpu_seconds)
 fit=$work/safiq_$corner.fit
 

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 bench=rings
-source "$(dirname "$0")/lib/bench.sh"
+source benches/lib/bench.sh
 cd "$work"
 
 wrapped_error() {

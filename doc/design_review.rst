@@ -87,8 +87,8 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Risks supply_jitter
      - Gate RC in the regulator, ripple read after 0.5 us.
      - The ldo deck, row ldo_rejection (vosc over vdd at 10 MHz), and the loop bench's ripple run,
-       row supply_jitter, read after the 500 ns onset, tt ss ff. supply_jitter is Met, and
-       ldo_rejection is Met, last sign-off run.
+       row supply_jitter, read once the onset has settled, tt ss ff. supply_jitter is Met.
+       ldo_rejection is Open at ss, pending safiq:spec:ldo_rejection.
    * - R10
      - The pair-skew budget ignored the worst-of-codes and the 20-sample statistic.
      - Risks pair_skew
@@ -189,7 +189,7 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Every input reaches the output through the same gates (its own NAND2, one input of a NAND3
        of three rotated stacks, one input of a NOR2 of two swapped stacks). Spread at most 12 ps
        at every corner.
-     - The mux deck, row mux_spread (rise and fall), tt ss ff, and the core bench's row pi_inl. Met,
+     - The mux deck, rows mux_spread_rise and mux_spread_fall, tt ss ff, and the core bench's row pi_inl. Met,
        last sign-off run. Open at the slow-cold crossing, pending crossings_ss_cold.
    * - B4
      - Follower tails at minimum length could not hold the pair skew.
@@ -230,8 +230,8 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        vdd takes out the current that the pass device's gds lets through. Rejection at 10 MHz at
        most -26 dB at every corner.
      - The ldo deck, row ldo_rejection, and the loop bench's ripple run, row supply_jitter, with the
-       onset window printed, tt ss ff. supply_jitter is Met, and ldo_rejection is Met, last
-       sign-off run.
+       onset window printed, tt ss ff. supply_jitter is Met. ldo_rejection is Open at ss, pending
+       safiq:spec:ldo_rejection.
    * - B9
      - The band bank spanned only 1.24 to 1.35 x, too narrow for the corner spread.
      - Blocks range_low, range_high

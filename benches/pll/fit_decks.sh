@@ -3,6 +3,9 @@
 ref_period=20e-9
 target_hz=600e6
 
+# Bias points of the ring's cycle
+bias_points=12
+
 # Value of a fit's result file, which must hold it
 result() {
   local found

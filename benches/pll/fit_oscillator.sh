@@ -12,25 +12,32 @@ osc_read_cycles=5
 osc_settle=8e-9
 osc_settle_warm=2e-9
 
+# Ring load slope at the 600 MHz point, from a second point this far up in vctrl. It carries on from
+# the first and settles longer, since vosc must follow the new vctrl through the regulator.
+slope_step=0.05
+slope_settle=5e-9
+
 # Phase per code, cycles a step. The fine code moves the ring's frequency by a few percent, so a
 # read of two nominal cycles can hold only one rising edge. Three always hold two.
 code_settle_cycles=3
 code_read_cycles=3
 
-# Bias points of the cycle
-bias_points=12
-
-# Nets that a warm start leaves to their sources and drivers, since they differ from point to point
-osc_driven='vdd|io|high_in|low_in|hi|lo|vctrl|band[012]|band[012]_in'
+# Nets that a warm start leaves to their sources and drivers, since they differ from point to
+# point. The regulator's gate sits at vctrl in the operating point.
+osc_driven='vdd|io|high_in|low_in|hi|lo|vctrl|band[012]|band[012]_in|xcore\.xldo\.vgate'
 
 # One oscillator point in its own run. The estimate is a period in seconds that sets the step, so
-# it must not exceed the point's own period. The start is "cold" or the name of an earlier point at
-# the same vctrl. With bias set, the run also reads every ring node and vosc at bias_points instants
-# of its last cycle. The point's figures go to NAME.out.
+# it must not exceed the point's own period. The start is "cold" or the name of an earlier point,
+# whose last state the run carries on from. With bias set, the run also reads every ring node and
+# vosc at bias_points instants of its last cycle. The point's figures go to NAME.out.
 oscillator_point() {
-  local name=$1 band=$2 volts=$3 estimate=$4 start=$5 bias=${6:-} settle bit step read stop node i
-  local saves="v(xcore.a0) v(xcore.vosc) $(pass_current xcore.xldo)"
-  if [ "$start" = cold ]; then settle=$osc_settle; else settle=$osc_settle_warm; fi
+  local name=$1 band=$2 volts=$3 estimate=$4 start=$5 bias=${6:-} settle=${7:-} bit step read stop node i
+  local pass saves
+  pass=$(pass_current xcore.xldo)
+  saves="v(xcore.a0) v(xcore.vosc) $pass"
+  if [ -z "$settle" ]; then
+    if [ "$start" = cold ]; then settle=$osc_settle; else settle=$osc_settle_warm; fi
+  fi
   step=$(precise "$estimate / 50")
   read=$(precise "$osc_read_cycles * $estimate")
   if is_true "$read < $osc_read_min"; then read=$osc_read_min; fi
@@ -46,7 +53,7 @@ oscillator_point() {
       ring_start xcore. 1.0 quadrature
     else
       [ -s "$start.ic" ] || fail "no node voltages in $work/$start.ic"
-      grep '^\.ic' "$start.ic" | grep -vE "^\.ic v\(($osc_driven)\)="
+      grep '^\.ic' "$start.ic" | grep -vE "^\.ic v\(($osc_driven)\) ?="
     fi
     echo ".save $saves"
     echo ".control"
@@ -63,7 +70,6 @@ oscillator_point() {
         echo "let at = last_rise - cycle * (1 - $i / $bias_points)"
         for node in "${ring_nodes[@]}" vosc; do
           echo "meas tran bias_${i}_$node find v(xcore.$node) at=\$&at"
-          echo "echo \"bias_${i}_$node = \$&bias_${i}_$node\""
         done
       done
     fi
@@ -76,7 +82,7 @@ oscillator_point() {
   local window=(--from "$(calc "$settle + $step")" --to "$(calc "$stop - $step")") hz vosc current
   hz=$("$meas" freq "$name.raw" xcore.a0 "${window[@]}" | value freq_hz)
   vosc=$("$meas" average "$name.raw" 'v(xcore.vosc)' "${window[@]}" | value average)
-  current=$("$meas" average "$name.raw" "i($(pass_current xcore.xldo))" "${window[@]}" | value average)
+  current=$("$meas" average "$name.raw" "i($pass)" "${window[@]}" | value average)
   [ -n "$hz" ] && [ -n "$vosc" ] && [ -n "$current" ] || fail "no reading from $name.raw"
   is_true "$hz * $step <= 1 / 49.5" ||
     fail "band $band at $volts V runs at $hz Hz, faster than its estimate, so under 50 steps a cycle"
@@ -88,39 +94,41 @@ oscillator_point() {
     echo "vosc = $vosc"
     echo "current = $current"
     echo "settle = $settle"
-    if [ -n "$bias" ]; then grep '^bias_' "$name.log"; fi
+    if [ -n "$bias" ]; then sed -n 's/^\(bias_[0-9]*_[a-z0-9]*\) *= *\([^ ]*\).*/\1 = \2/p' "$name.log"; fi
   } > "$name.out"
+  if [ -n "$bias" ]; then
+    (( $(grep -c '^bias_' "$name.out") == bias_points * (${#ring_nodes[@]} + 1) )) || fail "missing bias points in $work/$name.log"
+  fi
 }
 
-# Points as "band vctrl hz" lines of the fit file
-point_line() { echo "$(result "$1.out" band) $(result "$1.out" vctrl) $(result "$1.out" hz)"; }
+# Point as a "band vctrl hz" line of the fit file
+point_line() {
+  local band volts hz
+  band=$(result "$1.out" band)
+  volts=$(result "$1.out" vctrl)
+  hz=$(result "$1.out" hz)
+  echo "point = $band $volts $hz"
+}
 
-# Band curve read linearly between two points, as "vctrl hz" pairs
+# vctrl where the line through two "vctrl hz" points reaches a frequency
 vctrl_on_line() {
   awk -v f="$3" -v line="$1 $2" 'BEGIN {
     split(line, p, " ")
     printf "%.9g\n", p[1] + (p[3] - p[1]) * (f - p[2]) / (p[4] - p[2]) }'
 }
 
-# Model: every band at both window ends, which the band search and the lock time read. Each
-# chain starts cold at band 0 and carries on band by band, slowing down, so every estimate comes
-# from the faster neighbour. Loop: the band that the logic's search keeps, then its ends.
-# Both: the 600 MHz point of the chosen band, which starts cold, because the ISF fit times its
-# own cold start from it.
+# Model: every band at both window ends, which the band search and the lock time read. Loop: the
+# band that the logic's search keeps, then its ends. Both: the 600 MHz point of the chosen band.
+# Bands slow down from 0 to 7 and as vctrl falls, so most estimates come from a faster point. The
+# others lean on the tuning curves, with wide margins. A band tunes by 1.8 x or more over its
+# window, and its top runs about 1.2 x and its bottom about 0.6 x its middle frequency.
 fit_oscillator() {
-  local out=$1 mode=$2 preset_mid=$3 window_low=$4 window_high=$5 band best
-  local fastest low high lock_vctrl
-  fastest=$(precise "1 / $osc_top_hz")
-  : > "$out"
+  local out=$1 mode=$2 preset_mid=$3 window_low=$4 window_high=$5 band best low high lock_vctrl
   if [ "$mode" = model ]; then
-    oscillator_point high_0 0 "$window_high" "$fastest" cold
-    for band in 1 2 3 4 5 6 7; do
-      oscillator_point "high_$band" "$band" "$window_high" "$(result "high_$(( band - 1 )).out" period)" "high_$(( band - 1 ))"
-    done
-    oscillator_point low_0 0 "$window_low" "$(result high_0.out period)" cold
-    for band in 1 2 3 4 5 6 7; do
-      oscillator_point "low_$band" "$band" "$window_low" "$(result "low_$(( band - 1 )).out" period)" "low_$(( band - 1 ))"
-    done
+    band_chain high "$window_high" "$(precise "1 / $osc_top_hz")"
+    local fastest
+    fastest=$(result high_0.out period)
+    band_chain low "$window_low" "$(precise "1.6 * $fastest")"
     local error best_error=1e99 hz
     for band in 0 1 2 3 4 5 6 7; do
       low=$(result "low_$band.out" hz) high=$(result "high_$band.out" hz)
@@ -129,35 +137,47 @@ fit_oscillator() {
       echo "band${band}_middle_mhz = $(calc "$hz / 1e6")"
       error=$(calc "abs($hz - $target_hz)")
       if is_true "$error < $best_error"; then best=$band best_error=$error; fi
-      echo "point = $(point_line "high_$band")" >> "$out"
-      echo "point = $(point_line "low_$band")" >> "$out"
     done
   else
-    best=$(band_search "$preset_mid" "$fastest")
-    oscillator_point "high_$best" "$best" "$window_high" "$fastest" cold
-    oscillator_point "low_$best" "$best" "$window_low" "$(result "high_$best.out" period)" cold
-    echo "point = $(point_line "high_$best")" >> "$out"
-    echo "point = $(point_line "low_$best")" >> "$out"
+    band_search search "$preset_mid"
+    best=$(result search.out band_chosen)
+    local middle
+    middle=$(result "search_$best.out" period)
+    oscillator_point "high_$best" "$best" "$window_high" "$(precise "$middle / 1.5")" cold
+    oscillator_point "low_$best" "$best" "$window_low" "$(precise "$middle * 1.3")" cold
   fi
+  : > "$out"
+  for band in 0 1 2 3 4 5 6 7; do
+    [ "$mode" = model ] || [ "$band" = "$best" ] || continue
+    point_line "high_$band" >> "$out"
+    point_line "low_$band" >> "$out"
+  done
 
-  # 600 MHz point
+  # 600 MHz point, from a cold start, because the ISF fit times its own cold start from it
   low=$(result "low_$best.out" hz) high=$(result "high_$best.out" hz)
   is_true "$low < $target_hz && $target_hz < $high" ||
     fail "band $best spans $low to $high Hz over the window, so 600 MHz is out of its reach"
   lock_vctrl=$(vctrl_on_line "$window_low $low" "$window_high $high" "$target_hz")
   # The curve bends, so the estimate allows the point to run up to 25 % fast
   oscillator_point lock "$best" "$lock_vctrl" "$(precise "1 / (1.25 * $target_hz)")" cold bias
-  echo "point = $(point_line lock)" >> "$out"
+  point_line lock >> "$out"
 
-  local lock_hz
+  local lock_hz lock_current lock_vosc slope_current slope_vosc conductance
   lock_hz=$(result lock.out hz)
+  lock_current=$(result lock.out current)
+  lock_vosc=$(result lock.out vosc)
+  oscillator_point slope "$best" "$(precise "$lock_vctrl + $slope_step")" "$(precise "1 / (1.15 * $lock_hz)")" lock "" "$slope_settle"
+  slope_current=$(result slope.out current)
+  slope_vosc=$(result slope.out vosc)
+  conductance=$(precise "($slope_current - $lock_current) / ($slope_vosc - $lock_vosc)")
+  is_true "$conductance > 0" || fail "the rings draw $lock_current A at $lock_vosc V and $slope_current A at $slope_vosc V"
   {
     echo "band_chosen = $best"
     echo "lock_vctrl = $lock_vctrl"
     echo "lock_hz = $lock_hz"
-    echo "lock_vosc = $(result lock.out vosc)"
-    echo "lock_current = $(result lock.out current)"
-    echo "lock_raw = lock.raw"
+    echo "lock_vosc = $lock_vosc"
+    echo "lock_current = $lock_current"
+    echo "lock_conductance = $conductance"
     echo "lock_settle = $(result lock.out settle)"
     grep '^bias_' lock.out
   } >> "$out"
@@ -166,39 +186,62 @@ fit_oscillator() {
   echo "lock_mhz = $(calc "$lock_hz / 1e6")"
   echo "kvco_low_mhz_per_v = $(calc "($lock_hz - $low) / ($lock_vctrl - $window_low) / 1e6")"
   echo "kvco_high_mhz_per_v = $(calc "($high - $lock_hz) / ($window_high - $lock_vctrl) / 1e6")"
-  echo "ring_current_ma = $(calc "$(result lock.out current) * 1e3")"
+  echo "ring_current_ma = $(calc "$lock_current * 1e3")"
+  echo "ring_load_ms = $(calc "$conductance * 1e3")"
+}
+
+# Every band at one vctrl. Band 0 starts cold, and every other band carries on from band 0's last
+# state, in which all three bank capacitors float. A band's own capacitors are grounded at once,
+# whereas a floating bottom plate would take many nanoseconds to pump down to its level again.
+band_chain() {
+  local name=$1 volts=$2 estimate=$3 band
+  oscillator_point "${name}_0" 0 "$volts" "$estimate" cold
+  for band in 1 2 3 4 5 6 7; do
+    estimate=$(result "${name}_$(( band - 1 )).out" period)
+    oscillator_point "${name}_$band" "$band" "$volts" "$estimate" "${name}_0"
+  done
 }
 
 # The logic's band search at the middle tap: three trials of successive approximation, band 0 when
-# every trial ran slow, and the nearer of the two bands around 600 MHz. Bands slow down from 0 to
-# 7. Each trial carries on from the last, and the estimate comes from the fastest band run so far.
+# every trial ran slow, and the nearer of the two bands around 600 MHz. Every trial after the
+# first carries on from it.
 band_search() {
-  local volts=$1 estimate=$2 band=4 bit previous=cold fast=-1 slow=-1 hz
-  for bit in 2 1 0; do
-    oscillator_point "search_$band" "$band" "$volts" "$estimate" "$previous"
-    hz=$(result "search_$band.out" hz)
-    echo "band${band}_middle_mhz = $(calc "$hz / 1e6")" >&2
-    previous=search_$band
-    if is_true "$hz >= $target_hz"; then
-      fast=$band
-      if (( bit > 0 )); then band=$(( band | 1 << (bit - 1) )); fi
-    else
-      slow=$band
-      estimate=$(result "search_$band.out" period)
-      if (( bit > 0 )); then band=$(( (band & ~(1 << bit)) | 1 << (bit - 1) )); fi
+  local name=$1 volts=$2 band=4 bit fast=-1 slow=-1 hz start=cold estimate
+  for bit in 2 1 0 neighbour; do
+    if [ "$bit" = neighbour ]; then
+      (( fast < 0 )) || break
+      band=0
+    fi
+    estimate=$(search_estimate "$name" "$band")
+    oscillator_point "${name}_$band" "$band" "$volts" "$estimate" "$start"
+    [ "$start" != cold ] || start=${name}_$band
+    hz=$(result "${name}_$band.out" hz)
+    echo "band${band}_middle_mhz = $(calc "$hz / 1e6")"
+    if is_true "$hz >= $target_hz"; then fast=$band; else slow=$band; fi
+    if [[ $bit =~ ^[12]$ ]]; then
+      if (( fast == band )); then band=$(( band | 1 << (bit - 1) )); else band=$(( (band & ~(1 << bit)) | 1 << (bit - 1) )); fi
     fi
   done
-  if (( fast < 0 )); then
-    oscillator_point search_0 0 "$volts" "$estimate" "$previous"
-    hz=$(result search_0.out hz)
-    echo "band0_middle_mhz = $(calc "$hz / 1e6")" >&2
-    fast=0
-  fi
-  if (( slow < 0 )) || is_true "abs($(result "search_$fast.out" hz) - $target_hz) <= abs($(result "search_$slow.out" hz) - $target_hz)"; then
-    echo "$fast"
+  if (( slow < 0 )) || is_true "abs($(result "${name}_$fast.out" hz) - $target_hz) <= abs($(result "${name}_$slow.out" hz) - $target_hz)"; then
+    echo "band_chosen = $fast" > "$name.out"
   else
-    echo "$slow"
+    echo "band_chosen = $slow" > "$name.out"
   fi
+}
+
+# Longest safe period estimate for a band from the bands searched so far. A faster band's period
+# is safe as it stands, and a slower band's is taken down by 1.2 a band, because neighbouring
+# bands at the middle tap are at most 1.15 x apart by the bank's design.
+search_estimate() {
+  local name=$1 band=$2 other period estimate
+  estimate=$(precise "1 / $osc_top_hz")
+  for other in 0 1 2 3 4 5 6 7; do
+    [ -s "${name}_$other.out" ] || continue
+    period=$(result "${name}_$other.out" period)
+    if (( other > band )); then period=$(precise "$period / 1.2 ^ ($other - $band)"); fi
+    if (( other != band )) && is_true "$period > $estimate"; then estimate=$period; fi
+  done
+  echo "$estimate"
 }
 
 # Phase per code over coarse region 0, data lane against clock lane, at the 600 MHz point

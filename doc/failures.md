@@ -464,3 +464,11 @@ In one CI run the band-bit fault was not counted as caught: its rerun of the osc
 beside the two model faults and the other corners, and passed its 20-minute time-out in wall time
 (the bench alone takes 13 to 15 CPU minutes a corner in that run). The bench's time-out is now 30
 minutes. Its CPU overrun stands on the pending list.
+
+## Regulator rejection at ss after the pump's held state (open)
+Once the ldo deck became a row, its attenuation of vdd ripple at 10 MHz read 25.7 dB at ss at the
+window's top, against 26. The same deck with the pump from before the pump was held in its dump path
+while cp_en is low reads 26.7 dB: the present pump lets 2.5 dB more of the rail's ripple onto vctrl
+at ss (-31.0 against -33.5 dB at the middle of the window), and the regulator passes it on to vosc.
+The deck loads vosc with an ideal sink, which is the worst case for rejection. No repair is made
+yet, so the row stands on the pending list.
