@@ -104,7 +104,7 @@ ask() {
   done
   printf '%s' "$reply" >> oscillator.log
   [ "$line" = "@@ready" ] || fail "the ngspice session ended early, see $work/oscillator.log and oscillator.err"
-  if printf '%s' "$reply" | cat - oscillator.err | grep -qiE "$ngspice_errors"; then
+  if grep -qiE "$ngspice_errors" oscillator.err || grep -qiE "$ngspice_errors" <<< "$reply"; then
     fail "ngspice reported an error in the session, see $work/oscillator.log and oscillator.err"
   fi
 }
@@ -164,6 +164,7 @@ is_true "$vctrl > 0.3 && $vctrl < $vdd" || fail "vctrl for 600 MHz ($vctrl V) li
 printf 'quit\n' >&"${session[1]}"
 wait "$session_PID" || fail "ngspice session exited with an error, see $work/oscillator.log and oscillator.err"
 ! grep -qiE "$ngspice_errors" oscillator.err || fail "ngspice reported an error in the session, see $work/oscillator.err"
+echo "oscillator_cpu_s = $(cpu_since "$start_cpu")"
 
 echo "band = $band"
 echo "vctrl_v = $vctrl"

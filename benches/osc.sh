@@ -26,10 +26,10 @@ drift_limit=2
 bands="0 1 2 3 4 5 6 7"
 
 # One run of the control deck, its length in cycles of the period estimate held in $estimate.
-# The run measures its own period from the saved a0 and keeps it for the estimates that follow,
-# and the drift of a0 to b0 between the halves of its saved window, from interpolated crossings.
+# The transient is set up to four times the settling but pauses at the end of its first window,
+# so that a run which has not settled can go on in place.
 run() {
-  local name=$1 band=$2 volts=$3 settle=$4 bit
+  local name=$1 band=$2 volts=$3 settle=$4 longest=$5 bit
   for bit in 0 1 2; do
     echo "alter vband${bit}_in dc = $(drive_level $(( band >> bit & 1 )))"
   done
@@ -37,26 +37,52 @@ run() {
   echo "let step = \$estimate / $steps"
   echo "let from = $settle * \$estimate"
   echo "let stop = ($settle + $window) * \$estimate"
+  echo "let last = ($longest + $window) * \$estimate"
   echo "set from = \"\$&from\""
   echo "set stop = \"\$&stop\""
-  echo "tran \$&step \$&stop \$&from \$&step"
+  echo "delete all"
+  echo "stop when time > \$stop"
+  echo "tran \$&step \$&last \$&from \$&step"
+  analyse "$name"
+}
+
+# The paused run goes on to a longer settling, with its step and start unchanged
+extend() {
+  local name=$1 settle=$2
+  echo "let from = $settle * \$estimate"
+  echo "let stop = ($settle + $window) * \$estimate"
+  echo "set from = \"\$&from\""
+  echo "set stop = \"\$&stop\""
+  echo "delete all"
+  echo "stop when time > \$stop"
+  echo "resume"
+  analyse "$name"
+}
+
+# Period of the saved a0, kept for the estimates that follow, and the drift of a0 to b0 between
+# the halves of the window, from interpolated crossings. A run that went on still holds its
+# earlier cycles, so everything is masked to the window.
+analyse() {
+  local name=$1
   echo "write $name.raw"
   echo "echo \"timing $name \$&step \$from \$stop\""
   cat <<EOF
 let xa = v(xcore.a0)
 let xb = v(xcore.b0)
 let n = length(xa)
+let inside = time ge \$from
 let t0 = time[0,n-2]
 let t1 = time[1,n-1]
 let a0 = xa[0,n-2]
 let a1 = xa[1,n-1]
 let b0 = xb[0,n-2]
 let b1 = xb[1,n-1]
-let half = (vecmax(xa) + vecmin(xa)) / 2
-let rise_a = ((a1 gt half) - (a0 gt half)) gt 0.5
+let pair_inside = inside[0,n-2]
+let half = (vecmax(xa * inside) + vecmin(xa * inside + (1 - inside) * vecmax(xa))) / 2
+let rise_a = (((a1 gt half) - (a0 gt half)) gt 0.5) * pair_inside
 let cross_a = t0 + (half - a0) * (t1 - t0) / (a1 - a0 + 1 - rise_a)
-let half = (vecmax(xb) + vecmin(xb)) / 2
-let rise_b = ((b1 gt half) - (b0 gt half)) gt 0.5
+let half = (vecmax(xb * inside) + vecmin(xb * inside + (1 - inside) * vecmax(xb))) / 2
+let rise_b = (((b1 gt half) - (b0 gt half)) gt 0.5) * pair_inside
 let cross_b = t0 + (half - b0) * (t1 - t0) / (b1 - b0 + 1 - rise_b)
 let count = mean(rise_a) * (n - 1)
 let period = 3 * (\$stop - \$from) / $window
@@ -78,22 +104,28 @@ let drift = drift - (drift gt 180) * (2 * drift - 360)
 EOF
 }
 
-# Run of a point from its period estimate. A run whose period lands outside the margins of the
-# estimate, or whose a0 to b0 still moves, is run again from the start with twice the settling,
-# up to twice.
+# Run of a point from its period estimate, retried up to twice. A period outside the margins of the
+# estimate starts the run again from the measured period with the same settling. A run that only
+# drifts goes on in place to twice its settling, which is the same run as a new one that long.
 point() {
   local name=$1 band=$2 volts=$3 estimate=$4 settle=$5 retry
   echo "let value = $estimate"
   echo "set estimate = \"\$&value\""
-  run "$name" "$band" "$volts" "$settle"
-  for retry in 2 4; do
-    echo "let again = (period lt 0.92 * \$estimate) | (period gt 1.18 * \$estimate) | (drift gt $drift_limit)"
-    echo "if again"
+  echo "set settle = $settle"
+  run "$name" "$band" "$volts" '$settle' "$((4 * settle))"
+  for retry in 1 2; do
+    echo "let miss = (period lt 0.92 * \$estimate) | (period gt 1.18 * \$estimate)"
+    echo "if miss"
     echo "set estimate = \"\$&period\""
-    run "$name" "$band" "$volts" "$((retry * settle))"
+    run "$name" "$band" "$volts" '$settle' "$((4 * settle))"
+    echo "else"
+    echo "if drift gt $drift_limit"
+    echo "let longer = 2 * \$settle"
+    echo "set settle = \"\$&longer\""
+    extend "$name" '$settle'
+    echo "end"
+    echo "end"
   done
-  echo "end"
-  echo "end"
 }
 
 # Core at mid fine code (t0 to t5 high), data muxes on tap 0, the output path as the load
@@ -129,11 +161,11 @@ point() {
   # last full period.
   echo "let value = 1n"
   echo "set estimate = \"\$&value\""
-  run probe 0 "$mid_v" 1 | sed 's/^let step = .*/let step = 20p/'
+  run probe 0 "$mid_v" 1 1 | sed 's/^let step = .*/let step = 20p/'
   echo "if count > 2"
   echo "let rises = rise_a * cross_a"
-  echo "let last = vecmax(rises)"
-  echo "let period = last - vecmax(rises * (rises lt last))"
+  echo "let latest = vecmax(rises)"
+  echo "let period = latest - vecmax(rises * (rises lt latest))"
   echo "set period_probe = \"\$&period\""
   echo "end"
 

@@ -120,8 +120,7 @@ set_code() {
   code_levels "$1" "$2"
   for pin in "${pins[@]}"; do
     [ "${level_of[$pin]}" = "${level[$pin]}" ] && continue
-    [ "$clock" = 0 ] || events[$pin]+=" $clock $(drive_level "${level[$pin]}")"
-    events[$pin]+=" $(calc "$clock + 100e-12") $(drive_level "${level_of[$pin]}")"
+    events[$pin]+=" $clock $(drive_level "${level[$pin]}") $(calc "$clock + 100e-12") $(drive_level "${level_of[$pin]}")"
     level[$pin]=${level_of[$pin]}
   done
 }
@@ -177,10 +176,9 @@ set_point() {
 
 # One search run and the frequency of a0
 search_run() {
-  local trial=$1 volts=$2 after=${3:-}
+  local trial=$1 volts=$2
   set_point "$trial" "$volts"
   echo "tran \$&step \$&stop \$&from \$&step"
-  [ -z "$after" ] || echo "$after"
   echo "let x = v(xcore.a0)"
   echo "let n = length(x)"
   echo "let half = (vecmax(x) + vecmin(x)) / 2"
@@ -196,12 +194,9 @@ search_run() {
   echo "echo \"search \$&$trial \$&volts \$&frequency\""
 }
 
-# Band search, then the start of the timed run
+# Band search deck
 # Successive approximation over the bands at the window's middle (band 0 is the fastest), the nearer
-# of the two bands around the target, then one secant step in vctrl from a 1 GHz/V guess. The search
-# runs start in quadrature, so they need only a few cycles. The vctrl step runs from the symmetric
-# start through the timed run's opening hold, at the timed run's steps, and its end state is where
-# the timed run starts.
+# of the two bands around the target, then one secant step in vctrl from a 1 GHz/V guess.
 search_deck() {
   local centre low high vector
   centre=$(calc "0.78 * $vdd")
@@ -209,10 +204,9 @@ search_deck() {
   high=$(calc "$vdd - 0.2")
   start_code 0 6
   {
-    circuit "pair bench, band search and start" 0 "$centre"
-    echo ".param mix=1"
-    ring_start xcore. 1 mix
-    echo ".save v(xcore.a0) v(xcore.c0) v(xcore.b0)"
+    circuit "pair bench, band search" 0 "$centre"
+    ring_start xcore. 1 quadrature
+    echo ".save v(xcore.a0)"
     echo ".control"
     echo "set num_threads=1"
     echo "let target = $target"
@@ -264,12 +258,7 @@ search_deck() {
     echo "if first_volts < $low"
     echo "  let first_volts = $low"
     echo "end"
-    echo "alterparam mix=0"
-    echo "reset"
-    echo "let step = 1 / (target * $steps)"
-    echo "let from = $(( settle_start - tap_window - 1 )) / target"
-    echo "let stop = $settle_start / target"
-    search_run band first_volts "$(printf 'wrnodev start.ic\nwrite start.raw')"
+    search_run band first_volts
     echo "let first_frequency = frequency"
     echo "let next_volts = first_volts"
     echo "if abs(first_frequency - chosen_frequency) > 1e6"
@@ -281,21 +270,23 @@ search_deck() {
     echo "if next_volts < $low"
     echo "  let next_volts = $low"
     echo "end"
-    echo "print band next_volts first_frequency"
+    echo "echo \"band = \$&band\""
+    echo "echo \"next_volts = \$&next_volts\""
+    echo "echo \"first_frequency = \$&first_frequency\""
     echo "rusage totiter traniter tranpoints rejected time"
     echo ".endc"
     echo ".end"
   } > search.sp
 }
 
-# Timed deck from the saved start
+# Timed deck from the symmetric start
 timed_deck() {
   local name=$1 title=$2 first
   first=$(echo "${windows[0]}" | awk -v period="$period" '{ printf "%.6g", $1 - 2 * period }')
   step=$(calc "$period / $steps")
   {
     circuit "pair bench, $title" "$band" "$vctrl"
-    echo ".include \"timed.ic\""
+    ring_start xcore. 1 symmetric
     echo ".save v(xcore.a0) v(xcore.c0) v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.d0) v(xcore.d1) v(xcore.d2)"
     echo ".save v(mux_dat_p) v(mux_dat_n) v(dat_p) v(dat_n)"
     echo ".control"
@@ -327,7 +318,7 @@ ring_order() {
   echo "$a0_c0 $a0_b0"
 }
 
-# Band and vctrl, and the start
+# Band and vctrl
 search_deck
 simulate search.sp
 band=$(deck_value search.sp band)
@@ -338,17 +329,9 @@ is_true "$frequency > 0" || fail "band $band does not oscillate at vctrl $vctrl"
 period=$(calc "1 / $frequency")
 echo "band = $band"
 echo "vctrl_v = $(calc "$vctrl")"
-[ -s start.raw ] && [ -s start.ic ] || fail "ngspice wrote no start.raw or start.ic, see $work/search.log"
-
-# The timed run starts from the end of the vctrl step, without that run's own vctrl
-grep -v '^\.ic v(vctrl) ' start.ic > timed.ic
-
-# Symmetric-start check over the opening hold's last cycles, half a cycle clear of its end
-raw=start.raw
-ring_order "$(calc "($settle_start - $tap_window - 0.5) / $target")" "$(calc "($settle_start - 0.5) / $target")" > /dev/null
-
 # Tap pairs and paths
 start_code 0 6
+hold $settle_start
 for coarse in 0 1 2 3 4 5; do
   set_code $coarse "${outer[$coarse]}"
   hold $settle_jump
@@ -419,6 +402,7 @@ echo "skew_deg = $worst"
 if [ "${PAIR_DIRECT:-0}" = 1 ]; then
   direct_cpu=$(cpu_seconds)
   start_code 0 6
+  hold $settle_start
   for coarse in 0 1 2 3 4 5; do
     for fine in $(seq 0 11); do
       set_code $coarse "$fine"
@@ -429,6 +413,8 @@ if [ "${PAIR_DIRECT:-0}" = 1 ]; then
   timed_deck direct "direct sweep"
   simulate direct.sp direct.raw
   raw=direct.raw
+  read -r from to _ <<< "${windows[0]}"
+  ring_order "$from" "$to" > /dev/null
   declare -A direct=()
   for entry in "${windows[@]}"; do
     read -r from to coarse fine <<< "$entry"
@@ -451,5 +437,5 @@ if [ "${PAIR_DIRECT:-0}" = 1 ]; then
 fi
 
 # Waveforms are removed once read (about 1 MB a sample), decks and logs stay for a rerun
-rm -f main.raw direct.raw start.raw start.ic timed.ic
+rm -f main.raw direct.raw
 echo "pair_cpu_s = $(cpu_since "$start_cpu")"

@@ -21,17 +21,16 @@ fail() { echo "${bench:?}: $*" >&2; exit 1; }
 # Last "name = value" on stdin
 value() { sed -n "s/^$1 = //p" | tail -n 1; }
 
-calc() {
-  awk "function abs(x) { return x < 0 ? -x : x }
-       function max(a, b) { return a > b ? a : b }
-       function min(a, b) { return a < b ? a : b }
-       BEGIN { printf \"%.6g\", ($1) }"
-}
+awk_functions='function abs(x) { return x < 0 ? -x : x }
+  function max(a, b) { return a > b ? a : b }
+  function min(a, b) { return a < b ? a : b }'
+
+calc() { awk "$awk_functions BEGIN { printf \"%.6g\", ($1) }"; }
 
 # Nine digits, for values that go back into a deck or a fit file
-precise() { awk "BEGIN { printf \"%.9g\", ($1) }"; }
+precise() { awk "$awk_functions BEGIN { printf \"%.9g\", ($1) }"; }
 
-is_true() { awk "BEGIN { exit !($1) }"; }
+is_true() { awk "$awk_functions BEGIN { exit !($1) }"; }
 
 # CPU seconds of this shell and its finished children
 cpu_seconds() { awk -v tick="$(getconf CLK_TCK)" '{ printf "%.2f", ($14 + $15 + $16 + $17) / tick }' /proc/$$/stat; }

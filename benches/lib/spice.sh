@@ -7,7 +7,7 @@ ngspice_errors='^(error|fatal)|simulation\(s\) aborted|timestep too small|singul
 simulate() {
   local deck=$1 base=${1%.sp} raw; shift
   ngspice -b "$deck" > "$base.log" 2> "$base.err" || fail "ngspice failed on $deck, see $work/$base.log and $base.err"
-  if cat "$base.log" "$base.err" | grep -qiE "$ngspice_errors"; then
+  if grep -qiE "$ngspice_errors" "$base.log" "$base.err"; then
     fail "ngspice reported an error on $deck, see $work/$base.log and $base.err"
   fi
   for raw in "$@"; do
@@ -73,8 +73,9 @@ ports() {
 # bench here instead of shifting the nets.
 declare -A pin=()
 instance() {
-  local name=$1 cell=$2 line=$1 port
-  for port in $(ports "$cell"); do
+  local name=$1 cell=$2 line=$1 port list
+  list=$(ports "$cell") || exit 1
+  for port in $list; do
     [ -n "${pin[$port]:-}" ] || fail "no net for port $port of $cell"
     line+=" ${pin[$port]}"
   done

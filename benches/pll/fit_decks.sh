@@ -57,21 +57,21 @@ clock_path() {
   echo "x${name}_2 ${name}_b 0 0 io io $name sky130_fd_sc_hd__inv_1"
 }
 
-# Bias, idle pump, core and restorers. Net names take the suffix, so a deck can hold copies.
+# Bias, idle pump, core and restorers
 core_lines() {
-  local core=$1 band=$2 volts=$3 suffix=$4 lane node; shift 4
-  echo "vctrl$suffix vctrl$suffix 0 $volts"
-  pin=([vdd]=vdd [vss]=0 [en]=hi [cp_en]=lo [icp0]=lo [icp1]=lo [icp]=icp$suffix [idac]=idac$suffix
-       [up]=lo [upb]=hi [dn]=lo [dnb]=hi [vctrl]=vctrl$suffix)
-  instance "xbias$suffix" safiq_bias
-  instance "xcp$suffix" safiq_cp
+  local core=$1 band=$2 volts=$3 lane node; shift 3
+  echo "vctrl vctrl 0 $volts"
+  pin=([vdd]=vdd [vss]=0 [en]=hi [cp_en]=lo [icp0]=lo [icp1]=lo [icp]=icp [idac]=idac
+       [up]=lo [upb]=hi [dn]=lo [dnb]=hi [vctrl]=vctrl)
+  instance xbias safiq_bias
+  instance xcp safiq_cp
   control_pins "$band" 0
-  for lane in clk_p clk_n dat_p dat_n; do pin[mux_$lane]=mux_$lane$suffix; done
-  for node in "${ring_nodes[@]}" vosc; do pin[$node]=$node$suffix; done
+  for lane in clk_p clk_n dat_p dat_n; do pin[mux_$lane]=mux_$lane; done
+  for node in "${ring_nodes[@]}" vosc; do pin[$node]=$node; done
   set_pins "$@"
-  instance "xcore$suffix" "$core"
+  instance xcore "$core"
   for lane in clk_p clk_n dat_p dat_n; do
-    pin=([vdd]=vdd [vss]=0 [in]=mux_$lane$suffix [out]=lvl_$lane$suffix)
-    instance "xlvl_$lane$suffix" safiq_lvl
+    pin=([vdd]=vdd [vss]=0 [in]=mux_$lane [out]=lvl_$lane)
+    instance "xlvl_$lane" safiq_lvl
   done
 }

@@ -38,19 +38,24 @@ fit_presets() {
     echo ".end"
   } > presets.sp
   simulate presets.sp
-  local key
-  for key in preset_mid_v preset_high_v preset_low_v preset_tau_s; do
-    echo "$key = $(deck_value presets.sp "$key")"
-  done > "$out"
-  is_true "$(result "$out" preset_low_v) < $(result "$out" preset_mid_v) && $(result "$out" preset_mid_v) < $(result "$out" preset_high_v)" ||
-    fail "preset taps are out of order: low $(result "$out" preset_low_v), middle $(result "$out" preset_mid_v), high $(result "$out" preset_high_v) V"
-  tau=$(result "$out" preset_tau_s)
-  echo "preset_mid_v = $(result "$out" preset_mid_v)"
+  local middle high low
+  middle=$(deck_value presets.sp preset_mid_v)
+  high=$(deck_value presets.sp preset_high_v)
+  low=$(deck_value presets.sp preset_low_v)
+  tau=$(deck_value presets.sp preset_tau_s)
+  is_true "$low < $middle && $middle < $high" || fail "preset taps are out of order: low $low, middle $middle, high $high V"
+  {
+    echo "preset_mid_v = $middle"
+    echo "preset_high_v = $high"
+    echo "preset_low_v = $low"
+    echo "preset_tau_s = $tau"
+  } > "$out"
+  echo "preset_mid_v = $middle"
   echo "preset_tau_ns = $(calc "$tau * 1e9")"
 }
 
-# Filter and regulator AC. The regulator carries the rings as they run at the 600 MHz point, their
-# mean current and its slope against vosc there.
+# Filter and regulator AC. The regulator carries the running rings' mean current at the 600 MHz
+# point and its slope against vosc there.
 fit_filter() {
   local out=$1 volts=$2 current=$3 vosc=$4 conductance=$5
   {
@@ -104,17 +109,18 @@ fit_filter() {
   local -A fitted=()
   for key in r1_ohm c1_f gate_ohm c2_f ldo_pole_hz ldo_gain ldo_rail_gain; do
     fitted[$key]=$(deck_value filter.sp "$key")
-    echo "$key = ${fitted[$key]}"
-  done > "$out"
+  done
   for key in r1_ohm c1_f gate_ohm c2_f ldo_pole_hz ldo_gain; do
-    fitted[$key]=$(result "$out" "$key")
     is_true "${fitted[$key]} > 0" || fail "$key is ${fitted[$key]}, not positive"
   done
+  for key in r1_ohm c1_f gate_ohm c2_f ldo_pole_hz ldo_gain ldo_rail_gain; do
+    echo "$key = ${fitted[$key]}"
+  done > "$out"
   echo "r1_kohm = $(calc "${fitted[r1_ohm]} / 1e3")"
   echo "c1_pf = $(calc "${fitted[c1_f]} * 1e12")"
   echo "gate_kohm = $(calc "${fitted[gate_ohm]} / 1e3")"
   echo "c2_pf = $(calc "${fitted[c2_f]} * 1e12")"
   echo "ldo_pole_mhz = $(calc "${fitted[ldo_pole_hz]} / 1e6")"
   echo "ldo_gain = ${fitted[ldo_gain]}"
-  echo "ldo_rail_gain = $(result "$out" ldo_rail_gain)"
+  echo "ldo_rail_gain = ${fitted[ldo_rail_gain]}"
 }

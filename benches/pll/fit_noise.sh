@@ -12,7 +12,7 @@ ring_deck() {
   deck_head "$1"
   echo ".include \"$work/safiq_core_open.spice\""
   drivers
-  core_lines safiq_core_open "$2" "$3" ""
+  core_lines safiq_core_open "$2" "$3"
 }
 
 # Kicks into a0, read against an ideal clock. The ring's frequency still creeps by about 0.1 % over

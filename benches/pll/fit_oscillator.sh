@@ -12,32 +12,19 @@ osc_read_cycles=5
 osc_settle=8e-9
 osc_settle_warm=2e-9
 
-# Ring load slope at the 600 MHz point, from a second point this far up in vctrl. It carries on from
-# the first and settles longer, since vosc must follow the new vctrl through the regulator.
-slope_step=0.05
-slope_settle=5e-9
-
-# Phase per code, cycles a step. The fine code moves the ring's frequency by a few percent, so a
-# read of two nominal cycles can hold only one rising edge. Three always hold two.
-code_settle_cycles=3
-code_read_cycles=3
-
-# Nets that a warm start leaves to their sources and drivers, since they differ from point to
-# point. The regulator's gate sits at vctrl in the operating point.
-osc_driven='vdd|io|high_in|low_in|hi|lo|vctrl|band[012]|band[012]_in|xcore\.xldo\.vgate'
+# Nets that a warm start leaves to their sources and drivers, since they differ from band to band
+osc_driven='vdd|io|high_in|low_in|hi|lo|vctrl|band[012]|band[012]_in'
 
 # One oscillator point in its own run. The estimate is a period in seconds that sets the step, so
-# it must not exceed the point's own period. The start is "cold" or the name of an earlier point,
-# whose last state the run carries on from. With bias set, the run also reads every ring node and
+# it must not exceed the point's own period. The start is "cold" or the name of an earlier point at
+# the same vctrl, whose last state the run carries on from. With bias set, the run also reads every ring node and
 # vosc at bias_points instants of its last cycle. The point's figures go to NAME.out.
 oscillator_point() {
-  local name=$1 band=$2 volts=$3 estimate=$4 start=$5 bias=${6:-} settle=${7:-} bit step read stop node i
+  local name=$1 band=$2 volts=$3 estimate=$4 start=$5 bias=${6:-} settle bit step read stop node i
   local pass saves
   pass=$(pass_current xcore.xldo)
   saves="v(xcore.a0) v(xcore.vosc) $pass"
-  if [ -z "$settle" ]; then
-    if [ "$start" = cold ]; then settle=$osc_settle; else settle=$osc_settle_warm; fi
-  fi
+  if [ "$start" = cold ]; then settle=$osc_settle; else settle=$osc_settle_warm; fi
   step=$(precise "$estimate / 50")
   read=$(precise "$osc_read_cycles * $estimate")
   if is_true "$read < $osc_read_min"; then read=$osc_read_min; fi
@@ -47,7 +34,7 @@ oscillator_point() {
     deck_head "oscillator point"
     drivers
     for bit in 0 1 2; do driven_pin "band$bit" $(( band >> bit & 1 )); done
-    core_lines safiq_core 0 "$volts" "" band0=band0 band1=band1 band2=band2
+    core_lines safiq_core 0 "$volts" band0=band0 band1=band1 band2=band2
     echo ".option method=trap klu noinit"
     if [ "$start" = cold ]; then
       ring_start xcore. 1.0 quadrature
@@ -162,15 +149,14 @@ fit_oscillator() {
   oscillator_point lock "$best" "$lock_vctrl" "$(precise "1 / (1.25 * $target_hz)")" cold bias
   point_line lock >> "$out"
 
-  local lock_hz lock_current lock_vosc slope_current slope_vosc conductance
+  # Rings' load on vosc at the 600 MHz point: their mean current there, and its slope against vosc
+  # from the parabola through the band's three points
+  local lock_hz lock_current lock_vosc conductance
   lock_hz=$(result lock.out hz)
   lock_current=$(result lock.out current)
   lock_vosc=$(result lock.out vosc)
-  oscillator_point slope "$best" "$(precise "$lock_vctrl + $slope_step")" "$(precise "1 / (1.15 * $lock_hz)")" lock "" "$slope_settle"
-  slope_current=$(result slope.out current)
-  slope_vosc=$(result slope.out vosc)
-  conductance=$(precise "($slope_current - $lock_current) / ($slope_vosc - $lock_vosc)")
-  is_true "$conductance > 0" || fail "the rings draw $lock_current A at $lock_vosc V and $slope_current A at $slope_vosc V"
+  conductance=$(load_slope "low_$best" lock "high_$best")
+  is_true "$conductance > 0" || fail "the rings' current falls with vosc at the 600 MHz point, $conductance S"
   {
     echo "band_chosen = $best"
     echo "lock_vctrl = $lock_vctrl"
@@ -188,6 +174,19 @@ fit_oscillator() {
   echo "kvco_high_mhz_per_v = $(calc "($high - $lock_hz) / ($window_high - $lock_vctrl) / 1e6")"
   echo "ring_current_ma = $(calc "$lock_current * 1e3")"
   echo "ring_load_ms = $(calc "$conductance * 1e3")"
+}
+
+# Slope of the rings' current against vosc at the middle one of three points, on the parabola
+# through all three
+load_slope() {
+  local first_vosc first_current vosc current last_vosc last_current
+  first_vosc=$(result "$1.out" vosc) first_current=$(result "$1.out" current)
+  vosc=$(result "$2.out" vosc) current=$(result "$2.out" current)
+  last_vosc=$(result "$3.out" vosc) last_current=$(result "$3.out" current)
+  awk -v x1="$first_vosc" -v y1="$first_current" -v x2="$vosc" -v y2="$current" -v x3="$last_vosc" -v y3="$last_current" 'BEGIN {
+    low = (y2 - y1) / (x2 - x1)
+    high = (y3 - y2) / (x3 - x2)
+    printf "%.9g\n", low + (high - low) * (x2 - x1) / (x3 - x1) }'
 }
 
 # Every band at one vctrl. Band 0 starts cold, and every other band carries on from band 0's last
@@ -242,39 +241,4 @@ search_estimate() {
     if (( other != band )) && is_true "$period > $estimate"; then estimate=$period; fi
   done
   echo "$estimate"
-}
-
-# Phase per code over coarse region 0, data lane against clock lane, at the 600 MHz point
-fit_code_phase() {
-  local out=$1 band=$2 volts=$3 hz=$4 period step start=$osc_settle k j phase
-  period=$(calc "1 / $hz")
-  step=$(calc "($code_settle_cycles + $code_read_cycles) * $period")
-  {
-    deck_head "phase per code"
-    drivers
-    for j in $(seq 0 11); do
-      echo "vt${j}_in t${j}_in 0 pwl(0 {vdd} $(calc "$start + ($j + 1) * $step") {vdd} $(calc "$start + ($j + 1) * $step + 50e-12") 0)"
-      echo "xdrive_t$j t${j}_in 0 0 io io t$j sky130_fd_sc_hd__inv_1"
-    done
-    core_lines safiq_core "$band" "$volts" "" $(for j in $(seq 0 11); do printf 't%s=t%s ' "$j" "$j"; done)
-    echo ".option method=trap klu noinit"
-    ring_start xcore. 1.0 quadrature
-    echo ".save v(mux_clk_p) v(mux_dat_p)"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "tran $(calc "$period / 50") $(calc "$start + 13 * $step")"
-    echo "write code.raw"
-    echo ".endc"
-    echo ".end"
-  } > code.sp
-  simulate code.sp code.raw
-  : > "$out"
-  for k in $(seq 0 12); do
-    phase=$("$meas" phase code.raw mux_clk_p mux_dat_p \
-      --from "$(calc "$start + $k * $step + $code_settle_cycles * $period")" \
-      --to "$(calc "$start + ($k + 1) * $step")" | value phase_deg)
-    [ -n "$phase" ] || fail "no data-lane phase at fine code $k"
-    echo "code_$k = $phase" >> "$out"
-  done
-  echo "code_span_deg = $(calc "$(result "$out" code_12) - $(result "$out" code_0)")"
 }

@@ -5,8 +5,8 @@ pump_offset_s=500e-12
 pump_first_edge=15e-9
 pump_offsets=(0 0 0 "$pump_offset_s" "-$pump_offset_s")
 
-# Pump currents and offset charge, one run a code into a filter held at the middle tap. The
-# tolerance is the pump deck's, since at reltol 1e-4 the up/down mismatch read up to 10 % off.
+# Pump currents and offset charge into a filter held at the middle tap, at the pump deck's
+# tolerance. Each code has a run of its own, since paths in parallel multiply the time points.
 fit_pump() {
   local out=$1 code cycle edge wave="" start
   for cycle in "${!pump_offsets[@]}"; do

@@ -33,10 +33,11 @@ part_done presets
 preset_mid=$(result presets.out preset_mid_v)
 fit_oscillator oscillator.out "$mode" "$preset_mid" "$window_low" "$window_high"
 part_done oscillator
+
+# The 600 MHz point feeds every later fit
 band=$(result oscillator.out band_chosen)
 lock_vctrl=$(result oscillator.out lock_vctrl)
 lock_hz=$(result oscillator.out lock_hz)
-
 lock_current=$(result oscillator.out lock_current)
 lock_vosc=$(result oscillator.out lock_vosc)
 lock_conductance=$(result oscillator.out lock_conductance)
@@ -48,11 +49,6 @@ part_done pump
 
 fit_delays delays.out
 part_done delays
-
-if [ "$mode" = model ]; then
-  fit_code_phase code.out "$band" "$lock_vctrl" "$lock_hz"
-  part_done code
-fi
 
 if [ "$mode" = model ] && [ "$corner" = ss ]; then
   lock_settle=$(result oscillator.out lock_settle)
@@ -89,9 +85,6 @@ fit_value "preset_v high" presets.out preset_high_v
 fit_value "preset_v low" presets.out preset_low_v
 fit_value preset_tau_s presets.out preset_tau_s
 fit_lines+=("window_v $window_low $window_high")
-if [ "$mode" = model ]; then
-  for k in $(seq 0 12); do fit_value "code_phase_deg $k" code.out "code_$k"; done
-fi
 if [ "$mode" = model ] && [ "$corner" = ss ]; then
   fit_lines+=("# noise lines, estimates from kicks and .noise")
   fit_value isf_kick_c isf.out kick_charge

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# Two-run closed loop at one corner, from the fit file that the loop bench's fits wrote
+# Transistor loop runs at one corner, from the fit file that the loop bench's fits wrote
 set -euo pipefail
 
 fit=${1:?usage: loop.sh FIT_FILE}
 bench=loop
-source benches/pll/common.sh
+source benches/lib/bench.sh
 case $fit in /*) ;; *) fit=$root/$fit ;; esac
 [ -r "$fit" ] || fail "no fit file $fit"
 model=$root/model/build/safiq_model
@@ -13,15 +13,19 @@ cd "$work"
 
 loop_start=$(cpu_seconds)
 
+ref_hz=50e6
+ref_period=20e-9
 target_hz=600e6
 m_code=6
 divide=12
 osc_step=33p
 
 # Open loop: the pump is held off and the divided clock is timed over the last frequency_window.
-# The first run stops at first_stop, each later one idle_margin after a divided-clock edge, where
-# the detector waits with both inputs low. Secant steps stop at the specification's 0.01 %.
+# The first run starts cold and stops at first_stop. Each later one carries on from the run before
+# at its new vctrl, runs at least resume_length and stops idle_margin after a divided-clock edge,
+# where the detector waits with both inputs low. Secant steps stop at the specification's 0.01 %.
 first_stop=90e-9
+resume_length=75e-9
 frequency_window=60e-9
 idle_margin=15e-9
 secant_tolerance_pct=0.01
@@ -33,18 +37,18 @@ lock_cycles=2
 step_cycles=10
 
 # Ripple: 10 mV peak to peak at 10 MHz through the rail's source resistance, read over two ripple
-# periods once onset_time has passed
+# periods once onset_time has passed. In a 700 ns run the PFD error's two-period pattern came within
+# 0.5 ps of its final shape 300 ns after the onset at ss, and within the few picoseconds of cycle
+# scatter that tt never loses after 150 ns. The read starts one ripple period later than that.
 ripple_amplitude=5m
 ripple_hz=10e6
 rail_ohm=0.5
-onset_time=500e-9
+onset_time=400e-9
 read_time=200e-9
 
 # Settling run: reference 1 ns behind the divided clock
 settle_cycles=100
 settle_offset=1e-9
-
-echo "# loop figures from the schematic at $corner"
 
 seconds() { awk "BEGIN { printf \"%.12g\\n\", ($1) }"; }
 
@@ -127,7 +131,7 @@ pfd_errors() {
 timed_simulate() {
   local deck=$1
   (
-    simulate "$deck"
+    simulate "$deck" "${deck%.sp}.raw" "${deck%.sp}.ic"
     awk -v tick="$(getconf CLK_TCK)" '{ printf "%.1f\n", ($16 + $17) / tick }' "/proc/$BASHPID/stat" > "${deck%.sp}.cpu"
   )
 }
@@ -198,7 +202,7 @@ top_deck() {
 
 symmetric_preset() {
   echo ".ic v(xtop.vctrl)=$1 v(xtop.xlpf.vc1)=$1"
-  symmetric_start xtop.xcore. 1.0
+  ring_start xtop.xcore. 1.0 symmetric
 }
 
 # Start of a run that carries on from another's last point. Nodes driven straight by a source are
@@ -227,21 +231,31 @@ run_saves="v(ref) v(fb) v(clk_p) v(xtop.vctrl) v(xtop.xcore.vosc) v(xtop.xcore.a
 # Divided-clock frequency over the window before the run's stop
 declare -a open_vctrl=() open_hz=() open_stop=()
 open_run() {
-  local k=$1 volts=$2 stop=$3 edges
+  local k=$1 volts=$2 stop=$3 start edges
   open_stop[$k]=$stop
-  top_deck "open_$k" "$(symmetric_preset "$volts")" "dc 0" "dc {vdd}" "dc 0" "$stop" "$osc_step" "$open_saves"
+  if (( k == 1 )); then
+    start=$(symmetric_preset "$volts")
+  else
+    # R1 and the regulator's gate RC are left to the operating point, so every node on vctrl starts
+    # at the new level. Held at the old one, the gate capacitor pulls vctrl back by most of the step
+    # and the frequency then creeps for some 50 ns while C1 recharges it through R1.
+    start=$(resume_from "open_$((k - 1))" |
+      grep -vE '^\.ic v\(xtop\.(vctrl|xlpf\.(vr1|vc1|xr1a\.rb|xr1b\.rb)|xcore\.xldo\.(vgate|xrg\.rb))\) '
+      echo ".ic v(xtop.vctrl)=$volts v(xtop.xlpf.vc1)=$volts")
+  fi
+  top_deck "open_$k" "$start" "dc 0" "dc {vdd}" "dc 0" "$stop" "$osc_step" "$open_saves"
   timed_simulate "open_$k.sp" || fail "open-loop run $k failed"
   edges=$(edge_list "open_$k.raw" fb "$(calc "$stop - $frequency_window")" "$stop")
   (( $(wc -l <<< "$edges") >= 3 )) || fail "fewer than three divided-clock edges in the window of open run $k"
   open_vctrl[$k]=$volts
   open_hz[$k]=$(awk 'NR == 1 { first = $1 } { last = $1; n = NR } END { printf "%.10g\n", (n - 1) / (last - first) }' <<< "$edges")
 
-  # The rings must have left the symmetric start in the right order, b0 lagging a0
+  # The rings must have left the symmetric start in the right order, b0 lagging a0, and kept it
   open_a0_c0=$("$meas" phase "open_$k.raw" xtop.xcore.a0 xtop.xcore.c0 --from "$(calc "$stop - 40e-9")" --to "$stop" | value phase_deg)
   open_a0_b0=$("$meas" phase "open_$k.raw" xtop.xcore.a0 xtop.xcore.b0 --from "$(calc "$stop - 40e-9")" --to "$stop" | value phase_deg)
   [ -n "$open_a0_c0" ] && [ -n "$open_a0_b0" ] || fail "no ring phases in open run $k"
   is_true "($open_a0_c0 - 180)^2 <= 100 && $open_a0_b0 > 0 && $open_a0_b0 < 180" ||
-    fail "open run $k at vctrl $volts V: the rings left the symmetric start with a0 to c0 at $open_a0_c0 and a0 to b0 at $open_a0_b0 degrees"
+    fail "open run $k at vctrl $volts V: the rings ran with a0 to c0 at $open_a0_c0 and a0 to b0 at $open_a0_b0 degrees"
 }
 
 # Divided clock of an open run: last edge and period
@@ -368,7 +382,7 @@ settle_deck() {
 
 settle_report() {
   local errors
-  echo "# settling run: behavioural oscillator and dividers fitted at $corner, transistor PFD, pump, filter, regulator and bias"
+  echo "# settling run: behavioural oscillator and dividers fitted at $corner around the transistor PFD, pump, filter, regulator and bias, so its lock figures come from the fitted oscillator"
   echo "settle_ring_load_ma = $(calc "$ring_supply * 1e3")"
   echo "settle_kvco_vosc_mhz_per_v = $(calc "($curve_b + 2 * $curve_c * $ring_vosc) / 1e6")"
   "$meas" lock settle.raw --ref ref --fb fb --out osc --n "$divide" --cycles 10 > settle_lock.txt ||
@@ -392,7 +406,7 @@ settle_report() {
 
 # Run 2: open-loop secant on the whole transistor top, with the reference held low so that the
 # detector leaves vctrl alone
-echo "# open-loop secant: whole transistor top, pump held off"
+echo "# open-loop secant: every block as transistors with the extracted rings, pump held off, reference low"
 k=1
 open_run 1 "$preset" "$first_stop"
 
@@ -425,7 +439,7 @@ while :; do
   fi
   (( k < secant_runs )) || fail "open-loop frequency still $error % off after $k runs"
   is_true "$volts > 0.3 && $volts < $vdd - 0.2" || fail "secant step puts vctrl at $volts V, outside the pump window"
-  stop=$(precise "$(divided_edge "$(calc "$first_stop - $idle_margin")" 0) + $idle_margin")
+  stop=$(precise "$(divided_edge "$(calc "${open_stop[$k]} + $resume_length - $idle_margin")" 0) + $idle_margin - ${open_stop[$k]}")
   k=$(( k + 1 ))
   open_run "$k" "$volts" "$stop"
 done
@@ -478,7 +492,7 @@ ripple_job=$!
 
 # Step run against the model on the same step, with the open-loop residual
 wait "$step_job" || fail "transistor step run failed, see $work/step.log"
-echo "# transistor run: whole top from the last open run, reference stepped by $(calc "$step_s * 1e12") ps after $lock_cycles cycles in lock"
+echo "# step run: every block as transistors with the extracted rings, from the last open run, reference stepped by $(calc "$step_s * 1e12") ps after $lock_cycles cycles in lock"
 step_refs=$(edge_list step.raw ref 0 "$step_stop")
 step_fbs=$(edge_list step.raw fb 0 "$step_stop")
 step_outs=$(edge_list step.raw clk_p 0 "$step_stop")
@@ -538,7 +552,7 @@ echo "a0_b0_deg = $("$meas" phase step.raw xtop.xcore.a0 xtop.xcore.b0 --from 0 
 echo "step_cpu_s = $(run_cpu step)"
 
 wait "$ripple_job" || fail "ripple run failed, see $work/ripple.log"
-echo "# ripple run: whole top in lock, 10 mV peak to peak at 10 MHz on the rail through $rail_ohm ohm"
+echo "# ripple run: every block as transistors with the extracted rings, in lock, 10 mV peak to peak at 10 MHz on the rail through $rail_ohm ohm"
 echo "ripple_start_ns = $(calc "($fork + $ripple_start) * 1e9")"
 echo "ripple_onset_ns = $(calc "$onset_time * 1e9")"
 echo "ripple_read_ns = $(calc "($fork + $read_start) * 1e9")"

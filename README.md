@@ -127,7 +127,7 @@ configuration in `signoff/` (side by side), and prints the open items.
 | `rtl/` | The control logic in SystemVerilog, its Icarus tests and the reset test (`rtl/README.md`) |
 | `model/` | The C++ loop model around the Verilated logic, the logic bench and their tests (`model/README.md`) |
 | `meas/` | C++ measurements (raw-file reader, edge timing, lock, linearity, jitter, spurs) and their tests |
-| `benches/` | Sign-off benches: command benches (`osc.sh`, `core.sh`, `pair.sh`, `pll.sh` with `pll/`, `logic.sh`, `rings.sh`, `flow.sh`) and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`) |
+| `benches/` | Sign-off benches: command benches (`osc.sh`, `core.sh`, `pair.sh`, `pll.sh` with the block fits `pll/fit_*.sh` and the loop runs `pll/loop.sh`, `logic.sh`, `rings.sh`, `flow.sh`) on the shared library `lib/` (set-up, ngspice runs with one error check, deck heads and drivers, ring starts), and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`, `dcc.sp`) |
 | `tests/` | Cases the project wrote (`cases/`) and the planted faults (`faults/`, each a patch applied to a copy) |
 | `crossings/` | The crossings configuration and its report script |
 | `datasheet/` | The datasheet's generator, template and plot scripts |
@@ -135,4 +135,4 @@ configuration in `signoff/` (side by side), and prints the open items.
 | `layout/` | The rings' layout script, the node-load sum and the picture writer |
 | `tables/` | Sizing tables and the decks that make them |
 | `signoff/` | The two sign-off configurations, the specification's locked limits and the open items |
-| `doc/` | Design review, design failures, the rings' layout plan and node loads, the pair-skew analysis and plots |
+| `doc/` | Design review (with its review deck `review/plan_filter.sp`), design failures, the rings' layout plan and node loads, the pair-skew analysis, the datasheet and plots |

@@ -472,3 +472,14 @@ while cp_en is low reads 26.7 dB: the present pump lets 2.5 dB more of the rail'
 at ss (-31.0 against -33.5 dB at the middle of the window), and the regulator passes it on to vosc.
 The deck loads vosc with an ideal sink, which is the worst case for rejection. No repair is made
 yet, so the row stands on the pending list.
+
+## Oscillator fit points read before they settled
+The model and loop benches' oscillator points each started cold from a quadrature start and read
+after 8 ns. At ff, band 1 at the window's top read 1193.3 MHz after 4 ns, 1190.9 after 8 ns and
+1189.5 after 16 ns, so the cold points ran up to 0.2 % fast. The points now carry on from a state
+saved by the same deck at the same vctrl and settle 2 ns after a band change, which reads the
+settled frequency (1189.5 MHz, and band 2 within 0.04 MHz of a 16 ns cold run). Two other loads of
+the regulator fit were tried and dropped: the core held at the cycle's twelve bias points draws
+1.86 mA against 2.82 mA of the running rings at ff, and a second point 50 mV up in vctrl, carried on
+from the 600 MHz point, still had the gate RC settling. The regulator is loaded with the running
+rings' mean current at the 600 MHz point and the slope of the band's curve there.
