@@ -7,7 +7,8 @@ symmetric_levels=(0 1 0 0 0 1 0 1 0 0 0 1)
 quadrature_levels=(0 1 0 0 1 1 1 0 1 1 0 0)
 
 # .ic lines of a start: symmetric (a_j = c_j, b_j = d_j), quadrature, or the name of a deck
-# parameter that moves every node from the symmetric level (0) to the quadrature level (1)
+# parameter that moves every node from the symmetric level (0) to the quadrature level (1). The two
+# fixed names win, so such a parameter must be called something else (quadrature_start, say).
 ring_start() {
   local prefix=$1 high=$2 mix=$3 i level line=".ic"
   for i in "${!ring_nodes[@]}"; do

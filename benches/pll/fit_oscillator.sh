@@ -139,6 +139,8 @@ fit_oscillator() {
     point_line "high_$band" >> "$out"
     point_line "low_$band" >> "$out"
   done
+  # The loop reads its pump code from the chosen band's curve at the middle and high taps
+  [ "$mode" = model ] || point_line "search_$best" >> "$out"
 
   # 600 MHz point, from a cold start, because the ISF fit times its own cold start from it
   low=$(result "low_$best.out" hz) high=$(result "high_$best.out" hz)

@@ -71,7 +71,7 @@ fit_value() {
 }
 fit_lines=("# SAFIQ block fits, $mode bench" "corner $corner" "vdd_v $vdd" "temp_c $temp" "ref_hz $ref_hz")
 mapfile -t points < <(sed -n 's/^point = //p' oscillator.out | sort -k1,1n -k2,2g)
-expected=3
+expected=4
 if [ "$mode" = model ]; then expected=17; fi
 (( ${#points[@]} == expected )) || fail "expected $expected oscillator points in $work/oscillator.out, found ${#points[@]}"
 for point in "${points[@]}"; do fit_lines+=("band $point"); done

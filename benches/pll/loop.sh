@@ -37,9 +37,8 @@ lock_cycles=2
 step_cycles=10
 
 # Ripple: 10 mV peak to peak at 10 MHz through the rail's source resistance, read over two ripple
-# periods once onset_time has passed. In a 700 ns run the PFD error's two-period pattern came within
-# 0.5 ps of its final shape 300 ns after the onset at ss, and within the few picoseconds of cycle
-# scatter that tt never loses after 150 ns. The read starts one ripple period later than that.
+# periods once onset_time has passed. The loop takes about 300 ns at ss to carry the PFD error to the
+# ripple's own mean and pattern, so the read starts one ripple period after that.
 ripple_amplitude=5m
 ripple_hz=10e6
 rail_ohm=0.5

@@ -51,7 +51,22 @@ at every corner: every reference cycle counts N output cycles (tr_counts) and th
 the right sign (tr_sign). The block decks (mux, pfd, pump, ldo, dcc) and the remaining block fits
 (pump, filter and regulator, delays, block noise) have no rings in them.
 
-@BENCH_DECKS@
+## Bench decks against the last green run
+
+The benches were moved onto one library in `benches/lib/` and cut in CPU time, and the decks that
+they write were compared with those of the last green CI run. Where they differ:
+
+| Bench | What its decks do differently | Figures |
+|---|---|---|
+| osc | The probe that only finds the time scale runs at a 20 ps step and hands band 0's middle its last full period, so no middle runs twice. A point whose a0 to b0 still drifts carries on in place to twice its settling instead of starting again, and a wrong period estimate reruns at the measured period with the same settling. The operating point skips its plain Newton attempt (`noopiter`), which failed on every run. | The same within 0.03 MHz and 0.02 degrees |
+| core | The oscillator points that find the band and vctrl run in one ngspice session. The clock-lane restorers drive the divide-by-2 and its dummy, as in the top. | The divider's clock-pin load makes successive clk_p periods alternate by a few picoseconds, which moves each code's phase by a few tenths of a degree (pi_dnl and pi_inl within 0.06 LSB) |
+| pair | Each deck adds `noinit` and a closing `rusage`; devices and their order are unchanged, so each sample draws the same mismatch | Identical, code by code |
+| model, loop (block fits) | Oscillator points carry on from a state saved by the same deck at the same vctrl and settle 2 ns after a band change; the loop finds its band by the logic's successive approximation at the middle preset instead of running all eight; the pump fit runs one code a deck at the pump deck's tolerance; the regulator is loaded with the running rings' mean current and the slope of the band's curve at the 600 MHz point; no phase per code is fitted, since the model reads none | Oscillator points up to 0.2 % slower at the window's top, because the cold points read before they had settled (Design failures, "Oscillator fit points read before they settled"); phase margin, lock time and jitter within 0.1 degree, 0.05 us and 0.01 ps |
+| loop | The open-loop secant runs after the first carry on from the run before at their new vctrl, with R1 and the regulator's gate RC left to the operating point. The ripple is read 400 ns after its onset instead of 500, because the loop carries the PFD error to the ripple's own pattern within 300 ns at ss (about 150 ns at tt) and the read starts one ripple period later | The settling run's lock error and static offset move with the block fits above (with the former fits the same script gives the same figures), and supply_jitter moves within the spread of a 200 ns read window; at ff the windows that start 200 to 500 ns after the onset read 11.5 to 19.4 ps and show no settled pattern within 700 ns |
+| rings | The same deck, written by the library | The same |
+| mux | The ring stages have the rings' present sizes, and the clock lane is the top's own `safiq_mux_clock` | Spread within 0.5 ps |
+| pfd, pump, ldo | New figures for their rows (the charge rising through zero, the regulator's attenuation) | The same |
+
 
 ## Layout
 
