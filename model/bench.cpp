@@ -24,7 +24,7 @@ const char* usage =
     "unreachable_flagged. A case that asks for a lock beyond band 0's top counts apart from\n"
     "failures_in_reach.\n";
 
-const double lock_limit = 25e-6;  // the specification's lock_time
+const double lock_limit = 25e-6;  // lock_time, at most 25 us
 const int window_cycles = 32;
 
 class Checks {

@@ -17,8 +17,7 @@ const std::set<std::string> noise_keys = {
     "isf_kick_c", "isf_qmax_c", "isf_point", "ring_noise_a2_hz", "ring_nodes",
     "noise_pump_a2_hz", "noise_vosc_v2_hz", "noise_bias_a2_hz"};
 
-const std::set<std::string> repeated_keys = {"band", "icp", "preset_v", "code_phase_deg",
-                                             "isf_point"};
+const std::set<std::string> repeated_keys = {"band", "icp", "preset_v", "isf_point"};
 
 // Fields after the key
 const std::map<std::string, int> field_counts = {
@@ -26,7 +25,7 @@ const std::map<std::string, int> field_counts = {
     {"pump_offset_c", 1}, {"pfd_reset_s", 1}, {"divider_delay_s", 1}, {"r1_ohm", 1},
     {"c1_f", 1}, {"gate_ohm", 1}, {"c2_f", 1}, {"ldo_pole_hz", 1}, {"ldo_gain", 1},
     {"ldo_rail_gain", 1}, {"preset_v", 2}, {"preset_tau_s", 1}, {"window_v", 2},
-    {"code_phase_deg", 2}, {"isf_kick_c", 1}, {"isf_qmax_c", 1}, {"isf_point", 2},
+    {"isf_kick_c", 1}, {"isf_qmax_c", 1}, {"isf_point", 2},
     {"ring_noise_a2_hz", 2}, {"ring_nodes", 1}, {"noise_pump_a2_hz", 1},
     {"noise_vosc_v2_hz", 2}, {"noise_bias_a2_hz", 1}};
 
@@ -121,7 +120,6 @@ Fit parse_fit(const std::string& text, const std::string& source)
     std::map<int, int> band_first_line;
     std::set<int> icp_codes;
     std::set<std::string> taps;
-    std::map<int, double> code_phase;
     std::set<double> isf_fractions;
     RingNoise noise;
     bool ended = false;
@@ -231,11 +229,6 @@ Fit parse_fit(const std::string& text, const std::string& source)
             fit.window_high = parser.number(n, key, b);
             if (fit.window_high <= fit.window_low)
                 parser.fail(n, "window_v high end " + b + " is not above the low end " + a);
-        } else if (key == "code_phase_deg") {
-            int code = parser.integer(n, key, a, 0, 12);
-            if (code_phase.count(code))
-                parser.fail(n, "code_phase_deg code " + a + " given twice");
-            code_phase[code] = parser.number(n, key, b);
         } else if (key == "isf_kick_c") {
             noise.kick_charge = parser.positive(n, key, a);
         } else if (key == "isf_qmax_c") {
@@ -290,15 +283,6 @@ Fit parse_fit(const std::string& text, const std::string& source)
             if (points[i].freq <= points[i - 1].freq)
                 parser.fail(line, "band " + std::to_string(band) +
                                       " frequency does not rise with vctrl");
-    }
-
-    if (!code_phase.empty()) {
-        if (code_phase.size() != 13)
-            parser.fail(first_line["code_phase_deg"],
-                        "code_phase_deg has " + std::to_string(code_phase.size()) +
-                            " codes, all 13 (0 to 12) are needed");
-        for (const auto& entry : code_phase)
-            fit.code_phase.push_back(entry.second);
     }
 
     // Noise lines, all or none

@@ -51,7 +51,6 @@ struct Fit {
     std::array<double, 3> preset{};
     double preset_tau = 0;
     double window_low = 0, window_high = 0;
-    std::vector<double> code_phase;  // empty, or 13 values
     std::optional<RingNoise> noise;
 
     bool has_band(int band) const { return bands.at(band).size() >= 2; }

@@ -23,7 +23,7 @@ osc_step=33p
 # Open loop: the pump is held off and the divided clock is timed over the last frequency_window.
 # The first run starts cold and stops at first_stop. Each later one carries on from the run before
 # at its new vctrl, runs at least resume_length and stops idle_margin after a divided-clock edge,
-# where the detector waits with both inputs low. Secant steps stop at the specification's 0.01 %.
+# where the detector waits with both inputs low. Secant steps stop within 0.01 % of the target.
 first_stop=90e-9
 resume_length=75e-9
 frequency_window=60e-9

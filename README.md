@@ -41,7 +41,7 @@ capacitance extraction of them, with every other block as its schematic and esti
 | Bench | Runs with the extracted rings |
 |---|---|
 | osc, core, pair | the oscillator core with the restorers, buffers and divider loads of the top |
-| model, loop | the oscillator points, the phase per code and (at ss) the ISF kicks and ring noise of the block fits; the loop bench's open-loop, step and ripple runs on the whole transistor top |
+| model, loop | the oscillator points and (at ss) the ISF kicks and ring noise of the block fits; the loop bench's open-loop, step and ripple runs on the whole transistor top |
 | rings | the drawn rings alone, in their own configuration |
 
 The loop's lock rows (lock_typical, lock_corners) come from its settling run, which has transistor

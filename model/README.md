@@ -114,7 +114,6 @@ file cut short is caught wherever it was cut.
 | `preset_v` | TAP V | Tap voltage with the preset on, for TAP = `mid`, `high` and `low`, all three required |
 | `preset_tau_s` | T | Time constant with which vctrl approaches the tap when the preset closes |
 | `window_v` | LOW HIGH | Usable vctrl window of every band (quadrature holds and the pump is in its range) |
-| `code_phase_deg` | K DEG | Optional. Data-lane phase at fine code K = 0 to 12 of one coarse region. If any line is given, all 13 must be. |
 
 The noise lines are optional as a group. If any of them is present, all must be, and they are what
 the jitter estimate reads (the model bench writes them at the slow corner only).
@@ -130,7 +129,7 @@ the jitter estimate reads (the model bench writes them at the slow corner only).
 | `noise_vosc_v2_hz` | S F | Regulator and bias noise at vosc, white part S and flicker corner F in Hz |
 | `noise_bias_a2_hz` | S | Bias current noise, referred to the pump output while the pulses are on |
 
-Every key other than `band`, `icp`, `preset_v`, `code_phase_deg` and `isf_point` appears exactly
+Every key other than `band`, `icp`, `preset_v` and `isf_point` appears exactly
 once. The parser stops at the first fault with `FILE:LINE: message` and a non-zero exit. Faults
 include an unknown key, a missing key, a repeated key, a field that is not a number, a wrong number
 of fields, a value out of range, a band with fewer than two points and a missing `end`. The default
