@@ -193,31 +193,54 @@ def corrector(spec):
     return "\n".join(lines)
 
 
+def cpu_seconds(folder, bench):
+    """CPU seconds a command bench printed, or the ngspice analysis time of a deck"""
+    log = folder / "command.log"
+    if log.is_file():
+        return figures(log).get(f"{bench}_cpu_s")
+    log = folder / "run.log"
+    if log.is_file():
+        times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text())
+        if times:
+            return sum(float(time) for time in times)
+    return None
+
+
 def bench_cpu(*specs):
-    """CPU seconds each bench printed at each corner, from its own log"""
+    """CPU seconds of each bench at each corner, with each fault's reruns"""
     lines = ["| Bench | tt | ss | ff |", "|---|---|---|---|"]
-    for folder in sorted((path for spec in specs for path in spec.iterdir() if path.is_dir()), key=lambda p: p.name):
+    total = 0.0
+    for label, folder in sorted(((path.name, path) for spec in specs for path in spec.iterdir() if path.is_dir())):
         cells = {}
         for corner in CORNERS:
-            log = folder / corner / "command.log"
-            if log.is_file():
-                values = figures(log)
-                name = f"{folder.name}_cpu_s"
-                if name in values:
-                    cells[corner] = f"{values[name]:.0f}"
-        samples = sorted(folder.glob("tt_sample_*/command.log"))
+            value = cpu_seconds(folder / corner, folder.name)
+            if value is not None:
+                cells[corner] = f"{value:.0f}"
+                total += value
+        samples = sorted(folder.glob("tt_sample_*"))
         if samples:
-            spread = [figures(log).get("pair_cpu_s") for log in samples]
-            spread = [value for value in spread if value is not None]
-            if len(spread) != len(samples):
-                fail(f"a sample under {folder} printed no pair_cpu_s")
+            spread = [cpu_seconds(sample, folder.name) for sample in samples]
+            if None in spread:
+                fail(f"a sample under {folder} printed no {folder.name}_cpu_s")
+            total += sum(spread)
             cells["tt"] = f"{min(spread):.0f} to {max(spread):.0f} a sample ({len(spread)} samples)"
         if not cells:
             continue
         if folder.name in ONCE:
-            lines.append(f"| {folder.name} | {cells.get('tt', '')} (once) | | |")
+            lines.append(f"| {label} | {cells.get('tt', '')} (once) | | |")
         else:
-            lines.append(f"| {folder.name} | " + " | ".join(cells.get(c, "") for c in CORNERS) + " |")
+            lines.append(f"| {label} | " + " | ".join(cells.get(c, "") for c in CORNERS) + " |")
+    faults = specs[0].parent / "faults"
+    for fault in sorted(faults.iterdir()) if faults.is_dir() else []:
+        for folder in sorted((fault / "run" / "spec").glob("*")):
+            cells = {}
+            for corner in CORNERS:
+                value = cpu_seconds(folder / corner, folder.name)
+                if value is not None:
+                    cells[corner] = f"{value:.0f}"
+                    total += value
+            lines.append(f"| fault {fault.name}, {folder.name} rerun | " + " | ".join(cells.get(c, "") for c in CORNERS) + " |")
+    lines.append(f"| all, faults included | {total / 60:.0f} CPU minutes | | |")
     return "\n".join(lines)
 
 

@@ -106,7 +106,7 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        preset's settling. lock_corners is Met, pump_offset is Met, last sign-off run, and the
        mismatch is within its limit at tt, ss and ff. The mismatch at the low-R-and-C crossing is
        open, pending crossings_ss_rc_low, and so is the pump fit of the model and loop benches,
-       pending pump_fit_tolerance.
+       pending pump_fit_mismatch.
    * - R12
      - The benches' CPU time was under-counted.
      - Risks the CI and bench time limits

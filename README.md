@@ -30,8 +30,11 @@ Embedded Phase-Interpolator in 16nm FinFET", Sections III and IV. Synthesisable 
 
 Every row of the specification, with its figure at tt, ss and ff and the run it comes from, is in
 `doc/datasheet.md`, which `make datasheet` writes from the folders of one sign-off run (`signoff
-run` on both configurations in `signoff/`); the committed datasheet names its run and the verdicts.
-The same page holds the block figures, the band table, the phase codes and each bench's CPU time.
+run` on both configurations in `signoff/`). The committed datasheet and plots come from `.ci/run`
+on a clean clone of the design as of 2026-12-21 (79 minutes on 8 cores, verdicts safiq OPEN and
+safiq_rings PASS). The same page holds the block figures, the band table, the phase codes and each
+bench's CPU time with the faults' reruns. Every bench's time-out in `signoff/safiq.toml` is at least
+2.5 times its wall time in that run, so that a host twice as slow still finishes.
 A row that is not met stands in `signoff/pending` with its best figure and the attempts made, and
 the design failures behind it are in `doc/failures.md`.
 
@@ -62,7 +65,7 @@ they write were compared with those of the last green CI run. Where they differ:
 | core | The oscillator points that find the band and vctrl run in one ngspice session. The clock-lane restorers drive the divide-by-2 and its dummy, as in the top. | The divider's clock-pin load makes successive clk_p periods alternate by a few picoseconds, which moves each code's phase by a few tenths of a degree (pi_dnl and pi_inl within 0.06 LSB) |
 | pair | Each deck adds `noinit` and a closing `rusage`; devices and their order are unchanged, so each sample draws the same mismatch | Identical, code by code |
 | model, loop (block fits) | Oscillator points carry on from a state saved by the same deck at the same vctrl and settle 2 ns after a band change; the loop finds its band by the logic's successive approximation at the middle preset instead of running all eight; the pump fit runs one code a deck at the pump deck's tolerance; the regulator is loaded with the running rings' mean current and the slope of the band's curve at the 600 MHz point; no phase per code is fitted, since the model reads none | Oscillator points up to 0.2 % slower at the window's top, because the cold points read before they had settled (Design failures, "Oscillator fit points read before they settled"); phase margin, lock time and jitter within 0.1 degree, 0.05 us and 0.01 ps |
-| loop | The open-loop secant runs after the first carry on from the run before at their new vctrl, with R1 and the regulator's gate RC left to the operating point. The ripple is read 400 ns after its onset instead of 500, because the loop carries the PFD error to the ripple's own pattern within 300 ns at ss (about 150 ns at tt) and the read starts one ripple period later | The settling run's lock error and static offset move with the block fits above (with the former fits the same script gives the same figures), and supply_jitter moves within the spread of a 200 ns read window; at ff the windows that start 200 to 500 ns after the onset read 11.5 to 19.4 ps and show no settled pattern within 700 ns |
+| loop | The open-loop secant runs after the first carry on from the run before at their new vctrl, with R1 and the regulator's gate RC left to the operating point. The ripple is read 400 ns after its onset instead of 500, because the loop carries the PFD error to the ripple's own pattern within 300 ns at ss (about 150 ns at tt) and the read starts one ripple period later | lock_error_ps 19.4, 1.3 and 25.2 ps (19.2, 2.0 and 25.4 before) and model_error_pct within 2.3 points. supply_jitter reads 12.2, 8.8 and 23.6 ps (15.1, 9.6 and 17.0 before): at ff the windows that start 200 to 500 ns after the onset read 11.5 to 19.4 ps in one 700 ns run and show no settled pattern, so the ff read rests on the ss and tt onset only. ref_spur (a stretch row) moves by up to 7 dB, all below -59 dBc |
 | rings | The same deck, written by the library | The same |
 | mux | The ring stages have the rings' present sizes, and the clock lane is the top's own `safiq_mux_clock` | Spread within 0.5 ps |
 | pfd, pump, ldo | New figures for their rows (the charge rising through zero, the regulator's attenuation) | The same |

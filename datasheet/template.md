@@ -107,6 +107,7 @@ The control logic goes through the stock OpenROAD flow on sky130hd: @FLOW_CELLS@
 
 ## Bench CPU
 
-CPU seconds that each bench printed in the same run, at each corner:
+CPU seconds that each bench printed in the same run at each corner (for the decks, the ngspice
+analysis time that they print), with the faults' reruns:
 
 @CPU@

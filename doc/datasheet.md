@@ -11,9 +11,11 @@ B/D taps.
 
 Every figure below was read from one sign-off run (`signoff run` on each configuration in
 `signoff/`; verdicts: safiq OPEN, safiq_rings PASS). The Run column says where a figure comes from: transistors
-(schematic blocks with the drawn rings' extraction), the C++ model fitted at that corner, the RTL
-around the model, the extracted layout, or the routed logic. Corners: tt 1.8 V 27 C, ss 1.71 V
-125 C with high R and C, ff 1.89 V -40 C with low R and C.
+(schematic blocks with the drawn rings' extraction), the loop's settling run (transistor PFD, pump,
+filter, regulator and bias around a behavioural oscillator and dividers fitted at the corner), a
+schematic block deck with no rings in it, the C++ model fitted at that corner, the RTL around the
+model, the extracted layout, or the routed logic. Corners: tt 1.8 V 27 C, ss 1.71 V 125 C with high
+R and C, ff 1.89 V -40 C with low R and C.
 
 ## Pins
 
@@ -55,8 +57,8 @@ with the logic at each corner's fits):
 
 | Output | Divide | tt band, icp, vctrl (V), lock (us) | ss band, icp, vctrl (V), lock (us) | ff band, icp, vctrl (V), lock (us) |
 |---|---|---|---|---|
-| 400 MHz | 8 | 7, 1, 1.381, 21.6 | 3, 1, 1.303, 21.6 | 7, 0, 1.166, 21.6 |
-| 500 MHz | 10 | 4, 1, 1.402, 21.6 | 1, 1, 1.322, 23.1 | 7, 0, 1.291, 21.6 |
+| 400 MHz | 8 | 7, 1, 1.379, 21.6 | 3, 1, 1.304, 21.6 | 7, 0, 1.166, 21.6 |
+| 500 MHz | 10 | 4, 1, 1.402, 21.6 | 1, 1, 1.323, 23.1 | 7, 0, 1.291, 21.6 |
 | 600 MHz | 12 | 2, 1, 1.392, 21.6 | 0, 1, 1.376, 23.1 | 7, 1, 1.417, 21.6 |
 
 ![Lock transient](lock_tt.png)
@@ -67,11 +69,11 @@ through all 72 codes at 600 MHz:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DNL (LSB) | 1.94 | 3.65 | 1.14 |
-| INL (LSB) | 1.64 | 2.49 | 1.7 |
+| DNL (LSB) | 1.9 | 3.64 | 1.09 |
+| INL (LSB) | 1.58 | 2.47 | 1.8 |
 | a0 to b0 at mid code (deg) | 90.6 | 92.2 | 84.9 |
-| Pair error, nominal sample, worst code (deg) | 3.58 | 3.92 | 2.54 |
-| Coarse region span (deg, 60 ideal) | 50.5 to 53.8 | 41.3 to 45.0 | 55.1 to 56.9 |
+| Pair error, nominal sample, worst code (deg) | 3.1 | 3.86 | 2.14 |
+| Coarse region span (deg, 60 ideal) | 50.7 to 53.6 | 41.4 to 45.4 | 55.0 to 57.4 |
 
 At a coarse step the new tap is enabled beside the old one for a reference cycle, and the fine code
 goes back to 0 once the old tap is off. The AC-coupled restorers then need about 14 ring cycles to
@@ -102,29 +104,38 @@ between the data-lane restorers and buffers of the top level.
 | band_overlap | >= 3 % | 10.8 | 9.36 | 51.1 | transistors, extracted rings | met on the schematic |
 | quadrature | <= 5 deg | 3.06 | 3 | 2.61 | transistors, extracted rings | met on the schematic |
 | pi_monotonic | >= 1 | 1 | 1 | 1 | transistors, extracted rings | met on the schematic |
-| pi_dnl | <= 1 LSB | 1.94 | 3.65 | 1.14 | transistors, extracted rings | missed on the schematic |
-| pi_inl | <= 2.5 LSB | 1.64 | 2.49 | 1.7 | transistors, extracted rings | met on the schematic |
+| pi_dnl | <= 1 LSB | 1.9 | 3.64 | 1.09 | transistors, extracted rings | missed on the schematic |
+| pi_inl | <= 2.5 LSB | 1.58 | 2.47 | 1.8 | transistors, extracted rings | met on the schematic |
 | pair_skew | >= -4 and <= 4 deg | -23.6 to 18.3 (3sigma of 20 samples) |  |  | transistors, extracted rings | missed on the schematic |
-| lock_typical | <= 100 ps | 19.2 |  |  | transistors, extracted rings | met on the schematic |
-| lock_corners | <= 100 ps | 19.2 | 2.01 | 25.4 | transistors, extracted rings | met on the schematic |
-| supply_jitter | <= 40 ps | 15.1 | 9.6 | 17 | transistors, extracted rings | met on the schematic |
+| lock_typical | <= 100 ps | 19.4 |  |  | settling run (behavioural oscillator and dividers) | met on the schematic |
+| lock_corners | <= 100 ps | 19.4 | 1.29 | 25.2 | settling run (behavioural oscillator and dividers) | met on the schematic |
+| supply_jitter | <= 40 ps | 12.2 | 8.77 | 23.6 | transistors, extracted rings | met on the schematic |
 | power | <= 14 mW | 5.12 |  |  | transistors, extracted rings | met on the schematic |
-| model_agreement | <= 20 % | 4.55 | 3.04 | 6.82 | model against transistors | met on the schematic |
-| ref_spur (stretch) | <= -35 dBc | -72 | -71.4 | -66.8 | transistors, extracted rings | met on the schematic (stretch) |
-| phase_margin | >= 55 deg | 60.1 | 59.2 | 60.3 | model | met on the schematic |
+| model_agreement | <= 20 % | 2.32 | 4.08 | 6.46 | model against the transistor step run | met on the schematic |
+| ref_spur (stretch) | <= -35 dBc | -67 | -77.9 | -59.9 | transistors, extracted rings | met on the schematic (stretch) |
+| phase_margin | >= 55 deg | 60 | 59.3 | 60.3 | model | met on the schematic |
 | lock_time | <= 25 us | 21.6 | 23.1 | 21.6 | model | met on the schematic |
 | jitter | <= 12 ps |  | 9.73 |  | model | met on the schematic |
 | jitter_stretch (stretch) | <= 9 ps |  | 9.73 |  | model | missed on the schematic (stretch) |
-| logic_bench | <= 0 | 1 |  |  | RTL around the model | missed |
-| logic_scenarios | >= 6 | 11 |  |  | RTL around the model | met |
+| logic_bench | <= 0 | 3 |  |  | RTL around the model | missed |
+| logic_scenarios | >= 6 | 12 |  |  | RTL around the model | met |
 | calibration_flag | >= 1 | 1 |  |  | RTL around the model | met |
 | reset_unknowns | <= 0 | 0 |  |  | RTL (Icarus) | met |
 | flow_setup | >= 0 ns | 0.221 |  |  | routed logic | met |
 | flow_hold | >= 0 ns | 0.115 |  |  | routed logic | met |
 | flow_derate | >= 5 % | 5 |  |  | routed logic | met |
 | flow_violations | <= 0 | 0 |  |  | routed logic | met |
-| dcc_duty | <= 2 % | 0.396 | 0.549 | 0.543 | schematic | met on the schematic |
-| dcc_swing | >= 0 mV | 252.8 | 168.8 | 319.4 | schematic | met on the schematic |
+| mux_spread_rise | <= 12 ps | 1.36 | 2.09 | 1.04 | schematic block, no rings | met on the schematic |
+| mux_spread_fall | <= 12 ps | 6.06 | 9.27 | 4.6 | schematic block, no rings | met on the schematic |
+| pfd_reset | >= 150 and <= 250 ps | 199.4 | 239.1 | 160.6 | schematic block, no rings | met on the schematic |
+| pfd_through_zero | >= 1 | 1 | 1 | 1 | schematic block, no rings | met on the schematic |
+| pump_offset | <= 30 ps | 14.2 | 11.7 | 18.5 | schematic block, no rings | met on the schematic |
+| ldo_rejection | >= 26 dB | 28.3 | 25.7 | 33.5 | schematic block, no rings | missed on the schematic |
+| tr_counts | <= 0 | 0 | 0 | 0 | transistors, extracted rings | met on the schematic |
+| tr_sign | >= 1 | 1 | 1 | 1 | transistors, extracted rings | met on the schematic |
+| dcc_duty | <= 2 % | 0.396 | 0.549 | 0.543 | schematic block, no rings | met on the schematic |
+| dcc_swing | >= 0 mV | 252.8 | 168.8 | 319.4 | schematic block, no rings | met on the schematic |
+| logic_in_reach | <= 0 | 0 |  |  | RTL around the model | met |
 
 Drawn rings (`safiq_rings`, 5167 um2):
 
@@ -134,6 +145,27 @@ Drawn rings (`safiq_rings`, 5167 um2):
 
 A row that is not met stands with its reason, attempts and analysis in `signoff/pending` and in
 doc/failures.md.
+
+## Block figures
+
+Figures of the block decks (schematic blocks; the PFD, pump and regulator decks load vosc with an
+ideal sink, not the rings), the loop bench and the core bench:
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Mux input-to-input spread, rise (ps) | 1.36 | 2.09 | 1.04 | mux |
+| Mux input-to-input spread, fall (ps) | 6.06 | 9.27 | 4.6 | mux |
+| PFD reset pulse (ps) | 199.4 | 239.1 | 160.6 | pfd |
+| PFD net charge at zero phase error (fC) | 0.427 | 0.157 | 0.724 | pfd |
+| Pump up/down mismatch, worst over the window (%) | 2.34 | 2.23 | 2.21 | pump |
+| Pump static offset, worst over the window (ps) | 14.2 | 11.7 | 18.5 | pump |
+| Pump release step on vctrl (mV) | 0.252 | 0.234 | 0.261 | pump |
+| Regulator rejection at 10 MHz, middle of the window (dB) | -32.2 | -29.1 | -37.4 | ldo |
+| Regulator rejection at 10 MHz, top of the window (dB) | -28.3 | -25.7 | -33.5 | ldo |
+| Filter preset settling, slowest tap (ns) | 766.2 | 793.1 | 627.3 | ldo |
+| Static phase offset in lock, settling run (ps) | 19.2 | 0.966 | -17.2 | loop |
+| Transistor step run, cycles that did not count N | 0 | 0 | 0 | loop |
+| Band chosen for 600 MHz (core bench) | 2 | 0 | 7 | core |
 
 ## Noise
 
@@ -151,3 +183,28 @@ The control logic goes through the stock OpenROAD flow on sky130hd: 2540 cells,
 ## Layout
 
 ![Drawn rings](safiq_rings.png)
+
+## Bench CPU
+
+CPU seconds that each bench printed in the same run at each corner (for the decks, the ngspice
+analysis time that they print), with the faults' reruns:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| core | 1007 | 797 | 1129 |
+| dcc | 192 | 204 | 182 |
+| flow | 646 (once) | | |
+| ldo | 9 | 11 | 12 |
+| logic | 2 (once) | | |
+| loop | 1800 | 1392 | 2090 |
+| model | 268 | 924 | 497 |
+| mux | 223 | 328 | 363 |
+| osc | 892 | 776 | 896 |
+| pair | 236 to 313 a sample (20 samples) |  |  |
+| pfd | 19 | 19 | 30 |
+| pump | 189 | 171 | 218 |
+| rings | 61 | 58 | 66 |
+| fault band_bit, osc rerun | 811 | 782 | 807 |
+| fault band_search_compare, logic rerun | 19 |  |  |
+| fault c2_value, model rerun | 251 | 749 | 423 |
+| all, faults included | 412 CPU minutes | | |
