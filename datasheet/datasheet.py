@@ -206,17 +206,24 @@ def cpu_seconds(folder, bench):
     return None
 
 
+def corner_cpu(folder):
+    """CPU seconds of a bench folder at each corner, as table cells, and their sum"""
+    cells, total = {}, 0.0
+    for corner in CORNERS:
+        value = cpu_seconds(folder / corner, folder.name)
+        if value is not None:
+            cells[corner] = f"{value:.0f}"
+            total += value
+    return cells, total
+
+
 def bench_cpu(*specs):
     """CPU seconds of each bench at each corner, with each fault's reruns"""
     lines = ["| Bench | tt | ss | ff |", "|---|---|---|---|"]
     total = 0.0
-    for label, folder in sorted(((path.name, path) for spec in specs for path in spec.iterdir() if path.is_dir())):
-        cells = {}
-        for corner in CORNERS:
-            value = cpu_seconds(folder / corner, folder.name)
-            if value is not None:
-                cells[corner] = f"{value:.0f}"
-                total += value
+    for folder in sorted((path for spec in specs for path in spec.iterdir() if path.is_dir()), key=lambda path: path.name):
+        cells, seconds = corner_cpu(folder)
+        total += seconds
         samples = sorted(folder.glob("tt_sample_*"))
         if samples:
             spread = [cpu_seconds(sample, folder.name) for sample in samples]
@@ -227,18 +234,14 @@ def bench_cpu(*specs):
         if not cells:
             continue
         if folder.name in ONCE:
-            lines.append(f"| {label} | {cells.get('tt', '')} (once) | | |")
+            lines.append(f"| {folder.name} | {cells.get('tt', '')} (once) | | |")
         else:
-            lines.append(f"| {label} | " + " | ".join(cells.get(c, "") for c in CORNERS) + " |")
+            lines.append(f"| {folder.name} | " + " | ".join(cells.get(c, "") for c in CORNERS) + " |")
     faults = specs[0].parent / "faults"
     for fault in sorted(faults.iterdir()) if faults.is_dir() else []:
         for folder in sorted((fault / "run" / "spec").glob("*")):
-            cells = {}
-            for corner in CORNERS:
-                value = cpu_seconds(folder / corner, folder.name)
-                if value is not None:
-                    cells[corner] = f"{value:.0f}"
-                    total += value
+            cells, seconds = corner_cpu(folder)
+            total += seconds
             lines.append(f"| fault {fault.name}, {folder.name} rerun | " + " | ".join(cells.get(c, "") for c in CORNERS) + " |")
     lines.append(f"| all, faults included | {total / 60:.0f} CPU minutes | | |")
     return "\n".join(lines)
