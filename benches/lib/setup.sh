@@ -6,11 +6,15 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 work=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
-corner=${SIGNOFF_CORNER:-tt}
-temp=${SIGNOFF_TEMP:-27}
+corner=${SIGNOFF_CORNER:?}
+temp=${SIGNOFF_TEMP:?}
 meas=$root/meas/build/safiq_meas
 top=$root/spice/safiq_top.spice
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+# Reference clock
+ref_hz=50e6
+ref_period=20e-9
 
 fail() { echo "${bench:?}: $*" >&2; exit 1; }
 

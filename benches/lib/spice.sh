@@ -94,3 +94,14 @@ control_pins() {
     pin[seln$k]=$( (( k == 0 )) && echo hi || echo lo )
   done
 }
+
+# Drain current of the regulator's pass device, the whole vosc load, under an instance path
+pass_current() {
+  local name model
+  read -r name model < <(awk '
+    tolower($1) == ".subckt" && $2 == "safiq_ldo" { on = 1; next }
+    on && tolower($1) == ".ends" { exit }
+    on && $2 == "vdd" && $4 == "vosc" { print $1, $6; exit }' "$netlist") || true
+  [ -n "${name:-}" ] || fail "no pass device from vdd to vosc in safiq_ldo"
+  echo "@m.$1.$name.m$model[id]"
+}

@@ -1,6 +1,5 @@
 # Deck pieces and result files shared by the block fits
 
-ref_period=20e-9
 target_hz=600e6
 
 # Bias points of the ring's cycle
@@ -18,17 +17,6 @@ result() {
 set_pins() {
   local setting
   for setting in "$@"; do pin[${setting%%=*}]=${setting#*=}; done
-}
-
-# Drain current of the regulator's pass device, the whole vosc load, under an instance path
-pass_current() {
-  local name model
-  read -r name model < <(awk '
-    tolower($1) == ".subckt" && $2 == "safiq_ldo" { on = 1; next }
-    on && tolower($1) == ".ends" { exit }
-    on && $2 == "vdd" && $4 == "vosc" { print $1, $6; exit }' "$netlist") || true
-  [ -n "${name:-}" ] || fail "no pass device from vdd to vosc in safiq_ldo"
-  echo "@m.$1.$name.m$model[id]"
 }
 
 # Bias, pump, filter and regulator, pump output through an ammeter

@@ -11,8 +11,6 @@ for part in decks oscillator filter pump noise; do source "benches/pll/fit_$part
 case $fit in /*) ;; *) fit=$root/$fit ;; esac
 cd "$work"
 
-ref_hz=50e6
-
 # Usable window, as the oscillator bench sets it
 window_low=$(calc "0.6 * $vdd")
 window_high=$(calc "$vdd - 0.2")

@@ -13,8 +13,6 @@ cd "$work"
 
 loop_start=$(cpu_seconds)
 
-ref_hz=50e6
-ref_period=20e-9
 target_hz=600e6
 m_code=6
 divide=12
@@ -104,12 +102,7 @@ echo "vctrl_fit_v = $preset"
 echo "kvco_fit_mhz_per_v = $(calc "$gain / 1e6")"
 
 # Pass device of the regulator, whose drain current is the whole load on vosc
-read -r pass_name pass_model < <(awk '
-  tolower($1) == ".subckt" && $2 == "safiq_ldo" { on = 1; next }
-  on && tolower($1) == ".ends" { exit }
-  on && $2 == "vdd" && $4 == "vosc" { print $1, $6; exit }' "$netlist") || true
-[ -n "${pass_name:-}" ] || fail "no pass device from vdd to vosc in safiq_ldo"
-pass_current="@m.xtop.xcore.xldo.$pass_name.m$pass_model[id]"
+pass_current=$(pass_current xtop.xcore.xldo) || exit 1
 
 # Edge times of a node in a raw file
 edge_list() {
