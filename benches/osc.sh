@@ -129,9 +129,10 @@ point() {
 }
 
 # Core at mid fine code (t0 to t5 high), data muxes on tap 0, the output path as the load
-{
-  deck_head "oscillator bands"
-  echo ".param quadrature_start=0"
+deck_start() {
+  local title=$1 start=$2
+  deck_head "$title"
+  echo ".param quadrature_start=$start"
   drivers
   for bit in 0 1 2; do driven_pin "band$bit" 0; done
   echo "vctrl vctrl 0 $mid_v"
@@ -155,21 +156,27 @@ point() {
   echo ".save v(xcore.a0) v(xcore.b0) v(xcore.c0) v(xcore.d0)"
   echo ".control"
   echo "set num_threads=1"
+}
 
-  # Band 0 from the symmetric start, a few nanoseconds at a fixed step, only for the time scale.
-  # The first cycles run short while the rings leave the symmetric state, so the estimate is the
-  # last full period.
+# Band 0 for the time scale only, a few nanoseconds at a fixed step. The first cycles run short
+# while the rings leave their start, so the estimate is the last full period.
+probe() {
   echo "let value = 1n"
   echo "set estimate = \"\$&value\""
-  run probe 0 "$mid_v" 1 1 | sed 's/^let step = .*/let step = 20p/'
+  run "$1" 0 "$mid_v" 1 1 | sed 's/^let step = .*/let step = 20p/'
   echo "if count > 2"
   echo "let rises = rise_a * cross_a"
   echo "let latest = vecmax(rises)"
   echo "let period = latest - vecmax(rises * (rises lt latest))"
-  echo "set period_probe = \"\$&period\""
+  echo "set period_$1 = \"\$&period\""
   echo "end"
+}
 
-  # Middles from the symmetric start, each band estimated a step slower than the one before
+# The middles and the ends run as two decks side by side, each on one thread
+# Middles from the symmetric start, each band estimated a step slower than the one before
+{
+  deck_start "oscillator band middles" 0
+  probe probe
   previous=probe
   for band in $bands; do
     estimate="1.1 * \$period_$previous"
@@ -178,36 +185,48 @@ point() {
     previous=mid_$band
   done
   echo "rusage time traniter tranpoints rejected"
+  echo ".endc"
+  echo ".end"
+} > osc_mid.sp
 
-  # Ends from the quadrature start, scaled by the previous band's end against its middle
-  echo "alterparam quadrature_start=1"
-  echo "reset"
+# Ends from the quadrature start. Band 0's come from its own probe, and every later band's from the
+# band before it, scaled by the step between the two bands before that (1.09 for band 1).
+{
+  deck_start "oscillator band ends" 1
+  probe probe_end
   for band in $bands; do
-    if [ "$band" = 0 ]; then
-      high="\$period_mid_0 / 1.25" low="\$period_mid_0 * 1.6"
-    else
-      before=$((band - 1))
-      high="\$period_mid_$band * \$period_high_$before / \$period_mid_$before"
-      low="\$period_mid_$band * \$period_low_$before / \$period_mid_$before"
-    fi
-    point "high_$band" "$band" "$high_v" "$high" $settle_quadrature
-    point "low_$band" "$band" "$low_v" "$low" $settle_quadrature
+    for end in high low; do
+      if [ "$band" = 0 ]; then
+        estimate="\$period_probe_end / 1.25"
+        [ "$end" = low ] && estimate="\$period_probe_end * 1.6"
+      elif [ "$band" = 1 ]; then
+        estimate="\$period_${end}_0 * 1.09"
+      else
+        estimate="\$period_${end}_$((band - 1)) * \$period_${end}_$((band - 1)) / \$period_${end}_$((band - 2))"
+      fi
+      point "${end}_$band" "$band" "$([ "$end" = high ] && echo "$high_v" || echo "$low_v")" "$estimate" $settle_quadrature
+    done
   done
   echo "rusage time traniter tranpoints rejected"
   echo ".endc"
   echo ".end"
-} > osc.sp
+} > osc_end.sp
 
-raws=(probe.raw)
-for band in $bands; do raws+=("mid_$band.raw" "high_$band.raw" "low_$band.raw"); done
-simulate osc.sp "${raws[@]}"
+mid_raws=(probe.raw) end_raws=(probe_end.raw)
+for band in $bands; do mid_raws+=("mid_$band.raw"); end_raws+=("high_$band.raw" "low_$band.raw"); done
+( simulate osc_mid.sp "${mid_raws[@]}" ) &
+mid_job=$!
+( simulate osc_end.sp "${end_raws[@]}" ) &
+end_job=$!
+wait "$mid_job" || fail "the band middles' run failed, see $work/osc_mid.log"
+wait "$end_job" || fail "the band ends' run failed, see $work/osc_end.log"
 
 declare -A step_of from_of stop_of
 number='^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$'
 while read -r _ name step from stop; do
   [[ $step =~ $number && $from =~ $number && $stop =~ $number ]] || fail "unreadable timing line for $name"
   step_of[$name]=$step from_of[$name]=$from stop_of[$name]=$stop
-done < <(grep '^timing ' osc.log)
+done < <(grep -h '^timing ' osc_mid.log osc_end.log)
 
 missing=0
 declare -A mhz grid
@@ -216,7 +235,7 @@ declare -A mhz grid
 # step or window came out short against the measured period, leaves its figures unset.
 measure() {
   local name=$1 label=$2 raw=$1.raw window_args frequency rises a0_b0 a0_c0 b0_d0
-  [ -n "${step_of[$name]:-}" ] && [ -f "$raw" ] || fail "no run $name in $work/osc.log"
+  [ -n "${step_of[$name]:-}" ] && [ -f "$raw" ] || fail "no run $name in $work/osc_mid.log or osc_end.log"
   # The saved window starts at the first time point past the run's start, so trim a step each side
   window_args=(--from "$(calc "${from_of[$name]} + ${step_of[$name]}")" --to "$(calc "${stop_of[$name]} - ${step_of[$name]}")")
   if ! frequency=$("$meas" freq "$raw" xcore.a0 "${window_args[@]}" 2> /dev/null | value freq_hz) \
