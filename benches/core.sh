@@ -11,14 +11,19 @@ step=33p
 codes=72
 region=12
 
-# Transient plan in ns. A fine step settles in about four ring cycles. At a boundary the two taps
-# are ORed for one reference cycle, and after the old tap is dropped the rings turn back over the
-# whole fine range while the restorers recover from the OR's duty cycle.
+# Transient plan in ns. A code is read over the window_ns before its read time, which starts
+# fine_ns after a fine step and boundary_ns after a boundary, and moves on by extend_ns until the
+# phase moves by less than drift_limit degrees between the window's halves. At a boundary the two
+# taps are ORed for one reference cycle, and after the old tap is dropped the rings turn back over
+# the whole fine range while the restorers recover from the OR's duty cycle.
 start_ns=30
 fine_ns=7
 overlap_ns=20
 boundary_ns=25
 window_ns=5
+extend_ns=2.5
+extensions=8
+drift_limit=0.5
 
 # Oscillator points from the quadrature start, read over the last 6 ns
 point_ns=12
@@ -95,6 +100,7 @@ core_deck() {
 coproc session { exec ngspice -p oscillator.sp 2> oscillator.err; }
 
 # Commands to the session. Its reply up to the marker is logged and checked like a batch run.
+session_name=oscillator
 ask() {
   local line reply=""
   printf '%s\n' "$@" "echo @@ready" >&"${session[1]}"
@@ -102,11 +108,18 @@ ask() {
     [ "$line" = "@@ready" ] && break
     reply+="$line"$'\n'
   done
-  printf '%s' "$reply" >> oscillator.log
-  [ "$line" = "@@ready" ] || fail "the ngspice session ended early, see $work/oscillator.log and oscillator.err"
-  if grep -qiE "$ngspice_errors" oscillator.err || grep -qiE "$ngspice_errors" <<< "$reply"; then
-    fail "ngspice reported an error in the session, see $work/oscillator.log and oscillator.err"
+  printf '%s' "$reply" >> $session_name.log
+  [ "$line" = "@@ready" ] || fail "the ngspice session ended early, see $work/$session_name.log and $session_name.err"
+  if grep -qiE "$ngspice_errors" $session_name.err || grep -qiE "$ngspice_errors" <<< "$reply"; then
+    fail "ngspice reported an error in the session, see $work/$session_name.log and $session_name.err"
   fi
+}
+
+# Session end, checked
+end_session() {
+  printf 'quit\n' >&"${session[1]}"
+  wait "$session_PID" || fail "ngspice session exited with an error, see $work/$session_name.log and $session_name.err"
+  ! grep -qiE "$ngspice_errors" $session_name.err || fail "ngspice reported an error in the session, see $work/$session_name.err"
 }
 
 # Frequency of one point, band and vctrl in volts
@@ -161,9 +174,7 @@ is_true "$gain > 0" || fail "oscillator gain is not positive in band $band"
 vctrl=$(calc "$vctrl + ($target_hz - $f_refine) / $gain")
 is_true "$vctrl > 0.3 && $vctrl < $vdd" || fail "vctrl for 600 MHz ($vctrl V) lies outside the supply"
 
-printf 'quit\n' >&"${session[1]}"
-wait "$session_PID" || fail "ngspice session exited with an error, see $work/oscillator.log and oscillator.err"
-! grep -qiE "$ngspice_errors" oscillator.err || fail "ngspice reported an error in the session, see $work/oscillator.err"
+end_session
 echo "oscillator_cpu_s = $(cpu_since "$start_cpu")"
 
 echo "band = $band"
@@ -171,70 +182,117 @@ echo "vctrl_v = $vctrl"
 echo "pump_headroom_v = $(calc "$vdd - 0.2 - $vctrl")"
 echo "refine_error_mhz = $(calc "($f_refine - $target_hz) / 1e6")"
 
-# Code schedule as the decoder runs it, one DAC unit a step. At code 12 c a new tap is asserted,
-# the old one is dropped a reference cycle later, and the fine code goes back to 0.
-declare -a read_from=() read_to=()
-declare -A t_edges=() sel_edges=()
-add_edge() {  # array name, pin, time in ns, new logic level
-  local -n edges=$1
-  edges[$2]+=" $3n $(drive_level $4)"
-}
-for j in $(seq 0 11); do t_edges[t$j]="0 $(drive_level 0)"; done
-for j in $(seq 0 5); do sel_edges[sel$j]="0 $(drive_level $(( j == 0 )))"; done
-read_from[0]=$(( start_ns - window_ns )); read_to[0]=$start_ns
-now=$start_ns
-for step_index in $(seq 1 $codes); do
-  code=$(( step_index % codes ))
-  coarse=$(( code / region )); fine=$(( code % region ))
-  if [ $fine -ne 0 ]; then
-    add_edge t_edges t$(( fine - 1 )) $now 1
-    now=$(( now + fine_ns ))
-  else
-    old=$(( (coarse + 5) % 6 ))
-    add_edge sel_edges sel$coarse $now 1
-    now=$(( now + overlap_ns ))
-    add_edge sel_edges sel$old $now 0
-    for j in $(seq 0 10); do add_edge t_edges t$j $now 0; done
-    now=$(( now + boundary_ns ))
-  fi
-  if [ $step_index -lt $codes ]; then
-    read_from[$code]=$(( now - window_ns )); read_to[$code]=$now
-  else
-    return_from=$(( now - window_ns )); return_to=$now
-  fi
-done
-stop_ns=$now
-
-# PWL with 100 ps edges
-pwl() {
-  local -a points=($1) out=() ; local i value previous="" time
-  for (( i = 0; i < ${#points[@]}; i += 2 )); do
-    time=${points[i]} value=${points[i+1]}
-    if [ -n "$previous" ]; then
-      out+=("$time" "$previous" "$(calc "${time%n} + 0.1")n" "$value")
-    else
-      out+=("$time" "$value")
-    fi
-    previous=$value
-  done
-  echo "pwl(${out[*]})"
-}
-
-# Code sweep from the symmetric start
+# Code sweep from the symmetric start, one ngspice session paused at every code change and read
 {
   core_deck "core code sweep" "$band" "$vctrl"
-  for j in $(seq 0 11); do echo "vt${j}_in t${j}_in 0 $(pwl "${t_edges[t$j]}")"; done
-  for j in $(seq 0 5); do echo "vsel${j}_in sel${j}_in 0 $(pwl "${sel_edges[sel$j]}")"; done
+  for j in $(seq 0 11); do echo "vt${j}_in t${j}_in 0 dc $(drive_level 0)"; done
+  for j in $(seq 0 5); do echo "vsel${j}_in sel${j}_in 0 dc $(drive_level $(( j == 0 )))"; done
   ring_start xcore. 1 symmetric
   echo ".save v(clk_p) v(dat_p) v(dat_n) v(xcore.a0) v(xcore.b0) v(xcore.c0) v(xcore.d0)"
   echo ".control"
   echo "set num_threads=1"
-  echo "tran $step ${stop_ns}n"
-  echo "write sweep.raw"
   echo ".endc"
   echo ".end"
 } > sweep.sp
-simulate sweep.sp sweep.raw
+
+: > sweep.log
+session_name=sweep
+coproc session { exec ngspice -p sweep.sp 2> sweep.err; }
+
+# The transient is set up to its longest possible plan and paused at every step
+limit_ns=$(calc "$start_ns + $codes * ($fine_ns + $extensions * $extend_ns) + 6 * ($overlap_ns + $boundary_ns) + 10")
+running=0
+run_to() {
+  local stop
+  stop=$(calc "$1 + 0.05")
+  if (( running )); then
+    ask "delete all" "stop when time > ${stop}n" "resume"
+  else
+    ask "stop when time > ${stop}n" "tran $step ${limit_ns}n"
+    running=1
+  fi
+}
+
+# Phase movement of dat_p against clk_p over the window that ends at $1 ns: each dat_p edge is
+# placed after the clk_p edge before it, in clk_p periods, and the first place is compared with the
+# last. Halves of the window hold too few edges for a phase reading of their own, and clk_p is read
+# from 2 ns earlier so that the window's first dat_p edge has a clk_p edge before it.
+drift_at() {
+  local end=$1 from drift
+  from=$(calc "$end - $window_ns")
+  ask "write check.raw v(clk_p) v(dat_p)"
+  drift=$(awk 'NR == FNR { c[++n] = $3; next }
+    FNR == 1 { if (n < 2) exit 1; period = (c[n] - c[1]) / (n - 1) }
+    { d = $3
+      for (i = n; i > 0 && c[i] > d; i--) ;
+      if (i == 0) next
+      place = 360 * (d - c[i]) / period
+      if (!count++) first = place
+      last = place
+    }
+    END {
+      if (count < 2) exit 1
+      x = last - first; x -= 360 * int(x / 360); if (x > 180) x -= 360; if (x < -180) x += 360
+      printf "%.4g\n", (x < 0 ? -x : x)
+    }' <("$meas" edges check.raw clk_p --from "$(calc "$from - 2")e-9" --to "${end}e-9") \
+       <("$meas" edges check.raw dat_p --from "${from}e-9" --to "${end}e-9")) ||
+    fail "fewer than two dat_p edges after clk_p edges in the window ending at $end ns"
+  echo "$drift"
+}
+
+# Read of one code, at its earliest read time or later until it has settled
+declare -a read_from=() read_to=() read_drift=()
+extended=0 unsettled=0
+read_code() {
+  local end=$1 drift k
+  run_to "$end"
+  for (( k = 0; ; k++ )); do
+    drift=$(drift_at "$end")
+    is_true "$drift < $drift_limit" && break
+    (( k < extensions )) || { unsettled=$(( unsettled + 1 )); break; }
+    end=$(calc "$end + $extend_ns")
+    run_to "$end"
+  done
+  (( k == 0 )) || extended=$(( extended + 1 ))
+  read_end=$end read_last_drift=$drift
+}
+driver_level() { ask "alter v${1}_in dc = $(drive_level "$2")"; }
+
+# Code schedule as the decoder runs it, one DAC unit a step. At code 12 c a new tap is asserted,
+# the old one is dropped a reference cycle later, and the fine code goes back to 0.
+read_code $start_ns
+read_from[0]=$(calc "$read_end - $window_ns") read_to[0]=$read_end read_drift[0]=$read_last_drift
+now=$read_end
+for step_index in $(seq 1 $codes); do
+  code=$(( step_index % codes ))
+  coarse=$(( code / region )); fine=$(( code % region ))
+  if [ $fine -ne 0 ]; then
+    driver_level t$(( fine - 1 )) 1
+    read_code "$(calc "$now + $fine_ns")"
+  else
+    old=$(( (coarse + 5) % 6 ))
+    driver_level sel$coarse 1
+    now=$(calc "$now + $overlap_ns")
+    run_to "$now"
+    driver_level sel$old 0
+    for j in $(seq 0 10); do driver_level t$j 0; done
+    read_code "$(calc "$now + $boundary_ns")"
+  fi
+  if [ $step_index -lt $codes ]; then
+    read_from[$code]=$(calc "$read_end - $window_ns") read_to[$code]=$read_end read_drift[$code]=$read_last_drift
+  else
+    return_from=$(calc "$read_end - $window_ns") return_to=$read_end return_drift=$read_last_drift
+  fi
+  now=$read_end
+done
+ask "write sweep.raw"
+end_session
+[ -s sweep.raw ] || fail "ngspice wrote no sweep.raw, see $work/sweep.log"
+drift_max=$(printf '%s\n' "${read_drift[@]}" "$return_drift" | sort -g | tail -n 1)
+echo "sweep_ns = $now"
+echo "drift_max_deg = $drift_max"
+echo "codes_extended = $extended"
+echo "codes_unsettled = $unsettled"
 
 phase() {
   local degrees

@@ -4,17 +4,26 @@ set -euo pipefail
 
 bench=osc
 source benches/lib/bench.sh
+source benches/lib/oscillator.sh
 cd "$work"
 
 start_cpu=$(cpu_seconds)
 
 # Usable window in vctrl
-# The top is the pump's limit. The bottom is where the followers still hold the 30-degree grid
-# at mid code at ss and ff with some margin, and the grid is checked again at both ends below.
+# The top is the pump's limit and the bottom lies below any band's grid floor. Where the grid
+# breaks between these points, the window's edge is searched between them.
 low_v=$(calc "0.6 * $vdd")
 mid_v=$(calc "0.78 * $vdd")
 high_v=$(calc "$vdd - 0.2")
 grid_limit=10
+
+# Edges of each band's usable window: where the grid error crosses the limit between a point that
+# misses it and one that holds it, false-position steps in vctrl run until a point holds within
+# edge_margin degrees of the limit or edge_runs steps have run. The error stays near the limit over
+# much of the window and changes fast only towards the point that holds, so the end that a step
+# keeps has its weight halved (as in the Illinois rule), or the steps creep from the far end.
+edge_margin=0.5
+edge_runs=3
 
 # Run lengths in ring cycles, 55 steps a cycle on the estimated period so that at least 50 remain
 settle_symmetric=20
@@ -24,153 +33,6 @@ steps=55
 drift_limit=2
 
 bands="0 1 2 3 4 5 6 7"
-
-# One run of the control deck, its length in cycles of the period estimate held in $estimate.
-# The transient is set up to four times the settling but pauses at the end of its first window,
-# so that a run which has not settled can go on in place.
-run() {
-  local name=$1 band=$2 volts=$3 settle=$4 longest=$5 bit
-  for bit in 0 1 2; do
-    echo "alter vband${bit}_in dc = $(drive_level $(( band >> bit & 1 )))"
-  done
-  echo "alter vctrl dc = $volts"
-  echo "let step = \$estimate / $steps"
-  echo "let from = $settle * \$estimate"
-  echo "let stop = ($settle + $window) * \$estimate"
-  echo "let last = ($longest + $window) * \$estimate"
-  echo "set from = \"\$&from\""
-  echo "set stop = \"\$&stop\""
-  echo "delete all"
-  echo "stop when time > \$stop"
-  echo "tran \$&step \$&last \$&from \$&step"
-  analyse "$name"
-}
-
-# The paused run goes on to a longer settling, with its step and start unchanged
-extend() {
-  local name=$1 settle=$2
-  echo "let from = $settle * \$estimate"
-  echo "let stop = ($settle + $window) * \$estimate"
-  echo "set from = \"\$&from\""
-  echo "set stop = \"\$&stop\""
-  echo "delete all"
-  echo "stop when time > \$stop"
-  echo "resume"
-  analyse "$name"
-}
-
-# Period of the saved a0, kept for the estimates that follow, and the drift of a0 to b0 between
-# the halves of the window, from interpolated crossings. A run that went on still holds its
-# earlier cycles, so everything is masked to the window.
-analyse() {
-  local name=$1
-  echo "write $name.raw"
-  echo "echo \"timing $name \$&step \$from \$stop\""
-  cat <<EOF
-let xa = v(xcore.a0)
-let xb = v(xcore.b0)
-let n = length(xa)
-let inside = time ge \$from
-let t0 = time[0,n-2]
-let t1 = time[1,n-1]
-let a0 = xa[0,n-2]
-let a1 = xa[1,n-1]
-let b0 = xb[0,n-2]
-let b1 = xb[1,n-1]
-let pair_inside = inside[0,n-2]
-let half = (vecmax(xa * inside) + vecmin(xa * inside + (1 - inside) * vecmax(xa))) / 2
-let rise_a = (((a1 gt half) - (a0 gt half)) gt 0.5) * pair_inside
-let cross_a = t0 + (half - a0) * (t1 - t0) / (a1 - a0 + 1 - rise_a)
-let half = (vecmax(xb * inside) + vecmin(xb * inside + (1 - inside) * vecmax(xb))) / 2
-let rise_b = (((b1 gt half) - (b0 gt half)) gt 0.5) * pair_inside
-let cross_b = t0 + (half - b0) * (t1 - t0) / (b1 - b0 + 1 - rise_b)
-let count = mean(rise_a) * (n - 1)
-let period = 3 * (\$stop - \$from) / $window
-if count > 2
-  let period = (vecmax(rise_a * cross_a) - vecmin(rise_a * cross_a + (1 - rise_a))) / (count - 1)
-end
-set period_$name = "\$&period"
-let middle = (\$from + \$stop) / 2
-let edge = rise_a * (t1 lt middle)
-let a_early = vecmin(edge * cross_a + (1 - edge))
-let edge = rise_b * (cross_b gt a_early)
-let b_early = vecmin(edge * cross_b + (1 - edge))
-let edge = rise_a * (t1 ge middle)
-let a_late = vecmin(edge * cross_a + (1 - edge))
-let edge = rise_b * (cross_b gt a_late)
-let b_late = vecmin(edge * cross_b + (1 - edge))
-let drift = abs((b_late - a_late) - (b_early - a_early)) / period * 360
-let drift = drift - (drift gt 180) * (2 * drift - 360)
-EOF
-}
-
-# Run of a point from its period estimate, retried up to twice. A period outside the margins of the
-# estimate starts the run again from the measured period with the same settling. A run that only
-# drifts goes on in place to twice its settling, which is the same run as a new one that long.
-point() {
-  local name=$1 band=$2 volts=$3 estimate=$4 settle=$5 retry
-  echo "let value = $estimate"
-  echo "set estimate = \"\$&value\""
-  echo "set settle = $settle"
-  run "$name" "$band" "$volts" '$settle' "$((4 * settle))"
-  for retry in 1 2; do
-    echo "let miss = (period lt 0.92 * \$estimate) | (period gt 1.18 * \$estimate)"
-    echo "if miss"
-    echo "set estimate = \"\$&period\""
-    run "$name" "$band" "$volts" '$settle' "$((4 * settle))"
-    echo "else"
-    echo "if drift gt $drift_limit"
-    echo "let longer = 2 * \$settle"
-    echo "set settle = \"\$&longer\""
-    extend "$name" '$settle'
-    echo "end"
-    echo "end"
-  done
-}
-
-# Core at mid fine code (t0 to t5 high), data muxes on tap 0, the output path as the load
-deck_start() {
-  local title=$1 start=$2
-  deck_head "$title"
-  echo ".param quadrature_start=$start"
-  drivers
-  for bit in 0 1 2; do driven_pin "band$bit" 0; done
-  echo "vctrl vctrl 0 $mid_v"
-  echo "vicp vdd icp 0"
-  echo "xbias vdd 0 hi lo lo icp idac safiq_bias"
-  echo "xcore vdd 0 vctrl idac band0 band1 band2 hi hi hi hi hi hi lo lo lo lo lo lo"
-  echo "+ hi lo lo lo lo lo hi lo lo lo lo lo mux_clk_p mux_clk_n mux_dat_p mux_dat_n safiq_core"
-  for lane in clk_p clk_n dat_p dat_n; do
-    echo "xlvl_$lane vdd 0 mux_$lane lvl_$lane safiq_lvl"
-    echo "xbuf_$lane vdd 0 lvl_$lane $lane safiq_buf"
-    echo "cpin_$lane $lane 0 25f"
-  done
-  # Restorers left open switch in a few picoseconds, and then Newton needs about twice the
-  # iterations at ff, so they drive their buffers and the divide-by-2 clock pins as in the top.
-  echo "xdiv2 vdd 0 lvl_clk_p div2_q div2_qb safiq_div2"
-  echo "xdiv2_dummy vdd 0 lvl_clk_n dummy_q dummy_qb safiq_div2"
-  ring_start xcore. 1 quadrature_start
-  # The plain Newton attempt never converges from the ring start, so the operating point goes
-  # straight to gmin stepping and skips its hundred wasted iterations.
-  echo ".option method=trap klu noinit noopiter"
-  echo ".save v(xcore.a0) v(xcore.b0) v(xcore.c0) v(xcore.d0)"
-  echo ".control"
-  echo "set num_threads=1"
-}
-
-# Band 0 for the time scale only, a few nanoseconds at a fixed step. The first cycles run short
-# while the rings leave their start, so the estimate is the last full period.
-probe() {
-  echo "let value = 1n"
-  echo "set estimate = \"\$&value\""
-  run "$1" 0 "$mid_v" 1 1 | sed 's/^let step = .*/let step = 20p/'
-  echo "if count > 2"
-  echo "let rises = rise_a * cross_a"
-  echo "let latest = vecmax(rises)"
-  echo "let period = latest - vecmax(rises * (rises lt latest))"
-  echo "set period_$1 = \"\$&period\""
-  echo "end"
-}
 
 # The middles and the ends run as two decks side by side, each on one thread
 # Middles from the symmetric start, each band estimated a step slower than the one before
@@ -221,21 +83,18 @@ end_job=$!
 wait "$mid_job" || fail "the band middles' run failed, see $work/osc_mid.log"
 wait "$end_job" || fail "the band ends' run failed, see $work/osc_end.log"
 
-declare -A step_of from_of stop_of
-number='^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$'
-while read -r _ name step from stop; do
-  [[ $step =~ $number && $from =~ $number && $stop =~ $number ]] || fail "unreadable timing line for $name"
-  step_of[$name]=$step from_of[$name]=$from stop_of[$name]=$stop
-done < <(grep -h '^timing ' osc_mid.log osc_end.log)
+read_timing osc_mid.log
+read_timing osc_end.log
 
 missing=0
-declare -A mhz grid
+declare -A mhz grid vctrl_of
 
 # Frequency and phases of one run over its saved window. A run that does not oscillate, or whose
-# step or window came out short against the measured period, leaves its figures unset.
+# step or window came out short against the measured period, leaves its figures unset. The grid
+# error is the worst of the eleven nodes against their places from a0.
 measure() {
-  local name=$1 label=$2 raw=$1.raw window_args frequency rises a0_b0 a0_c0 b0_d0
-  [ -n "${step_of[$name]:-}" ] && [ -f "$raw" ] || fail "no run $name in $work/osc_mid.log or osc_end.log"
+  local name=$1 label=$2 raw=$1.raw window_args frequency rises a0_b0 a0_c0 b0_d0 node phase worst=0
+  [ -n "${step_of[$name]:-}" ] && [ -f "$raw" ] || fail "no run $name in the logs of $work"
   # The saved window starts at the first time point past the run's start, so trim a step each side
   window_args=(--from "$(calc "${from_of[$name]} + ${step_of[$name]}")" --to "$(calc "${stop_of[$name]} - ${step_of[$name]}")")
   if ! frequency=$("$meas" freq "$raw" xcore.a0 "${window_args[@]}" 2> /dev/null | value freq_hz) \
@@ -252,6 +111,12 @@ measure() {
   a0_c0=$("$meas" phase "$raw" xcore.a0 xcore.c0 "${window_args[@]}" | value phase_deg)
   b0_d0=$("$meas" phase "$raw" xcore.b0 xcore.d0 "${window_args[@]}" | value phase_deg)
   [ -n "$a0_b0" ] && [ -n "$a0_c0" ] && [ -n "$b0_d0" ] || fail "$label: phases not measured"
+  for node in "${ring_nodes[@]}"; do
+    [ "$node" = a0 ] && continue
+    phase=$("$meas" phase "$raw" xcore.a0 "xcore.$node" "${window_args[@]}" | value phase_deg)
+    [ -n "$phase" ] || fail "$label: no phase of $node"
+    worst=$(calc "max($(place_error "$phase" "${grid_place[$node]}"), $worst)")
+  done
   # a0 to b0 over each half of the window, to show the run had settled
   local from=${window_args[1]} to=${window_args[3]} half first second
   half=$(calc "($from + $to) / 2")
@@ -260,7 +125,7 @@ measure() {
   [ -n "$first" ] && [ -n "$second" ] || fail "$label: phases not measured"
   drift_of=$(calc "min(abs($second - $first), 360 - abs($second - $first))")
   mhz[$name]=$(calc "$frequency / 1e6")
-  grid[$name]=$(calc "max(abs($a0_b0 - 90), abs($a0_c0 - 180))")
+  grid[$name]=$worst
   quadrature_of=$(calc "max(abs($a0_c0 - 180), abs($b0_d0 - 180))")
   a0_b0_of=$a0_b0
 }
@@ -289,10 +154,96 @@ for band in $bands; do
   done
 done
 
+for band in $bands; do
+  vctrl_of[low_$band]=$low_v vctrl_of[mid_$band]=$mid_v vctrl_of[high_$band]=$high_v
+done
+
+# Window edges. A search starts between neighbouring fixed points of a band of which one misses
+# the grid and the other holds it: the floor below a point that holds, the ceiling above it.
+declare -A miss_end hold_end miss_error hold_error
+holds() { [ -n "${grid[$1]:-}" ] && is_true "${grid[$1]} <= $grid_limit"; }
+misses() { [ -n "${grid[$1]:-}" ] && is_true "${grid[$1]} > $grid_limit"; }
+searches=()
+add_search() {
+  miss_end[$1]=$2 hold_end[$1]=$3
+  miss_error[$1]=$(calc "${grid[$2]} - $grid_limit")
+  hold_error[$1]=$(calc "${grid[$3]} - $grid_limit")
+  searches+=("$1")
+}
+for band in $bands; do
+  if holds "mid_$band"; then
+    misses "low_$band" && add_search "floor_$band" "low_$band" "mid_$band"
+    misses "high_$band" && add_search "ceiling_$band" "high_$band" "mid_$band"
+  else
+    holds "low_$band" && add_search "ceiling_$band" "mid_$band" "low_$band"
+    holds "high_$band" && add_search "floor_$band" "mid_$band" "high_$band"
+  fi
+done
+
+edge_points=()
+edge_deck() {
+  local deck=$1 search miss_name hold_name volts estimate name
+  shift
+  {
+    deck_start "oscillator window edges, step $step" 1
+    for search in "$@"; do
+      miss_name=${miss_end[$search]} hold_name=${hold_end[$search]}
+      volts=$(precise "${vctrl_of[$miss_name]} + ${miss_error[$search]} / (${miss_error[$search]} - (${hold_error[$search]})) * (${vctrl_of[$hold_name]} - ${vctrl_of[$miss_name]})")
+      estimate=$(precise "1e-6 / ${mhz[$miss_name]} + ($volts - ${vctrl_of[$miss_name]}) / (${vctrl_of[$hold_name]} - ${vctrl_of[$miss_name]}) * (1e-6 / ${mhz[$hold_name]} - 1e-6 / ${mhz[$miss_name]})")
+      name=${search%_*}${step}_${search##*_}
+      vctrl_of[$name]=$volts
+      point "$name" "${search##*_}" "$volts" "$estimate" $settle_quadrature
+    done
+    echo "rusage time traniter tranpoints rejected"
+    echo ".endc"
+    echo ".end"
+  } > "$deck.sp"
+}
+
+# Each step's searches run as two decks side by side
+for (( step = 1; step <= edge_runs && ${#searches[@]} > 0; step++ )); do
+  groups=("" "")
+  for i in "${!searches[@]}"; do groups[$(( i % 2 ))]+=" ${searches[i]}"; done
+  jobs_of=() decks=()
+  for i in 0 1; do
+    [ -n "${groups[i]}" ] || continue
+    deck=osc_edges_${step}_$i
+    # shellcheck disable=SC2086
+    edge_deck "$deck" ${groups[i]}
+    raws=()
+    for search in ${groups[i]}; do raws+=("${search%_*}${step}_${search##*_}.raw"); done
+    ( simulate "$deck.sp" "${raws[@]}" ) &
+    jobs_of+=($!) decks+=("$deck")
+  done
+  for i in "${!jobs_of[@]}"; do
+    wait "${jobs_of[i]}" || fail "window edge run ${decks[i]} failed, see $work/${decks[i]}.log"
+    read_timing "${decks[i]}.log"
+  done
+  still=()
+  for search in "${searches[@]}"; do
+    kind=${search%_*} band=${search##*_} name=${search%_*}${step}_${search##*_}
+    measure "$name" "band $band $kind step $step" || { echo "osc: band $band stops at vctrl ${vctrl_of[$name]} V" >&2; continue; }
+    edge_points+=("$name")
+    echo "band_${band}_${kind}${step}_v = ${vctrl_of[$name]}"
+    echo "band_${band}_${kind}${step}_mhz = ${mhz[$name]}"
+    echo "band_${band}_${kind}${step}_grid_deg = ${grid[$name]}"
+    if holds "$name"; then
+      hold_end[$search]=$name hold_error[$search]=$(calc "${grid[$name]} - $grid_limit")
+      miss_error[$search]=$(calc "${miss_error[$search]} / 2")
+      is_true "${grid[$name]} >= $grid_limit - $edge_margin" && continue
+    else
+      miss_end[$search]=$name miss_error[$search]=$(calc "${grid[$name]} - $grid_limit")
+      hold_error[$search]=$(calc "${hold_error[$search]} / 2")
+    fi
+    still+=("$search")
+  done
+  searches=("${still[@]}")
+done
+
 # Reach of each band: the runs that hold the grid, so an end where it fails is not counted
 declare -A reach_low reach_high
 for band in $bands; do
-  for name in "low_$band" "mid_$band" "high_$band"; do
+  for name in "low_$band" "mid_$band" "high_$band" $(printf '%s\n' "${edge_points[@]}" | grep "_$band\$" || true); do
     [ -n "${mhz[$name]:-}" ] || continue
     is_true "${grid[$name]} <= $grid_limit" || {
       echo "osc: band $band ${name%_*} is off the grid by ${grid[$name]} degrees" >&2
@@ -304,6 +255,12 @@ for band in $bands; do
     [ -n "${reach_high[$band]:-}" ] && is_true "$frequency <= ${reach_high[$band]}" \
       || reach_high[$band]=$frequency
   done
+done
+
+for band in $bands; do
+  [ -n "${reach_low[$band]:-}" ] || continue
+  echo "band_${band}_floor_mhz = ${reach_low[$band]}"
+  echo "band_${band}_ceiling_mhz = ${reach_high[$band]}"
 done
 
 # Range, overlap of adjacent codes (band 0 fastest, negative for a gap), steps and tuning

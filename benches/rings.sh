@@ -6,19 +6,10 @@ bench=rings
 source benches/lib/bench.sh
 cd "$work"
 
-wrapped_error() {
-  awk -v phase="$1" -v place="$2" 'BEGIN { x = phase - place; x -= 360 * int(x / 360)
-    if (x > 180) x -= 360; if (x < -180) x += 360; printf "%.6g", (x < 0 ? -x : x) }'
-}
-
 start_cpu=$(cpu_seconds)
 stop_ns=60
 from_ns=40
 supplies=(1.0 1.2)
-
-# Grid place of each node against a0, degrees
-declare -A grid=([a0]=0 [d2]=30 [c1]=60 [b0]=90 [a2]=120 [d1]=150
-                 [c0]=180 [b2]=210 [a1]=240 [d0]=270 [c2]=300 [b1]=330)
 
 # The DAC and the bias are not part of the drawn block, so they come from their schematics
 {
@@ -62,11 +53,11 @@ for volts in "${supplies[@]}"; do
   echo "f_${label}_mhz = $(calc "$frequency / 1e6")"
 
   local_worst=0
-  for node in "${!grid[@]}"; do
+  for node in "${ring_nodes[@]}"; do
     [ "$node" = a0 ] && continue
     phase=$("$meas" phase "rings_$volts.raw" a0 "$node" --from ${from_ns}e-9 --to ${stop_ns}e-9 --threshold "$threshold" | value phase_deg)
     [ -n "$phase" ] || fail "no phase for $node at vosc = $volts V"
-    error=$(wrapped_error "$phase" "${grid[$node]}")
+    error=$(place_error "$phase" "${grid_place[$node]}")
     echo "${node}_${label}_deg = $phase"
     local_worst=$(calc "max($error, $local_worst)")
   done

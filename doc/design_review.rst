@@ -181,8 +181,8 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        the tap inverters, and the clock-lane taps carry their gates as dummies.
      - Core and loop benches, a0 to b0 at mid code, tt ss ff. Rings bench of ``safiq_rings``,
        row rings_order, tt ss ff, on the drawn block, whose node loads are in
-       ``doc/rings_floorplan.md``. rings_order is Met. a0 to b0 at mid code in the core bench is
-       open, pending b2_mid_code.
+       ``doc/rings_floorplan.md``. rings_order is Met. a0 to b0 at mid code in the core bench, read
+       once settled, is Met at tt, ss and ff.
    * - B3
      - The data mux's inputs differed by about 190 ps.
      - Blocks pi_inl
@@ -354,7 +354,9 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Risks pi_dnl, pi_inl
      - Each code is read once its drift is under 0.5 degrees. The step response of the rings and
        the DAC mirrors is measured and made faster if it is slow.
-     - Core bench, its largest in-window drift printed at tt, ss and ff. Not built yet.
+     - Core bench, its largest in-window drift printed at tt, ss and ff. Built: each code is read
+       once dat_p moves by less than 0.5 degrees over its window. The step response of the rings
+       has not been made faster. Open, pending pi_dnl.
    * - D7
      - The osc bench reads the grid only at 0.6 vdd, 0.78 vdd and vdd - 0.2 V. Band 7 at tt
        misses by 0.2 to 1.2 degrees at 0.6 vdd (238 MHz) and holds at 0.78 vdd (418 MHz), while
@@ -362,7 +364,9 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Risks range_low
      - Each band's grid floor found on vctrl (by a secant on the grid error, E5), and range_low
        taken from the floors.
-     - Osc bench, each band's floor printed and row range_low, tt ss ff. Not built yet.
+     - Osc bench, each band's floor and ceiling printed and row range_low, tt ss ff. Built: the
+       floors and ceilings by false-position steps from the fixed points, the grid judged on all
+       twelve nodes. Met.
    * - D8
      - Every bench starts the core with vosc already up and an initial condition on the nodes.
        On silicon vosc rises through the followers' dead zone with only the cross-coupled and
@@ -434,4 +438,6 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        downward ramp of vctrl read continuously), the corrector closed at one code a sample, and
        the start bench timed at ff first and shortened before it becomes a row.
      - Every bench prints its CPU seconds, and the CI time is recorded at the landing, under 90
-       minutes. Not built yet. The present benches' CPU is open, pending bench_cpu.
+       minutes. Built for the floors (false position with the kept end's weight halved, three steps
+       at most, each step's bands as two decks side by side). The start bench and the corrector
+       are not built yet. The benches' CPU is open, pending bench_cpu.

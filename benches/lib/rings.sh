@@ -2,6 +2,16 @@
 
 ring_nodes=(a0 a1 a2 b0 b1 b2 c0 c1 c2 d0 d1 d2)
 
+# Place of each node on the 30-degree grid, degrees after a0
+declare -A grid_place=([a0]=0 [d2]=30 [c1]=60 [b0]=90 [a2]=120 [d1]=150
+                       [c0]=180 [b2]=210 [a1]=240 [d0]=270 [c2]=300 [b1]=330)
+
+# Distance of a phase from its place, wrapped to 0 to 180 degrees
+place_error() {
+  awk -v phase="$1" -v place="$2" 'BEGIN { x = phase - place; x -= 360 * int(x / 360)
+    if (x > 180) x -= 360; if (x < -180) x += 360; printf "%.6g", (x < 0 ? -x : x) }'
+}
+
 # Node levels of the two starts in units of the high level, in the order of ring_nodes
 symmetric_levels=(0 1 0 0 0 1 0 1 0 0 0 1)
 quadrature_levels=(0 1 0 0 1 1 1 0 1 1 0 0)

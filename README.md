@@ -43,7 +43,7 @@ capacitance extraction of them, with every other block as its schematic and esti
 
 | Bench | Runs with the extracted rings |
 |---|---|
-| osc, core, pair | the oscillator core with the restorers, buffers and divider loads of the top |
+| osc, bands, core, pair | the oscillator core with the restorers, buffers and divider loads of the top |
 | model, loop | the oscillator points and (at ss) the ISF kicks and ring noise of the block fits; the loop bench's open-loop, step and ripple runs on the whole transistor top |
 | rings | the drawn rings alone, in their own configuration |
 
@@ -61,8 +61,9 @@ they write were compared with those of the last green CI run. Where they differ:
 
 | Bench | What its decks do differently | Figures |
 |---|---|---|
-| osc | The probe that only finds the time scale runs at a 20 ps step and hands band 0's middle its last full period, so no middle runs twice. A point whose a0 to b0 still drifts carries on in place to twice its settling instead of starting again, and a wrong period estimate reruns at the measured period with the same settling. The operating point skips its plain Newton attempt (`noopiter`), which failed on every run. | The same within 0.03 MHz and 0.02 degrees |
-| core | The oscillator points that find the band and vctrl run in one ngspice session. The clock-lane restorers drive the divide-by-2 and its dummy, as in the top. | The divider's clock-pin load makes successive clk_p periods alternate by a few picoseconds, which moves each code's phase by a few tenths of a degree (pi_dnl and pi_inl within 0.06 LSB) |
+| osc | The probe that only finds the time scale runs at a 20 ps step and hands band 0's middle its last full period, so no middle runs twice. A point whose a0 to b0 still drifts carries on in place to twice its settling instead of starting again, and a wrong period estimate reruns at the measured period with the same settling. The operating point skips its plain Newton attempt (`noopiter`), which failed on every run. The middles and the ends run as two decks side by side, the ends estimated from their own probe and the bands before them. The grid is judged on all twelve nodes, and each band's floor and ceiling are searched between its fixed points (Design failures, "Grid at the window's bottom at tt" and "Grid judged on two node pairs") | An end whose a0 to b0 drifted carries on or not depending on its step, which moves it by up to 0.7 MHz and 1.2 degrees. range_low now comes from the floors (315.3 MHz at tt, 418.2 before), range_high at ff from band 0's ceiling (1031 MHz, 1058 before) and band_overlap at ff from the ceilings (48.4 %, 51.1 before) |
+| bands | New: every band at the middle preset, for the band search's order (row band_order) | |
+| core | The oscillator points that find the band and vctrl run in one ngspice session. The clock-lane restorers drive the divide-by-2 and its dummy, as in the top. The code sweep runs in one ngspice session paused at every code change, and each code is read once dat_p moves by less than 0.5 degrees over its window (Design failures, "Phase codes read before they settled") | The divider's clock-pin load moves each code's phase by a few tenths of a degree. The settled reads take pi_dnl at tt from 1.90 to 1.43 LSB and widen the regions by about 3 degrees |
 | pair | Each deck adds `noinit` and a closing `rusage`; devices and their order are unchanged, so each sample draws the same mismatch | Identical, code by code |
 | model, loop (block fits) | Oscillator points carry on from a state saved by the same deck at the same vctrl and settle 2 ns after a band change; the loop finds its band by the logic's successive approximation at the middle preset instead of running all eight; the pump fit runs one code a deck at the pump deck's tolerance; the regulator is loaded with the running rings' mean current and the slope of the band's curve at the 600 MHz point; no phase per code is fitted, since the model reads none | Oscillator points up to 0.2 % slower at the window's top, because the cold points read before they had settled (Design failures, "Oscillator fit points read before they settled"); phase margin, lock time and jitter within 0.1 degree, 0.05 us and 0.01 ps |
 | loop | The open-loop secant runs after the first carry on from the run before at their new vctrl, with R1 and the regulator's gate RC left to the operating point. The ripple is read 400 ns after its onset instead of 500, because the loop carries the PFD error to the ripple's own pattern within 300 ns at ss (about 150 ns at tt) and the read starts one ripple period later | lock_error_ps 19.4, 1.3 and 25.2 ps (19.2, 2.0 and 25.4 before) and model_error_pct within 2.3 points. supply_jitter reads 12.2, 8.8 and 23.6 ps (15.1, 9.6 and 17.0 before): at ff the windows that start 200 to 500 ns after the onset read 11.5 to 19.4 ps in one 700 ns run and show no settled pattern, so the ff read rests on the ss and tt onset only. ref_spur (a stretch row) moves by up to 7 dB, all below -59 dBc |
@@ -85,10 +86,10 @@ extraction of it in every bench. The extraction puts 28.9 to 34.7 fF of wiring o
 against 18 fF estimated before drawing. The picture is made by `make picture` from the GDS.
 
 Four planted faults, each a patch applied to a copy, must each fail a check: the band bank's bit 2
-wired to the band1 input (osc bench, band_overlap), C2 entered ten times too large (model bench,
-phase_margin), an inverted compare in band search (model bench, lock_time) and a follower of the
-rings drawn with source and drain swapped (LVS of `safiq_rings`, which finds the follower's two tail
-nets merged with each other).
+wired to the band1 input (bands bench, band_order), C2 entered ten times too large (model bench,
+phase_margin), an inverted compare in band search (logic bench, logic_in_reach) and a follower of
+the rings drawn with source and drain swapped (LVS of `safiq_rings`, which finds the follower's two
+tail nets merged with each other).
 
 ## Datasheet, crossings and the duty-cycle corrector
 
@@ -145,7 +146,7 @@ configuration in `signoff/` (side by side), and prints the open items.
 | `rtl/` | The control logic in SystemVerilog, its Icarus tests and the reset test (`rtl/README.md`) |
 | `model/` | The C++ loop model around the Verilated logic, the logic bench and their tests (`model/README.md`) |
 | `meas/` | C++ measurements (raw-file reader, edge timing, lock, linearity, jitter, spurs) and their tests |
-| `benches/` | Sign-off benches: command benches (`osc.sh`, `core.sh`, `pair.sh`, `pll.sh` with the block fits `pll/fit_*.sh` and the loop runs `pll/loop.sh`, `logic.sh`, `rings.sh`, `flow.sh`) on the shared library `lib/` (set-up, ngspice runs with one error check, deck heads and drivers, ring starts), and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`, `dcc.sp`) |
+| `benches/` | Sign-off benches: command benches (`osc.sh`, `bands.sh`, `core.sh`, `pair.sh`, `pll.sh` with the block fits `pll/fit_*.sh` and the loop runs `pll/loop.sh`, `logic.sh`, `rings.sh`, `flow.sh`) on the shared library `lib/` (set-up, ngspice runs with one error check, deck heads and drivers, ring starts, the oscillator points of the osc and bands benches), and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`, `dcc.sp`) |
 | `tests/` | Cases the project wrote (`cases/`) and the planted faults (`faults/`, each a patch applied to a copy) |
 | `crossings/` | The crossings configuration and its report script |
 | `datasheet/` | The datasheet's generator, template and plot scripts |

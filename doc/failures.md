@@ -412,7 +412,13 @@ Attempts, osc bench at tt and rings bench at tt, ss and ff:
 - A copy of each end node track beside the other end of the channel, so that a0 and b1 also see a
   neighbour 30 degrees away on both sides: the rings bench read 10.2 degrees at tt and 11.9 at ff,
   and a0 and b1 carried 40 and 45 fF. Not run on the osc bench.
-The rings keep the spring of 5 and 2 units, which meets rings_order, and range_low stays open.
+The rings keep the spring of 5 and 2 units, which meets rings_order. The miss was in part the
+bench's: it read the grid at three fixed points a band. With each band's floor searched on vctrl
+between its bottom and middle points (osc bench, false-position steps), band 7 holds the grid down
+to 1.218 V at tt (9.80 degrees, 315.3 MHz), and range_low is met at tt, ss and ff (315.3, 277.0
+and 374.7 MHz, osc bench runs on the extracted rings, 2026-12-21). The grid error stays between 10
+and 10.5 degrees over most of the lower window in bands 1 to 4, so their floors lie close to their
+middles.
 
 ## Fault run lost to a parallel model build
 In one CI run the band-search fault was not counted as caught: its patch changes rtl/, so the model
@@ -483,3 +489,24 @@ the regulator fit were tried and dropped: the core held at the cycle's twelve bi
 1.86 mA against 2.82 mA of the running rings at ff, and a second point 50 mV up in vctrl, carried on
 from the 600 MHz point, still had the gate RC settling. The regulator is loaded with the running
 rings' mean current at the 600 MHz point and the slope of the band's curve there.
+
+## Grid judged on two node pairs
+The osc bench judged the 30-degree grid on a0 to b0 and a0 to c0 alone. Judged on all twelve nodes
+against their places, the grid at ff breaks above the window's middle in bands 0 to 4 (11.3 to 12.0
+degrees at the middle, 18.9 to 19.9 at the top, where a0 to b0 alone reads 9.4 and 16.7), so with
+three fixed points a band, bands 0 to 3 kept only their bottom points and band_overlap read -10.1 %
+at ff. The bench now searches each band's ceiling as it does its floor, and at ff band 0 holds the
+grid up to 1031 MHz and band_overlap reads 48.4 % (osc bench on the extracted rings). The upper
+window at ff is narrower than the pump's, which the rings' mid-code placement (B2) must widen.
+
+## Phase codes read before they settled
+The core bench read every fine code over the 5 ns that ended 7 ns after its step. After a step the
+rings turn to the new phase with a time constant of about 3.6 ns, so dat_p still moved by up to 4
+degrees within a read, and the last code of a region read late and the boundary step large. Each
+code is now read once dat_p moves by less than 0.5 degrees over its window, in 2.5 ns extensions. At
+tt 67 of the 72 codes needed one or more extensions and the sweep grew from 762 to 1172 ns. pi_dnl
+went from 1.90, 3.64 and 1.09 LSB to 1.43, 2.75 and 1.12 at tt, ss and ff, pi_inl from 1.58, 2.47
+and 1.80 to 1.37, 2.14 and 1.70, and a0 to b0 at mid code from 90.6, 92.2 and 84.9 degrees to 92.7,
+93.4 and 88.1 (core bench on the extracted rings). The regions widened by 1 to 6 degrees, to 54.0
+to 56.7 degrees at tt, 44.7 to 52.0 at ss and 56.2 to 58.0 at ff. The rings' step response itself
+has not been made faster.
