@@ -140,7 +140,11 @@ def tuning(spec, build):
         for corner in CORNERS:
             window, values, log = data[corner]
             points = [figure(values, f"band_{band}_{end}_mhz", log) for end in ("low", "mid", "high")]
-            cells.append(" / ".join(f"{p:.0f}" for p in points))
+            if f"band_{band}_floor_mhz" in values:
+                held = f"{figure(values, f'band_{band}_floor_mhz', log):.0f} to {figure(values, f'band_{band}_ceiling_mhz', log):.0f}"
+            else:
+                held = "nowhere"
+            cells.append(" / ".join(f"{p:.0f}" for p in points) + f" (grid holds {held})")
         lines.append(f"| {band} | " + " | ".join(cells) + " |")
     return "\n".join(lines), "; ".join(windows)
 

@@ -34,8 +34,9 @@ R and C, ff 1.89 V -40 C with low R and C.
 ## Modes
 
 **Free-running bands.** With the loop held the oscillator follows vctrl. The usable window is the
-range where the twelve ring phases hold their 30-degree grid (@WINDOWS@). Frequency at the window's
-bottom, middle and top (osc bench):
+range where the twelve ring phases hold their 30-degree grid within 10 degrees at mid code. The osc
+bench runs every band at three fixed points of vctrl (@WINDOWS@) and searches the edges where the
+grid breaks between them. Frequency at the three points, and the range where the grid holds:
 
 @TUNING@
 
