@@ -78,7 +78,7 @@ def run_of(row):
         return "RTL (Icarus)"
     if name == "lock_error_ps":
         return "settling run (behavioural oscillator and dividers)"
-    if bench in ("mux", "pfd", "pump", "ldo", "dcc"):
+    if bench in ("mux", "pfd", "pump", "ldo", "dcc", "pair_lvl"):
         return "schematic block, no rings"
     return {"model": "model", "logic": "RTL around the model", "flow": "routed logic",
             "rings": "extracted layout"}.get(bench, "transistors, extracted rings")
@@ -186,9 +186,9 @@ def phase_codes(spec):
 
 
 def corrector(spec):
-    names = [("duty_error_pct", "Duty error, 40 to 60 % in (%)"), ("settle_ns", "Settling (ns)"),
-             ("delay_ps", "Delay, in to out (ps)"), ("power_uw", "Power (uW)"),
-             ("x_headroom_mv", "Coupled node below vdd (mV)")]
+    names = [("duty_error_pct", "Duty error at the pins, 40 to 60 % in (%)"), ("settle_ns", "Settling (ns)"),
+             ("trim_low_mv", "Trim, lowest (mV)"), ("trim_high_mv", "Trim, highest (mV)"),
+             ("power_uw", "Corrector power (uW)"), ("x_headroom_mv", "Restorer's coupled nodes below vdd (mV)")]
     lines = ["| Figure | tt | ss | ff |", "|---|---|---|---|"]
     logs = {corner: spec / "dcc" / corner / "run.log" for corner in CORNERS}
     values = {corner: figures(log) for corner, log in logs.items()}

@@ -292,7 +292,8 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        added on a ring node stays within the load budget of band 0 at ss (at least 630 MHz at
        the high preset) and is matched on A/C.
      - Core bench, the region spans (58 to 62 degrees) and row pi_dnl, tt ss ff and at the
-       slow-cold crossing. Not built yet.
+       slow-cold crossing. Not built yet. A schematic study met the spans at tt and missed them at
+       ss (Design failures, "Class-A followers on the schematic").
    * - D2
      - pair_skew reads -23.6 to +18.3 degrees, a per-code sigma of 2.92 degrees (tap pairs 1.45,
        mux paths 2.31, restorer and buffer 1.74), against about 0.5 for +/-4. The conclusion
@@ -306,7 +307,9 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        0.1 degree a millivolt) and the buffers' mismatch.
      - Pair bench, row pair_skew, 20 samples at tt, with each sample's worst code run with the
        corrector closed and its residual printed. The 300-sample target ``pair-sigma`` is
-       recorded once the design is final. Not built yet.
+       recorded once the design is final. The restorer, the paired buffers and the corrector are
+       built and meet their block rows (pair_closed, pair_overlap_edges, dcc_duty, dcc_swing), but
+       are not placed in the top yet, so the pair bench is not built yet. Open, pending pair_skew.
    * - D3
      - At tt the osc bench finds B/D 10.2 to 11.2 degrees late at mid code at 0.6 vdd in bands 1
        to 7, so range_low reads band 7's middle (418 MHz). The early mode inverter (0.84/0.15
@@ -389,7 +392,9 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        outputs), so both edges follow the later tap. The excursion is bounded by half a span
        with the drop timed near the middle of the rotation, printed and given in the datasheet,
        and the pins show no lost, extra or runt edge.
-     - Core bench, the boundary figures, driven by the decoder's own sequence. Not built yet.
+     - Core bench, the boundary figures, driven by the decoder's own sequence. Not built yet. At
+       block level the pair_lvl deck runs the restorer through a 12-cycle overlap into a tap pair
+       60 degrees later with no lost, extra or short edge (row pair_overlap_edges).
    * - E2
      - safiq_phase_dec holds the old and new selects for a reference cycle (20 ns), drops the old
        one and moves the fine code from 11 to 0 a reference cycle later. For those 20 ns the
@@ -426,7 +431,9 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        pair of at least 4 um2 with a matched mirror), and enough DC gain that the largest trim
        over the 72 codes costs under 0.1 degree.
      - Pair bench, the corrector's residual printed in every sample. The dcc deck, rows dcc_duty and
-       dcc_swing, tt ss ff. Not built yet.
+       dcc_swing, tt ss ff. Built at block level: a 5/2 um NMOS pair with a 12/3 um PMOS mirror,
+       1.87 mV of offset sigma by the kit's coefficients, DC gain about 149. Met on the dcc deck.
+       The pair bench's residual waits for the cells to be placed.
    * - E5
      - Bisecting each band's grid floor to 5 mV adds about six osc points a band (about 20 CPU
        minutes a corner). A start from vosc = 0 needs about 0.9 us of core (the filter preset

@@ -51,7 +51,7 @@ The loop's lock rows (lock_typical, lock_corners) come from its settling run, wh
 PFD, pump, filter, regulator and bias around a behavioural oscillator and dividers fitted at the
 corner, so no cycle count can go wrong there. The transistor step run therefore has rows of its own
 at every corner: every reference cycle counts N output cycles (tr_counts) and the error corrects in
-the right sign (tr_sign). The block decks (mux, pfd, pump, ldo, dcc) and the remaining block fits
+the right sign (tr_sign). The block decks (mux, pfd, pump, ldo, dcc, pair_lvl) and the remaining block fits
 (pump, filter and regulator, delays, block noise) have no rings in them.
 
 ## Bench decks against the last green run
@@ -91,7 +91,7 @@ phase_margin), an inverted compare in band search (logic bench, logic_in_reach) 
 the rings drawn with source and drain swapped (LVS of `safiq_rings`, which finds the follower's two
 tail nets merged with each other).
 
-## Datasheet, crossings and the duty-cycle corrector
+## Datasheet, crossings, the pair restorer and the duty corrector
 
 `doc/datasheet.md` holds the pins, the modes (free-running bands, the PLL at 400, 500 and 600 MHz,
 the phase codes), every row's figure at each corner with the run it comes from, and plots of the
@@ -105,10 +105,14 @@ both ends), and the oscillator at the other end of supply and temperature for ea
 shows whether a band chosen at one condition holds its target at the others. `make crossings` runs
 them outside CI. What failed there stands in `signoff/pending`.
 
-The data-lane duty-cycle corrector (`spice/safiq_dcc.spice`, `doc/dcc.md`) slices a ramp of its
-input against a level that an integrator moves until its output's average and its inverse's agree.
-Its own rows in `signoff/safiq.toml` hold the duty error within 2 % for 40 to 60 % in at 400 and
-600 MHz, and its AC-coupled node below vdd. It is judged alone and not yet placed in the top level.
+The pair restorer (`spice/safiq_pair_lvl.spice`) brings a lane's P and N mux outputs up to vdd
+through one differential stage with hysteresis, and the data lane's corrector
+(`spice/safiq_dcc.spice`) senses the pins and trims the restorer's crossing until the pair sits at
+180 degrees (`doc/dcc.md`). Rows of the project's own in `signoff/safiq.toml` hold the closed pair
+error within 0.3 degree, no lost, extra or short edge through a coarse-step overlap, the duty error
+within 2 % for 40 to 60 % in at 400 and 600 MHz, and the coupled nodes below vdd. The cells are
+measured at block level and not yet placed in the top, which still has one restorer and one buffer
+for each half of a lane.
 
 ## Set-up and commands
 
@@ -146,7 +150,7 @@ configuration in `signoff/` (side by side), and prints the open items.
 | `rtl/` | The control logic in SystemVerilog, its Icarus tests and the reset test (`rtl/README.md`) |
 | `model/` | The C++ loop model around the Verilated logic, the logic bench and their tests (`model/README.md`) |
 | `meas/` | C++ measurements (raw-file reader, edge timing, lock, linearity, jitter, spurs) and their tests |
-| `benches/` | Sign-off benches: command benches (`osc.sh`, `bands.sh`, `core.sh`, `pair.sh`, `pll.sh` with the block fits `pll/fit_*.sh` and the loop runs `pll/loop.sh`, `logic.sh`, `rings.sh`, `flow.sh`) on the shared library `lib/` (set-up, ngspice runs with one error check, deck heads and drivers, ring starts, the oscillator points of the osc and bands benches), and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`, `dcc.sp`) |
+| `benches/` | Sign-off benches: command benches (`osc.sh`, `bands.sh`, `core.sh`, `pair.sh`, `pll.sh` with the block fits `pll/fit_*.sh` and the loop runs `pll/loop.sh`, `logic.sh`, `rings.sh`, `flow.sh`) on the shared library `lib/` (set-up, ngspice runs with one error check, deck heads and drivers, ring starts, the oscillator points of the osc and bands benches), and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`, `dcc.sp`, `pair_lvl.sp`) |
 | `tests/` | Cases the project wrote (`cases/`) and the planted faults (`faults/`, each a patch applied to a copy) |
 | `crossings/` | The crossings configuration and its report script |
 | `datasheet/` | The datasheet's generator, template and plot scripts |

@@ -63,11 +63,11 @@ settle, which shows as the swing after the old tap drops:
 
 ![Coarse step](coarse_step.png)
 
-**Duty-cycle corrector.** `safiq_dcc` brings a data-lane clock to 50 % duty from 40 to 60 % at
-400 to 600 MHz: the input is slowed to a ramp, coupled onto the slicer's gate, and an integrator
-moves the ramp's DC level until the averages of the output and its inverse agree (dcc bench,
-schematic, into the data-lane buffer and 25 fF). It is judged on its own and is not yet placed
-between the data-lane restorers and buffers of the top level.
+**Pair restorer and duty corrector.** `safiq_pair_lvl` brings a lane's P and N mux outputs up to
+vdd through one AC-coupled differential stage, so both output edges come from the crossings of the
+pair, and `safiq_dcc` senses dat_p against dat_n at the pins and moves the restorer's crossing until
+their averages agree (dcc and pair_lvl benches, schematic, with the paired buffers into 25 fF).
+Both are judged at block level and are not yet placed in the top level:
 
 @CORRECTOR@
 

@@ -510,3 +510,47 @@ and 1.80 to 1.37, 2.14 and 1.70, and a0 to b0 at mid code from 90.6, 92.2 and 84
 93.4 and 88.1 (core bench on the extracted rings). The regions widened by 1 to 6 degrees, to 54.0
 to 56.7 degrees at tt, 44.7 to 52.0 at ss and 56.2 to 58.0 at ff. The rings' step response itself
 has not been made faster.
+
+## Class-A followers on the schematic (open)
+The fix for the fine span lost at ss is class-A followers: each follower's two gates AC-coupled
+from its source node through MIM caps and held near their thresholds by a bias block, so that the
+tails and not the gate drive set the pull at the end codes. It was tried on the schematic rings,
+with the extracted wiring of each node added as a lumped cap (that stand-in reads the old rings'
+spans 3 to 5 degrees narrower than the extraction, with the same band 0 speed at ss). Core bench:
+- Early and late followers class-A alone: regions of 92 to 95 degrees at tt and 71 to 74 at ss, not
+  monotonic. The pull now scales with the tails, as intended, but far too strongly, and B/D sat 20
+  to 30 degrees late at mid code until the feedback followers were made class-A as well.
+- Every follower class-A at 1 um halves, mode inverters lvt (spring of 5 and 2 units): 82 to 87
+  degrees at tt, 67 to 73 at ss.
+- The same with a spring of 7 and 3 units: 60.1 to 62.1 degrees at tt (pi_dnl 0.77 LSB), 49.1 to
+  54.9 at ss (2.29 LSB) and 62.9 to 66.9 at ff (1.38 LSB, not monotonic, a0 to b0 83.2 degrees).
+  The osc bench reads range_low 214 MHz at tt and band 0 at ss 665.5 MHz at the high preset.
+- A spring of 8 and 3 units: 58.6 to 61.2 degrees at tt (0.57 LSB), 50.1 to 55.8 at ss (2.21 LSB).
+The span still runs about 1.17 times wider at tt than at ss at the same DAC current, so something
+other than the DAC's scale sets it across corners, and it has not been found. The rings alone with
+class-A followers also stop oscillating at vosc 0.85 and 0.92 V at tt (every node settles near
+0.57 V), where the present rings still run. The class-A gates swing from about -0.4 V to 1.86 V at
+the ss high preset, which needs a check against the devices' gate rating. The study's netlists are
+kept apart from the drawn design, and the rings stay as drawn.
+
+## First pair restorer and corrector designs
+Attempts at block level on the schematic (pair_lvl and dcc decks, tt unless stated), before the
+restorer and corrector in `doc/dcc.md`:
+- A small differential pair (0.6/0.3 um) with cross-coupled loads left its tail in triode (47 mV)
+  and gave 25 % duty at the output.
+- A degenerated lvt pair with cross-coupled loads gave 0.19, 0.18 and 0.14 V of hysteresis at tt,
+  ss and ff at the chosen size, but 700 ps of delay. The hysteresis now comes from a 10 fF cap from
+  each output back to its own coupled node.
+- A two-stage Miller integrator with a regular PMOS mirror at 0.57 V left its input pair in triode,
+  and the trim ran out to +/-0.6 V, where the restorer stopped switching.
+- An lvt mirror with the integrator cap and limiter referred to trim_n rang with a period of 360 to
+  480 ns and a swing of 10 to 30 degrees. A separate reference for the limiter converged, but moved
+  trim_n from 0.82 to 1.01 V and took about 1 us to settle.
+- A plain integrator with a balanced dump branch rang at 600 MHz and crept at 400 MHz. A zero
+  (35 kOhm and 0.6 pF) in the integrator fixed both.
+- An lvt mirror at 1.2 V gave about 2 mV of systematic offset (-0.25 degree closed). The regular PMOS
+  mirror at 0.69 V brought it within 0.13 degree at tt.
+- trim_n at 0.5 vdd left the coupled nodes only 84 mV below vdd at tt. 0.45 vdd leaves 257 mV.
+- In the paired buffers, cross-coupled inverters twice the present width halved the mean-delay
+  mismatch again (0.26 degree sigma with the restorer) but spread the halves' duty to 2.1 degrees
+  sigma. Larger output inverters against the restorer's latch raised the mismatch to 0.83 degree.
