@@ -34,19 +34,20 @@ R and C, ff 1.89 V -40 C with low R and C.
 ## Modes
 
 **Free-running bands.** With the loop held the oscillator follows vctrl. The usable window is the
-range where the twelve ring phases hold their 30-degree grid (tt 1.080 / 1.404 / 1.600 V; ss 1.026 / 1.334 / 1.510 V; ff 1.134 / 1.474 / 1.690 V). Frequency at the window's
-bottom, middle and top (osc bench):
+range where the twelve ring phases hold their 30-degree grid within 10 degrees at mid code. The osc
+bench runs every band at three fixed points of vctrl (tt 1.080 / 1.404 / 1.600 V; ss 1.026 / 1.334 / 1.510 V; ff 1.134 / 1.474 / 1.690 V) and searches the edges where the
+grid breaks between them. Frequency at the three points, and the range where the grid holds:
 
 | Band | tt bottom / middle / top (MHz) | ss bottom / middle / top (MHz) | ff bottom / middle / top (MHz) |
 |---|---|---|---|
-| 0 | 437 / 739 / 901 | 352 / 572 / 686 | 643 / 1058 / 1286 |
-| 1 | 395 / 674 / 824 | 314 / 514 / 619 | 592 / 979 / 1194 |
-| 2 | 354 / 609 / 747 | 279 / 459 / 555 | 537 / 895 / 1094 |
-| 3 | 326 / 564 / 693 | 254 / 420 / 509 | 500 / 838 / 1027 |
-| 4 | 292 / 509 / 629 | 227 / 378 / 460 | 450 / 762 / 935 |
-| 5 | 273 / 477 / 591 | 210 / 351 / 427 | 424 / 721 / 886 |
-| 6 | 252 / 443 / 550 | 194 / 324 / 395 | 395 / 675 / 830 |
-| 7 | 238 / 418 / 520 | 182 / 304 / 371 | 375 / 644 / 792 |
+| 0 | 437 / 739 / 901 (grid holds 437 to 901) | 352 / 572 / 686 (grid holds 352 to 686) | 643 / 1058 / 1286 (grid holds 643 to 1031) |
+| 1 | 395 / 674 / 824 (grid holds 674 to 824) | 314 / 514 / 619 (grid holds 314 to 619) | 592 / 979 / 1193 (grid holds 592 to 955) |
+| 2 | 354 / 609 / 747 (grid holds 432 to 747) | 279 / 459 / 555 (grid holds 279 to 555) | 537 / 895 / 1094 (grid holds 537 to 878) |
+| 3 | 326 / 564 / 693 (grid holds 427 to 693) | 254 / 420 / 509 (grid holds 420 to 509) | 500 / 838 / 1026 (grid holds 500 to 828) |
+| 4 | 292 / 509 / 629 (grid holds 389 to 629) | 227 / 378 / 460 (grid holds 343 to 460) | 450 / 762 / 935 (grid holds 450 to 762) |
+| 5 | 273 / 477 / 590 (grid holds 363 to 590) | 210 / 351 / 427 (grid holds 328 to 427) | 424 / 721 / 886 (grid holds 424 to 735) |
+| 6 | 252 / 443 / 550 (grid holds 339 to 550) | 194 / 324 / 395 (grid holds 296 to 395) | 395 / 675 / 830 (grid holds 395 to 696) |
+| 7 | 238 / 418 / 520 (grid holds 315 to 520) | 182 / 304 / 371 (grid holds 277 to 371) | 375 / 644 / 791 (grid holds 375 to 670) |
 
 ![Tuning curves](tuning.png)
 
@@ -69,11 +70,11 @@ through all 72 codes at 600 MHz:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DNL (LSB) | 1.9 | 3.64 | 1.09 |
-| INL (LSB) | 1.58 | 2.47 | 1.8 |
-| a0 to b0 at mid code (deg) | 90.6 | 92.2 | 84.9 |
-| Pair error, nominal sample, worst code (deg) | 3.1 | 3.86 | 2.14 |
-| Coarse region span (deg, 60 ideal) | 50.7 to 53.6 | 41.4 to 45.4 | 55.0 to 57.4 |
+| DNL (LSB) | 1.43 | 2.75 | 1.12 |
+| INL (LSB) | 1.37 | 2.14 | 1.7 |
+| a0 to b0 at mid code (deg) | 92.7 | 93.4 | 88.1 |
+| Pair error, nominal sample, worst code (deg) | 3.37 | 3.98 | 2.75 |
+| Coarse region span (deg, 60 ideal) | 54.0 to 56.7 | 44.7 to 52.0 | 56.2 to 58.0 |
 
 At a coarse step the new tap is enabled beside the old one for a reference cycle, and the fine code
 goes back to 0 once the old tap is off. The AC-coupled restorers then need about 14 ring cycles to
@@ -81,31 +82,32 @@ settle, which shows as the swing after the old tap drops:
 
 ![Coarse step](coarse_step.png)
 
-**Duty-cycle corrector.** `safiq_dcc` brings a data-lane clock to 50 % duty from 40 to 60 % at
-400 to 600 MHz: the input is slowed to a ramp, coupled onto the slicer's gate, and an integrator
-moves the ramp's DC level until the averages of the output and its inverse agree (dcc bench,
-schematic, into the data-lane buffer and 25 fF). It is judged on its own and is not yet placed
-between the data-lane restorers and buffers of the top level.
+**Pair restorer and duty corrector.** `safiq_pair_lvl` brings a lane's P and N mux outputs up to
+vdd through one AC-coupled differential stage, so both output edges come from the crossings of the
+pair, and `safiq_dcc` senses dat_p against dat_n at the pins and moves the restorer's crossing until
+their averages agree (dcc and pair_lvl benches, schematic, with the paired buffers into 25 fF).
+Both are judged at block level and are not yet placed in the top level:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Duty error, 40 to 60 % in (%) | 0.396 | 0.549 | 0.543 |
-| Settling (ns) | 179.0 | 204.1 | 154.1 |
-| Delay, in to out (ps) | 329.9 | 443.3 | 236.7 |
-| Power (uW) | 47.2 | 45.1 | 52.6 |
-| Coupled node below vdd (mV) | 252.8 | 168.8 | 319.4 |
+| Duty error at the pins, 40 to 60 % in (%) | 0.213 | 0.111 | 0.135 |
+| Settling (ns) | 133.2 | 226.7 | 93.1 |
+| Trim, lowest (mV) | 9.62 | 5.36 | 12.3 |
+| Trim, highest (mV) | 47.7 | 27.6 | 80.3 |
+| Corrector power (uW) | 23.2 | 16.6 | 32.6 |
+| Restorer's coupled nodes below vdd (mV) | 257.4 | 161.1 | 329.6 |
 
 ## Specification rows
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| range_low | <= 400 MHz | 418.2 | 278.6 | 374.7 | transistors, extracted rings | missed on the schematic |
-| range_high | >= 600 MHz | 901.2 | 686.5 | 1057.6 | transistors, extracted rings | met on the schematic |
-| band_overlap | >= 3 % | 10.8 | 9.36 | 51.1 | transistors, extracted rings | met on the schematic |
+| range_low | <= 400 MHz | 315.3 | 277.0 | 374.7 | transistors, extracted rings | met on the schematic |
+| range_high | >= 600 MHz | 901.2 | 686.5 | 1031.2 | transistors, extracted rings | met on the schematic |
+| band_overlap | >= 3 % | 10.8 | 9.36 | 48.4 | transistors, extracted rings | met on the schematic |
 | quadrature | <= 5 deg | 3.06 | 3 | 2.61 | transistors, extracted rings | met on the schematic |
 | pi_monotonic | >= 1 | 1 | 1 | 1 | transistors, extracted rings | met on the schematic |
-| pi_dnl | <= 1 LSB | 1.9 | 3.64 | 1.09 | transistors, extracted rings | missed on the schematic |
-| pi_inl | <= 2.5 LSB | 1.58 | 2.47 | 1.8 | transistors, extracted rings | met on the schematic |
+| pi_dnl | <= 1 LSB | 1.43 | 2.75 | 1.12 | transistors, extracted rings | missed on the schematic |
+| pi_inl | <= 2.5 LSB | 1.37 | 2.14 | 1.7 | transistors, extracted rings | met on the schematic |
 | pair_skew | >= -4 and <= 4 deg | -23.6 to 18.3 (3sigma of 20 samples) |  |  | transistors, extracted rings | missed on the schematic |
 | lock_typical | <= 100 ps | 19.4 |  |  | settling run (behavioural oscillator and dividers) | met on the schematic |
 | lock_corners | <= 100 ps | 19.4 | 1.29 | 25.2 | settling run (behavioural oscillator and dividers) | met on the schematic |
@@ -131,10 +133,13 @@ between the data-lane restorers and buffers of the top level.
 | pfd_through_zero | >= 1 | 1 | 1 | 1 | schematic block, no rings | met on the schematic |
 | pump_offset | <= 30 ps | 14.2 | 11.7 | 18.5 | schematic block, no rings | met on the schematic |
 | ldo_rejection | >= 26 dB | 28.3 | 25.7 | 33.5 | schematic block, no rings | missed on the schematic |
+| band_order | <= 0 | 0 | 0 | 0 | transistors, extracted rings | met on the schematic |
 | tr_counts | <= 0 | 0 | 0 | 0 | transistors, extracted rings | met on the schematic |
 | tr_sign | >= 1 | 1 | 1 | 1 | transistors, extracted rings | met on the schematic |
-| dcc_duty | <= 2 % | 0.396 | 0.549 | 0.543 | schematic block, no rings | met on the schematic |
-| dcc_swing | >= 0 mV | 252.8 | 168.8 | 319.4 | schematic block, no rings | met on the schematic |
+| dcc_duty | <= 2 % | 0.213 | 0.111 | 0.135 | schematic block, no rings | met on the schematic |
+| dcc_swing | >= 0 mV | 257.4 | 161.1 | 329.6 | schematic block, no rings | met on the schematic |
+| pair_closed | <= 0.3 deg | 0.13 | 0.0698 | 0.202 | schematic block, no rings | met on the schematic |
+| pair_overlap_edges | <= 0 | 0 | 0 | 0 | schematic block, no rings | met on the schematic |
 | logic_in_reach | <= 0 | 0 |  |  | RTL around the model | met |
 
 Drawn rings (`safiq_rings`, 5167 um2):
@@ -191,20 +196,22 @@ analysis time that they print), with the faults' reruns:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| core | 1007 | 797 | 1129 |
-| dcc | 192 | 204 | 182 |
-| flow | 646 (once) | | |
-| ldo | 9 | 11 | 12 |
+| bands | 109 | 91 | 102 |
+| core | 685 | 555 | 749 |
+| dcc | 15 | 13 | 13 |
+| flow | 436 (once) | | |
+| ldo | 6 | 7 | 8 |
 | logic | 2 (once) | | |
-| loop | 1800 | 1392 | 2090 |
-| model | 268 | 924 | 497 |
-| mux | 223 | 328 | 363 |
-| osc | 892 | 776 | 896 |
-| pair | 236 to 313 a sample (20 samples) |  |  |
-| pfd | 19 | 19 | 30 |
-| pump | 189 | 171 | 218 |
-| rings | 61 | 58 | 66 |
-| fault band_bit, osc rerun | 811 | 782 | 807 |
-| fault band_search_compare, logic rerun | 19 |  |  |
-| fault c2_value, model rerun | 251 | 749 | 423 |
-| all, faults included | 412 CPU minutes | | |
+| loop | 957 | 715 | 1087 |
+| model | 176 | 458 | 249 |
+| mux | 181 | 176 | 198 |
+| osc | 677 | 581 | 657 |
+| pair | 124 to 155 a sample (20 samples) |  |  |
+| pair_lvl | 30 | 30 | 33 |
+| pfd | 13 | 11 | 10 |
+| pump | 121 | 108 | 118 |
+| rings | 35 | 34 | 35 |
+| fault band_bit, bands rerun | 117 | 97 | 105 |
+| fault band_search_compare, logic rerun | 11 |  |  |
+| fault c2_value, model rerun | 148 | 368 | 213 |
+| all, faults included | 222 CPU minutes | | |
