@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all layout picture node-loads models meas model test check lock flow pair-sigma ss-curves crossings datasheet clean
+.PHONY: all layout picture node-loads models meas model test check lock flow pair-sigma ss-curves crossings start datasheet clean
 
 all: models meas model layout
 
@@ -71,6 +71,11 @@ crossings: all
 	-signoff sim crossings/safiq_crossings.toml osc --corner $(CROSSINGS),$(DRIFT) \
 	  -j $(JOBS) --out build/crossings/osc | tee build/crossings/osc.txt
 	$(PYTHON) crossings/report.py build/crossings > doc/crossings_table.md
+
+# Start-up of the core from vosc = 0 at ff and at slow and cold (outside CI)
+start: all
+	@mkdir -p build
+	-signoff sim crossings/safiq_crossings.toml start --corner ff,ss_cold -j 2 --out build/start | tee build/start.txt
 
 # Datasheet and its plots from a sign-off run's folders (SIGNOFF_OUT holds safiq/ and safiq_rings/)
 SIGNOFF_OUT ?= build/signoff

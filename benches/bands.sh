@@ -16,17 +16,10 @@ steps=55
 drift_limit=2
 bands="0 1 2 3 4 5 6 7"
 
-# One deck from the quadrature start, each band estimated a step slower than the one before
+# One deck from the quadrature start
 {
   deck_start "band order at the middle preset" 1
-  probe probe
-  previous=probe
-  for band in $bands; do
-    estimate="1.1 * \$period_$previous"
-    [ "$band" = 0 ] && estimate="\$period_probe"
-    point "band_$band" "$band" "$mid_v" "$estimate" $settle
-    previous=band_$band
-  done
+  middle_points band $settle
   echo "rusage time traniter tranpoints rejected"
   echo ".endc"
   echo ".end"

@@ -38,14 +38,7 @@ bands="0 1 2 3 4 5 6 7"
 # Middles from the symmetric start, each band estimated a step slower than the one before
 {
   deck_start "oscillator band middles" 0
-  probe probe
-  previous=probe
-  for band in $bands; do
-    estimate="1.1 * \$period_$previous"
-    [ "$band" = 0 ] && estimate="\$period_probe"
-    point "mid_$band" "$band" "$mid_v" "$estimate" $settle_symmetric
-    previous=mid_$band
-  done
+  middle_points mid $settle_symmetric
   echo "rusage time traniter tranpoints rejected"
   echo ".endc"
   echo ".end"

@@ -379,7 +379,8 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Risks reversed phase codes after power-up
      - The core must settle in the forward order from vosc = 0 on the sequencer's ramp.
      - A start bench at ss cold and at ff, with a0 to b0 between 0 and 180 degrees as a row of
-       the project's own. Not built yet.
+       the project's own. Built and run outside CI (``make start``): forward at both from 152 and
+       670 ns (``doc/crossings.md``). Not a row yet, because the preset ramp sets its 1 us length.
    * - E1
      - At 600 MHz with both taps on, P = old OR new and N likewise are both high for 240 degrees,
        so P - N is exactly zero for 60 degrees twice a cycle (278 ps). The restorer sees only its

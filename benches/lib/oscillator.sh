@@ -105,6 +105,33 @@ point() {
   done
 }
 
+# The mux outputs' path as in the top: restorers, buffers into 25 fF and the divide-by-2 pair.
+# Restorers left open switch in a few picoseconds, and then Newton needs about twice the
+# iterations at ff, so they drive their buffers and the divide-by-2 clock pins.
+output_loads() {
+  local lane
+  for lane in clk_p clk_n dat_p dat_n; do
+    echo "xlvl_$lane vdd 0 mux_$lane lvl_$lane safiq_lvl"
+    echo "xbuf_$lane vdd 0 lvl_$lane $lane safiq_buf"
+    echo "cpin_$lane $lane 0 25f"
+  done
+  echo "xdiv2 vdd 0 lvl_clk_p div2_q div2_qb safiq_div2"
+  echo "xdiv2_dummy vdd 0 lvl_clk_n dummy_q dummy_qb safiq_div2"
+}
+
+# Middles of every band at the middle preset, after a probe, each band estimated a step slower
+# than the one before: NAME_PREFIX SETTLE
+middle_points() {
+  local prefix=$1 settle=$2 previous=probe band estimate
+  probe probe
+  for band in 0 1 2 3 4 5 6 7; do
+    estimate="1.1 * \$period_$previous"
+    [ "$band" = 0 ] && estimate="\$period_probe"
+    point "${prefix}_$band" "$band" "$mid_v" "$estimate" "$settle"
+    previous=${prefix}_$band
+  done
+}
+
 # Core at mid fine code (t0 to t5 high), data muxes on tap 0, the output path as the load
 deck_start() {
   local title=$1 start=$2
@@ -117,15 +144,7 @@ deck_start() {
   echo "xbias vdd 0 hi lo lo icp idac safiq_bias"
   echo "xcore vdd 0 vctrl idac band0 band1 band2 hi hi hi hi hi hi lo lo lo lo lo lo"
   echo "+ hi lo lo lo lo lo hi lo lo lo lo lo mux_clk_p mux_clk_n mux_dat_p mux_dat_n safiq_core"
-  for lane in clk_p clk_n dat_p dat_n; do
-    echo "xlvl_$lane vdd 0 mux_$lane lvl_$lane safiq_lvl"
-    echo "xbuf_$lane vdd 0 lvl_$lane $lane safiq_buf"
-    echo "cpin_$lane $lane 0 25f"
-  done
-  # Restorers left open switch in a few picoseconds, and then Newton needs about twice the
-  # iterations at ff, so they drive their buffers and the divide-by-2 clock pins as in the top.
-  echo "xdiv2 vdd 0 lvl_clk_p div2_q div2_qb safiq_div2"
-  echo "xdiv2_dummy vdd 0 lvl_clk_n dummy_q dummy_qb safiq_div2"
+  output_loads
   ring_start xcore. 1 quadrature_start
   # The plain Newton attempt never converges from the ring start, so the operating point goes
   # straight to gmin stepping and skips its hundred wasted iterations.

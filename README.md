@@ -133,6 +133,7 @@ is met, the run ends SIGNOFF OPEN with the open items listed in `signoff/pending
 | `make flow` | The logic through the stock OpenROAD flow (`signoff sim signoff/safiq.toml flow`), with its slack, derate and route figures |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from a sign-off run's folders (`SIGNOFF_OUT`, default `build/signoff`) |
 | `make crossings` | Each block's shortest bench at the crossings and the oscillator at the band-drift corners (outside CI), tables in `doc/crossings_table.md` |
+| `make start` | The core, bias, filter and regulator from vosc = 0 on the sequencer's preset ramp at ff and at slow and cold, and the order the rings settle in (outside CI) |
 | `make pair-sigma` | The pair bench on 300 mismatch samples at tt, with the sigma and its split (outside CI, about 15 CPU hours) |
 | `make layout` | Draws the rings into `build/gds/safiq_rings.gds` (part of `make all`) |
 | `make node-loads` | Extracts the rings with `signoff extract` and prints each ring node's wiring load |

@@ -67,3 +67,22 @@ other condition of the same process. 21 of the 24 cases hold. The three that don
 Each is a band chosen at the fast end (high supply, cold) that falls short at the slow end. The
 logic bench's S2 scenario holds a supply fall on the ss curves at one temperature, so this is the
 first run that covers temperature.
+
+## Start from vosc = 0
+
+`make start` runs the start bench (`benches/start.sh`) at ff and at slow and cold: the core with its
+output loads, the bias, the filter and the regulator from 0 V on every node, with en and the filter
+preset (middle tap) rising after 1 ns, band 0 and code 0 as after reset, and the pump off, for 1 us.
+The rings must end in the forward order (a0 to b0 between 0 and 180 degrees, a0 to c0 within 20
+degrees of 180). Figures from the runs of 2026-12-21, extracted rings:
+
+| Figure | ff | ss, 1.71 V, -40 C |
+|---|---|---|
+| First a0 edge over 0.4 V (ns) | 112 | 490 |
+| Forward in every 20 ns window from (ns) | 152 | 670 |
+| vctrl and vosc at 1 us (V) | 1.456 and 1.229 | 1.313 and 1.067 |
+| a0 to b0 and a0 to c0 at 1 us (deg) | 67.1 and 178.3 | 90.4 and 178.8 |
+| CPU (s) | 491 | 335 |
+
+Both settle in the forward order. vctrl is still 1 to 2 % short of the tap at 1 us, so the preset
+sets the run's length, and the bench is not yet a row of the sign-off (about 8 CPU minutes at ff).
