@@ -31,7 +31,7 @@ Embedded Phase-Interpolator in 16nm FinFET", Sections III and IV. Synthesisable 
 Every row of the specification, with its figure at tt, ss and ff and the run it comes from, is in
 `doc/datasheet.md`, which `make datasheet` writes from the folders of one sign-off run (`signoff
 run` on both configurations in `signoff/`). The committed datasheet and plots come from `.ci/run`
-on a clean clone of the design as of 2026-12-21 (36 minutes on 8 cores, verdicts safiq OPEN and
+on a clean clone of the design as of 2026-12-21 (35 minutes on 8 cores, verdicts safiq OPEN and
 safiq_rings PASS). The same page holds the block figures, the band table, the phase codes and each
 bench's CPU time with the faults' reruns. Every bench's time-out in `signoff/safiq.toml` is at least
 2.5 times its wall time in that run, so that a host twice as slow still finishes. The same benches

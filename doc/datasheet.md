@@ -196,22 +196,22 @@ analysis time that they print), with the faults' reruns:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| bands | 109 | 91 | 102 |
-| core | 685 | 555 | 749 |
-| dcc | 15 | 13 | 13 |
-| flow | 436 (once) | | |
-| ldo | 6 | 7 | 8 |
+| bands | 91 | 76 | 81 |
+| core | 611 | 527 | 698 |
+| dcc | 11 | 11 | 12 |
+| flow | 417 (once) | | |
+| ldo | 9 | 5 | 7 |
 | logic | 2 (once) | | |
-| loop | 957 | 715 | 1087 |
-| model | 176 | 458 | 249 |
-| mux | 181 | 176 | 198 |
-| osc | 677 | 581 | 657 |
-| pair | 124 to 155 a sample (20 samples) |  |  |
-| pair_lvl | 30 | 30 | 33 |
-| pfd | 13 | 11 | 10 |
-| pump | 121 | 108 | 118 |
-| rings | 35 | 34 | 35 |
-| fault band_bit, bands rerun | 117 | 97 | 105 |
-| fault band_search_compare, logic rerun | 11 |  |  |
-| fault c2_value, model rerun | 148 | 368 | 213 |
-| all, faults included | 222 CPU minutes | | |
+| loop | 859 | 662 | 1004 |
+| model | 154 | 423 | 244 |
+| mux | 156 | 180 | 187 |
+| osc | 645 | 534 | 618 |
+| pair | 103 to 150 a sample (20 samples) |  |  |
+| pair_lvl | 31 | 31 | 34 |
+| pfd | 11 | 12 | 12 |
+| pump | 115 | 107 | 117 |
+| rings | 32 | 30 | 31 |
+| fault band_bit, bands rerun | 113 | 96 | 142 |
+| fault band_search_compare, logic rerun | 13 |  |  |
+| fault c2_value, model rerun | 142 | 417 | 252 |
+| all, faults included | 207 CPU minutes | | |
