@@ -9,17 +9,12 @@ cd "$work"
 
 start_cpu=$(cpu_seconds)
 
-mid_v=$(calc "0.78 * $vdd")
-settle=5
-window=6
-steps=55
-drift_limit=2
 bands="0 1 2 3 4 5 6 7"
 
 # One deck from the quadrature start
 {
   deck_start "band order at the middle preset" 1
-  middle_points band $settle
+  middle_points band $settle_quadrature
   echo "rusage time traniter tranpoints rejected"
   echo ".endc"
   echo ".end"

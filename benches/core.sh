@@ -12,8 +12,9 @@ codes=72
 region=12
 
 # Transient plan in ns. A code is read over the window_ns before its read time, which starts
-# fine_ns after a fine step and boundary_ns after a boundary, and moves on by extend_ns until the
-# phase moves by less than drift_limit degrees between the window's halves. At a boundary the two
+# fine_ns after a fine step and boundary_ns after a boundary, and moves on by extend_ns until
+# dat_p's first and last edges in the window sit within drift_limit degrees of each other against
+# clk_p. At a boundary the two
 # taps are ORed for one reference cycle, and after the old tap is dropped the rings turn back over
 # the whole fine range while the restorers recover from the OR's duty cycle.
 start_ns=30

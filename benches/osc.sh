@@ -13,7 +13,6 @@ start_cpu=$(cpu_seconds)
 # The top is the pump's limit and the bottom lies below any band's grid floor. Where the grid
 # breaks between these points, the window's edge is searched between them.
 low_v=$(calc "0.6 * $vdd")
-mid_v=$(calc "0.78 * $vdd")
 high_v=$(calc "$vdd - 0.2")
 grid_limit=10
 
@@ -25,12 +24,8 @@ grid_limit=10
 edge_margin=0.5
 edge_runs=3
 
-# Run lengths in ring cycles, 55 steps a cycle on the estimated period so that at least 50 remain
+# A middle from the symmetric start settles longer than a point from the quadrature start
 settle_symmetric=20
-settle_quadrature=5
-window=6
-steps=55
-drift_limit=2
 
 bands="0 1 2 3 4 5 6 7"
 
@@ -100,16 +95,15 @@ measure() {
     || fail "$label: only $rises cycles in the saved window, the period estimate was too short"
   is_true "1 / $frequency >= 50 * ${step_of[$name]} * 0.999" \
     || fail "$label: fewer than 50 steps a cycle, the period estimate was too long"
-  a0_b0=$("$meas" phase "$raw" xcore.a0 xcore.b0 "${window_args[@]}" | value phase_deg)
-  a0_c0=$("$meas" phase "$raw" xcore.a0 xcore.c0 "${window_args[@]}" | value phase_deg)
-  b0_d0=$("$meas" phase "$raw" xcore.b0 xcore.d0 "${window_args[@]}" | value phase_deg)
-  [ -n "$a0_b0" ] && [ -n "$a0_c0" ] && [ -n "$b0_d0" ] || fail "$label: phases not measured"
   for node in "${ring_nodes[@]}"; do
     [ "$node" = a0 ] && continue
     phase=$("$meas" phase "$raw" xcore.a0 "xcore.$node" "${window_args[@]}" | value phase_deg)
     [ -n "$phase" ] || fail "$label: no phase of $node"
     worst=$(calc "max($(place_error "$phase" "${grid_place[$node]}"), $worst)")
+    case $node in b0) a0_b0=$phase ;; c0) a0_c0=$phase ;; esac
   done
+  b0_d0=$("$meas" phase "$raw" xcore.b0 xcore.d0 "${window_args[@]}" | value phase_deg)
+  [ -n "$b0_d0" ] || fail "$label: phases not measured"
   # a0 to b0 over each half of the window, to show the run had settled
   local from=${window_args[1]} to=${window_args[3]} half first second
   half=$(calc "($from + $to) / 2")

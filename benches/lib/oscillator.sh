@@ -1,6 +1,13 @@
 # Oscillator points of the osc and bands benches: the core at mid fine code on a control deck that
-# runs one point after another, each from its period estimate. The caller sets mid_v, steps, window
-# and drift_limit.
+# runs one point after another, each from its period estimate
+
+# Middle preset, and run lengths in ring cycles: 55 steps a cycle on the estimated period so that
+# at least 50 remain, and a point from the quadrature start settles for settle_quadrature cycles
+mid_v=$(calc "0.78 * $vdd")
+settle_quadrature=5
+window=6
+steps=55
+drift_limit=2
 
 # One run of the control deck, its length in cycles of the period estimate held in $estimate.
 # The transient is set up to four times the settling but pauses at the end of its first window,
