@@ -35,8 +35,8 @@ start_cpu=$(cpu_seconds)
 # Kit inverter from a driver input onto a core pin
 drive() { echo "xdrive_$2 $1 0 0 io io $2 sky130_fd_sc_hd__inv_1"; }
 
-# Core, bias, restorers, buffers into 25 fF and the divide-by-2 pair as in the top. The t and sel
-# driver inputs are left to the caller.
+# Core, bias and the top's output path into 25 fF. The t and sel driver inputs are left to the
+# caller.
 core_deck() {
   local title=$1 band=$2 volts=$3 k lane
   deck_head "$title"
@@ -64,19 +64,8 @@ core_deck() {
   for lane in clk_p clk_n dat_p dat_n; do pin[mux_$lane]=mux_$lane; done
   instance xcore safiq_core
 
-  for lane in clk_p clk_n dat_p dat_n; do
-    pin[in]=mux_$lane pin[out]=lvl_$lane
-    instance xlvl_$lane safiq_lvl
-    pin[in]=lvl_$lane pin[out]=$lane
-    instance xbuf_$lane safiq_buf
-    echo "cload_$lane $lane 0 25f"
-  done
-
-  # clk_p is the reference of every phase, so its restorer carries the feedback divider's clock pin
-  pin[clk]=lvl_clk_p pin[q]=div2_q pin[qb]=div2_qb
-  instance xdiv2 safiq_div2
-  pin[clk]=lvl_clk_n pin[q]=dummy_q pin[qb]=dummy_qb
-  instance xdiv2_dummy safiq_div2
+  output_path
+  for lane in clk_p clk_n dat_p dat_n; do echo "cload_$lane $lane 0 25f"; done
 
   echo ".option method=trap klu noinit"
 }

@@ -152,11 +152,8 @@ circuit() {
   done
   echo "xcore vdd 0 vctrl idac band0 band1 band2 ${pins[*]}"
   echo "+ mux_clk_p mux_clk_n mux_dat_p mux_dat_n safiq_core"
-  for lane in clk_p clk_n dat_p dat_n; do echo "xlvl_$lane vdd 0 mux_$lane lvl_$lane safiq_lvl"; done
-  for lane in dat_p dat_n; do
-    echo "xbuf_$lane vdd 0 lvl_$lane $lane safiq_buf"
-    echo "cload_$lane $lane 0 25f"
-  done
+  output_path
+  for lane in clk_p clk_n dat_p dat_n; do echo "cload_$lane $lane 0 25f"; done
   echo ".option method=trap klu noinit"
 }
 

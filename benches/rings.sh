@@ -9,7 +9,11 @@ cd "$work"
 start_cpu=$(cpu_seconds)
 stop_ns=60
 from_ns=40
-supplies=(1.0 1.2)
+supplies=(0.85 1.0 1.2)
+
+# The locked row takes 1.0 and 1.2 V, and 0.85 V, below the band search's lowest vosc, is a row of
+# its own
+locked=(1.0 1.2)
 
 # The DAC and the bias are not part of the drawn block, so they come from their schematics
 {
@@ -25,7 +29,7 @@ supplies=(1.0 1.2)
   echo "xdac vdd vosc 0 idac hi hi hi hi hi hi lo lo lo lo lo lo vbn_e vbp_e vbn_l vbp_l vbn_fb vbp_fb safiq_dac"
   echo "xrings vosc 0 a0 a1 a2 b0 b1 b2 c0 c1 c2 d0 d1 d2 vbn_e vbp_e vbn_l vbp_l vbn_fb vbp_fb safiq_rings"
 
-  # symmetric start, high level 1 V at both supplies
+  # symmetric start, high level 1 V at every supply
   ring_start "" 1 symmetric
   echo ".option method=trap klu"
   echo ".save $(printf 'v(%s) ' "${ring_nodes[@]}")"
@@ -43,7 +47,7 @@ supplies=(1.0 1.2)
 
 simulate rings.sp $(printf 'rings_%s.raw ' "${supplies[@]}")
 
-# Worst node error over both supplies, wrapped to +/-180 degrees
+# Worst node error at each supply, wrapped to +/-180 degrees
 worst=0
 for volts in "${supplies[@]}"; do
   threshold=$(calc "$volts / 2")
@@ -62,7 +66,7 @@ for volts in "${supplies[@]}"; do
     local_worst=$(calc "max($error, $local_worst)")
   done
   echo "phase_error_${label}_deg = $local_worst"
-  worst=$(calc "max($local_worst, $worst)")
+  [[ " ${locked[*]} " == *" $volts "* ]] && worst=$(calc "max($local_worst, $worst)")
 done
 echo "phase_error_deg = $worst"
 echo "rings_cpu_s = $(cpu_since "$start_cpu")"

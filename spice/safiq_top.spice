@@ -40,17 +40,17 @@ xcore vdd vss vctrl idac band0 band1 band2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
 + selp0 selp1 selp2 selp3 selp4 selp5 seln0 seln1 seln2 seln3 seln4 seln5
 + mux_clk_p mux_clk_n mux_dat_p mux_dat_n safiq_core
 
-* level restorers up to vdd
-xlvl_clk_p vdd vss mux_clk_p lvl_clk_p safiq_lvl
-xlvl_clk_n vdd vss mux_clk_n lvl_clk_n safiq_lvl
-xlvl_dat_p vdd vss mux_dat_p lvl_dat_p safiq_lvl
-xlvl_dat_n vdd vss mux_dat_n lvl_dat_n safiq_lvl
+* pair restorers up to vdd, both edges of a lane from the crossings of its P and N mux outputs
+* The clock lane's trims are both on the corrector's reference, so the two lanes have the same delay.
+xlvl_clk vdd vss mux_clk_p mux_clk_n trim_ref trim_ref lvl_clk_p lvl_clk_n safiq_pair_lvl
+xlvl_dat vdd vss mux_dat_p mux_dat_n trim_dat trim_ref lvl_dat_p lvl_dat_n safiq_pair_lvl
 
 * output buffers
-xbuf_clk_p vdd vss lvl_clk_p clk_p safiq_buf
-xbuf_clk_n vdd vss lvl_clk_n clk_n safiq_buf
-xbuf_dat_p vdd vss lvl_dat_p dat_p safiq_buf
-xbuf_dat_n vdd vss lvl_dat_n dat_n safiq_buf
+xbuf_clk vdd vss lvl_clk_p lvl_clk_n clk_p clk_n safiq_buf_pair
+xbuf_dat vdd vss lvl_dat_p lvl_dat_n dat_p dat_n safiq_buf_pair
+
+* data-lane duty corrector, from the pins into the data restorer's trim
+xdcc vdd vss dat_p dat_n trim_dat trim_ref safiq_dcc
 
 * feedback divider from the clock-P restorer
 * The clock-N restorer drives an identical divide-by-2 with open outputs so that both lanes see the same load.

@@ -112,18 +112,13 @@ point() {
   done
 }
 
-# The mux outputs' path as in the top: restorers, buffers into 25 fF and the divide-by-2 pair.
-# Restorers left open switch in a few picoseconds, and then Newton needs about twice the
-# iterations at ff, so they drive their buffers and the divide-by-2 clock pins.
+# The mux outputs' path as in the top, into 25 fF pins. Restorers left open switch in a few
+# picoseconds, and then Newton needs about twice the iterations at ff, so they drive their buffers
+# and the divide-by-2 clock pins.
 output_loads() {
   local lane
-  for lane in clk_p clk_n dat_p dat_n; do
-    echo "xlvl_$lane vdd 0 mux_$lane lvl_$lane safiq_lvl"
-    echo "xbuf_$lane vdd 0 lvl_$lane $lane safiq_buf"
-    echo "cpin_$lane $lane 0 25f"
-  done
-  echo "xdiv2 vdd 0 lvl_clk_p div2_q div2_qb safiq_div2"
-  echo "xdiv2_dummy vdd 0 lvl_clk_n dummy_q dummy_qb safiq_div2"
+  output_path
+  for lane in clk_p clk_n dat_p dat_n; do echo "cpin_$lane $lane 0 25f"; done
 }
 
 # Middles of every band at the middle preset, after a probe, each band estimated a step slower

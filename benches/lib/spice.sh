@@ -105,3 +105,14 @@ pass_current() {
   [ -n "${name:-}" ] || fail "no pass device from vdd to vosc in safiq_ldo"
   echo "@m.$1.$name.m$model[id]"
 }
+
+# The top's path from the mux outputs to the pins: pair restorers, buffers, corrector and the
+# divide-by-2 pair, copied from safiq_top with vss on ground. Pin loads are left to the caller.
+output_path() {
+  local lines
+  lines=$(awk '
+    tolower($1) == ".subckt" { on = ($2 == "safiq_top"); next }
+    on && $NF ~ /^safiq_(pair_lvl|buf_pair|dcc|div2)$/ { for (i = 2; i < NF; i++) if ($i == "vss") $i = 0; print }' "$top")
+  [ "$(grep -c . <<< "$lines")" = 7 ] || fail "safiq_top does not hold the two restorers, two buffers, the corrector and two divide-by-2 stages"
+  echo "$lines"
+}

@@ -45,7 +45,7 @@ clock_path() {
   echo "x${name}_2 ${name}_b 0 0 io io $name sky130_fd_sc_hd__inv_1"
 }
 
-# Bias, idle pump, core and restorers
+# Bias, idle pump, core and the top's output path
 core_lines() {
   local core=$1 band=$2 volts=$3 lane node; shift 3
   echo "vctrl vctrl 0 $volts"
@@ -58,8 +58,6 @@ core_lines() {
   for node in "${ring_nodes[@]}" vosc; do pin[$node]=$node; done
   set_pins "$@"
   instance xcore "$core"
-  for lane in clk_p clk_n dat_p dat_n; do
-    pin=([vdd]=vdd [vss]=0 [in]=mux_$lane [out]=lvl_$lane)
-    instance "xlvl_$lane" safiq_lvl
-  done
+  output_path
+  for lane in clk_p clk_n dat_p dat_n; do echo "cpin_$lane $lane 0 25f"; done
 }
