@@ -113,8 +113,8 @@ through one differential stage with hysteresis, and the data lane's corrector
 180 degrees (`doc/dcc.md`). Rows of the project's own in `signoff/safiq.toml` hold the closed pair
 error within 0.3 degree, no lost, extra or short edge through a coarse-step overlap, the duty error
 within 2 % for 40 to 60 % in at 400 and 600 MHz, and the coupled nodes below vdd. The cells are
-measured at block level and not yet placed in the top, which still has one restorer and one buffer
-for each half of a lane.
+placed in the top, one restorer and one buffer pair a lane, and every bench that runs the core
+copies that output path from the top.
 
 ## Set-up and commands
 

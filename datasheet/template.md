@@ -67,7 +67,7 @@ settle, which shows as the swing after the old tap drops:
 vdd through one AC-coupled differential stage, so both output edges come from the crossings of the
 pair, and `safiq_dcc` senses dat_p against dat_n at the pins and moves the restorer's crossing until
 their averages agree (dcc and pair_lvl benches, schematic, with the paired buffers into 25 fF).
-Both are judged at block level and are not yet placed in the top level:
+Both are placed in the top level, and their block decks give:
 
 @CORRECTOR@
 

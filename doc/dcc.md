@@ -6,9 +6,8 @@ tap pair and of the two mux paths then delays both outputs alike, and what is le
 error is the restored pair's duty error and the mean-delay mismatch of the two buffers. In the data
 lane the corrector, `safiq_dcc`, senses dat_p against dat_n at the pins and moves the restorer's
 crossing until their averages agree, which puts the pair at 180 degrees. The clock lane uses the
-same restorer with its trims tied. The cells are built and measured at block level; the top still
-has the single-ended restorers (`safiq_lvl`) and buffers (`safiq_buf`), so the core, pair and loop
-benches do not run them yet.
+same restorer with its trims tied. Both lanes' restorers and buffers and the corrector are placed in
+`safiq_top`, and every bench that runs the core copies that output path from the top.
 
 | Cell | Ports | Function |
 |---|---|---|
