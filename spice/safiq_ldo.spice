@@ -18,9 +18,11 @@ xpass vdd vgate vosc vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.59 m=30 ad=2.9 as=
 * feed-forward sink
 * The pass device leaks rail ripple into vosc through its gds. A native device of the same length
 * with its gate coupled to vdd takes out about the same current, because its gm tracks the pass
-* device's gm over corners and gm/gds is near 9 for both. 30 um, a ninth of the pass device, at
-* Vgs = 0 draws 0.1 to 0.3 mA. It works above the 0.4 MHz corner of the gate coupling only.
-xff vosc vff vss vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.59 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* device's gm over corners and gm/gds is near 9 for both. It works above the 0.4 MHz corner of the
+* gate coupling only.
+* 40 um, about a seventh of the pass device, 0.13 to 0.4 mA at Vgs = 0. At 30 um the window's top
+* at ss kept 25.7 dB at 10 MHz, and 50 um cancels past the ripple at ff (26.5 dB).
+xff vosc vff vss vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.59 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 2 pF and 195 k, so the gate follows vdd above 0.4 MHz and sits at vss in dc
 xcff vdd vff sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrff vff vss vss sky130_fd_pr__res_high_po w=0.35 l=210

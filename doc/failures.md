@@ -471,13 +471,20 @@ beside the two model faults and the other corners, and passed its 20-minute time
 (the bench alone takes 13 to 15 CPU minutes a corner in that run). The bench's time-out is now 30
 minutes. Its CPU overrun stands on the pending list.
 
-## Regulator rejection at ss after the pump's held state (open)
+## Regulator rejection at ss after the pump's held state
 Once the ldo deck became a row, its attenuation of vdd ripple at 10 MHz read 25.7 dB at ss at the
 window's top, against 26. The same deck with the pump from before the pump was held in its dump path
 while cp_en is low reads 26.7 dB: the present pump lets 2.5 dB more of the rail's ripple onto vctrl
 at ss (-31.0 against -33.5 dB at the middle of the window), and the regulator passes it on to vosc.
-The deck loads vosc with an ideal sink, which is the worst case for rejection. No repair is made
-yet, so the row stands on the pending list.
+The deck loads vosc with an ideal sink, which is the worst case for rejection.
+
+Three changes were tried on the ldo deck at ss (attenuation at the window's top, 10 MHz): 26 output
+capacitors in place of 17 gave 25.7 dB, the gate resistor 1.5 times longer 25.7 dB (and the
+regulator's pole from 23.6 to 17.2 MHz), and the feed-forward sink at 40 um in place of 30 gave
+31.9 dB. The ripple at vosc is what the pass device's gds lets through less what the sink takes out,
+and at ss and the window's top the 30 um sink took out too little. The sink is now 40 um: 37.3 dB
+at tt, 31.9 at ss and 33.3 at ff (ldo deck, schematic). At 50 um it cancels past the ripple at ff
+(26.5 dB). The rejection at 1 MHz, which no row reads, falls by about 2 dB at each corner.
 
 ## Oscillator fit points read before they settled
 The model and loop benches' oscillator points each started cold from a quadrature start and read
