@@ -88,7 +88,8 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Gate RC in the regulator, ripple read after 0.5 us.
      - The ldo deck, row ldo_rejection (vosc over vdd at 10 MHz), and the loop bench's ripple run,
        row supply_jitter, read once the onset has settled, tt ss ff. supply_jitter is Met.
-       ldo_rejection is Open at ss, pending safiq:spec:ldo_rejection.
+       ldo_rejection is Met with the 40 um sink (37.3, 31.9 and 33.3 dB at tt, ss and ff, ldo
+       deck).
    * - R10
      - The pair-skew budget ignored the worst-of-codes and the 20-sample statistic.
      - Risks pair_skew
@@ -230,8 +231,9 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        vdd takes out the current that the pass device's gds lets through. Rejection at 10 MHz at
        most -26 dB at every corner.
      - The ldo deck, row ldo_rejection, and the loop bench's ripple run, row supply_jitter, with the
-       onset window printed, tt ss ff. supply_jitter is Met. ldo_rejection is Open at ss, pending
-       safiq:spec:ldo_rejection.
+       onset window printed, tt ss ff. supply_jitter is Met. ldo_rejection is Met once the sink
+       went from 30 to 40 um (Design failures, "Regulator rejection at ss after the pump's held
+       state").
    * - B9
      - The band bank spanned only 1.24 to 1.35 x, too narrow for the corner spread.
      - Blocks range_low, range_high
