@@ -347,44 +347,43 @@ void phase_steps(Checks& checks, const Fit& fit)
     pll.cold_start(6);
     pll.loop().use_external_fb(ExternalFb{1 / fit.ref_hz, 0, 0, 1});
 
-    int empty = 0, wide = 0, long_overlap = 0, not_adjacent = 0, mismatch = 0, not_thermometer = 0;
-    int overlaps = 0, overlap_run = 0, since_overlap = 100, jumps = 0, bare_switches = 0;
+    int empty = 0, wide = 0, not_adjacent = 0, mismatch = 0, not_thermometer = 0;
+    int switches = 0, wrong_end = 0, jumps = 0;
     int previous_sel = 1;
     std::uint32_t previous_t = 0;
 
-    // t may jump to the opposite fine end only on the second cycle after an overlap
+    // A tap switch goes straight from one neighbour to the next with t at the far end in the same
+    // cycle, and t moves by one unit in every other cycle
     auto watch = [&](const CycleRecord& cycle) {
         int sel = cycle.outputs.sel_p;
         std::uint32_t t = cycle.outputs.t;
-        int taps = static_cast<int>(std::bitset<6>(sel).count());
         int units = static_cast<int>(std::bitset<12>(t).count()) -
                     static_cast<int>(std::bitset<12>(previous_t).count());
         if (sel == 0)
             ++empty;
-        if (taps > 2)
+        if (std::bitset<6>(sel).count() > 1)
             ++wide;
         if (cycle.outputs.sel_n != sel)
             ++mismatch;
         if ((t & (t + 1)) != 0)
             ++not_thermometer;
 
-        if (taps == 2) {
-            if (++overlap_run == 1)
-                ++overlaps;
-            else
-                ++long_overlap;
-            int rotated = ((sel << 1) | (sel >> 5)) & 0x3f;
-            if ((sel & rotated) == 0)
+        if (sel != previous_sel) {
+            ++switches;
+            int up = ((previous_sel << 1) | (previous_sel >> 5)) & 0x3f;
+            int down = ((previous_sel >> 1) | (previous_sel << 5)) & 0x3f;
+            if (sel == up) {
+                if (previous_t != 0x7ff || t != 0)
+                    ++wrong_end;
+            } else if (sel == down) {
+                if (previous_t != 0 || t != 0x7ff)
+                    ++wrong_end;
+            } else {
                 ++not_adjacent;
-            since_overlap = 0;
-        } else {
-            overlap_run = 0;
-            ++since_overlap;
-            if (taps == 1 && std::bitset<6>(previous_sel).count() == 1 && sel != previous_sel)
-                ++bare_switches;
-        }
-        if (std::abs(units) > 1 && since_overlap != 2)
+            }
+        } else if (std::abs(units) > 1) {
             ++jumps;
+        }
 
         previous_sel = sel;
         previous_t = t;
@@ -396,29 +395,27 @@ void phase_steps(Checks& checks, const Fit& fit)
         int code;
         int boundaries;
     };
-    int expected_overlaps = 0;
+    int expected_switches = 0;
     for (Move move : {Move{30, 2}, Move{6, 2}, Move{66, 1}, Move{6, 1}}) {
         pll.queue_write(3, move.code);
         pll.run_until(pll.loop().time() + 80 * period, watch);
-        expected_overlaps += move.boundaries;
+        expected_switches += move.boundaries;
         LogicOutputs out = pll.logic().outputs();
         int tap = move.code / 12, fine = move.code % 12;
         bool here = out.sel_p == (1 << tap) && out.t == (1u << fine) - 1;
         checks.check(here, "reaches code " + std::to_string(move.code));
     }
 
-    checks.figure("s1_overlaps", overlaps);
+    checks.figure("s1_switches", switches);
     checks.figure("s1_empty_select_cycles", empty);
     checks.check(empty == 0, "sel_p never empty", std::to_string(empty) + " cycles");
-    checks.check(wide == 0, "never more than two taps", std::to_string(wide) + " cycles");
-    checks.check(overlaps == expected_overlaps && long_overlap == 0,
-                 "one-cycle overlap at every boundary",
-                 std::to_string(overlaps) + " of " + std::to_string(expected_overlaps) + ", " +
-                     std::to_string(long_overlap) + " longer");
-    checks.check(not_adjacent == 0, "overlapping taps are neighbours");
+    checks.check(wide == 0, "never more than one tap", std::to_string(wide) + " cycles");
+    checks.check(switches == expected_switches, "one tap switch at every boundary",
+                 std::to_string(switches) + " of " + std::to_string(expected_switches));
+    checks.check(not_adjacent == 0, "switching taps are neighbours");
+    checks.check(wrong_end == 0, "t goes to the far end with the tap switch", std::to_string(wrong_end) + " switches");
     checks.check(mismatch == 0, "sel_n follows sel_p");
     checks.check(not_thermometer == 0, "t stays a thermometer code");
-    checks.check(bare_switches == 0, "no tap change without an overlap");
     checks.check(jumps == 0, "one unit a cycle away from boundaries", std::to_string(jumps) + " jumps");
 }
 

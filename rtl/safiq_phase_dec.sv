@@ -1,7 +1,8 @@
 // Phase decoder. The code n = 12 c + k selects B/D tap c (one-hot sel) and k DAC units on the late
 // group (thermometer t), and we walk one unit a reference cycle the short way round toward the
-// register's code. At a coarse boundary the new tap is selected a cycle before the old one is
-// dropped, so the mux ORs them and no edge is lost, and only then is t moved to the opposite end.
+// register's code. A coarse boundary also takes one cycle: sel goes straight from the old tap to
+// the new one and t to the opposite end on the same edge. The mux's retiming flops then enable the
+// new tap before they drop the old one, a ring cycle apart, while the rings turn back over the span.
 module safiq_phase_dec (
   input  logic        clk,
   input  logic        rst_n,
@@ -14,19 +15,14 @@ module safiq_phase_dec (
   localparam int FINE_TOP = 11;
   localparam int TAP_TOP  = 5;
 
-  typedef enum logic [1:0] {STEADY, OVERLAP, DROPPED} handover_t;
-
-  handover_t  handover;
   logic [2:0] coarse;
   logic [3:0] fine;
-  logic       upward;
   logic [6:0] position;
   logic [6:0] ahead;
   logic       move_up;
   logic       move_down;
   logic [2:0] coarse_up;
   logic [2:0] coarse_down;
-  logic [2:0] coarse_next;
 
   function automatic logic [11:0] thermometer(input logic [3:0] units);
     return (12'd1 << units) - 1'b1;
@@ -44,49 +40,33 @@ module safiq_phase_dec (
 
   assign coarse_up   = coarse == 3'(TAP_TOP) ? 3'd0 : coarse + 1'b1;
   assign coarse_down = coarse == 3'd0 ? 3'(TAP_TOP) : coarse - 1'b1;
-  assign coarse_next = upward ? coarse_up : coarse_down;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      handover <= STEADY;
-      coarse   <= '0;
-      fine     <= '0;
-      upward   <= 1'b0;
-      t        <= '0;
-      sel      <= 6'b000001;
-    end else begin
-      case (handover)
-        STEADY:
-          if (move_up && fine != 4'(FINE_TOP)) begin
-            fine <= fine + 1'b1;
-            t    <= thermometer(fine + 1'b1);
-          end else if (move_down && fine != 4'd0) begin
-            fine <= fine - 1'b1;
-            t    <= thermometer(fine - 1'b1);
-          end else if (move_up) begin
-            upward   <= 1'b1;
-            sel      <= sel | one_hot(coarse_up);
-            handover <= OVERLAP;
-          end else if (move_down) begin
-            upward   <= 1'b0;
-            sel      <= sel | one_hot(coarse_down);
-            handover <= OVERLAP;
-          end
-
-        OVERLAP: begin
-          coarse   <= coarse_next;
-          sel      <= one_hot(coarse_next);
-          handover <= DROPPED;
-        end
-
-        DROPPED: begin
-          fine     <= upward ? 4'd0 : 4'(FINE_TOP);
-          t        <= upward ? '0 : thermometer(4'(FINE_TOP));
-          handover <= STEADY;
-        end
-
-        default: handover <= STEADY;
-      endcase
+      coarse <= '0;
+      fine   <= '0;
+      t      <= '0;
+      sel    <= 6'b000001;
+    end else if (move_up) begin
+      if (fine == 4'(FINE_TOP)) begin
+        coarse <= coarse_up;
+        fine   <= '0;
+        t      <= '0;
+        sel    <= one_hot(coarse_up);
+      end else begin
+        fine <= fine + 1'b1;
+        t    <= thermometer(fine + 1'b1);
+      end
+    end else if (move_down) begin
+      if (fine == 4'd0) begin
+        coarse <= coarse_down;
+        fine   <= 4'(FINE_TOP);
+        t      <= thermometer(4'(FINE_TOP));
+        sel    <= one_hot(coarse_down);
+      end else begin
+        fine <= fine - 1'b1;
+        t    <= thermometer(fine - 1'b1);
+      end
     end
 
 endmodule

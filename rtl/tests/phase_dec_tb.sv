@@ -1,4 +1,4 @@
-// Self-check of safiq_phase_dec: single-unit steps, coarse handovers both ways, the 71 to 0 wrap
+// Self-check of safiq_phase_dec: single-unit steps, one-cycle boundaries both ways, the 71 to 0 wrap
 `timescale 1ns / 1ps
 module phase_dec_tb;
 
@@ -9,8 +9,8 @@ module phase_dec_tb;
   logic [5:0]  sel;
 
   int failures;
-  int handovers_up;
-  int handovers_down;
+  int boundaries_up;
+  int boundaries_down;
 
   safiq_phase_dec dut (.clk(clk), .rst_n(rst_n), .code(code), .t(t), .sel(sel));
 
@@ -36,8 +36,8 @@ module phase_dec_tb;
     $display("FAIL at %0t: %s (sel %b, t %h)", $time, what, sel, t);
   endtask
 
-  // One unit from the shown code in the given direction. A fine step must take exactly one cycle,
-  // and a handover exactly three: both taps, then the new tap, then t at the opposite end.
+  // One unit from the shown code in the given direction. A fine step and a boundary both take
+  // exactly one cycle, and at a boundary sel goes straight to the new tap with t at the far end.
   task automatic step(input bit upward);
     int from;
     int to;
@@ -55,21 +55,14 @@ module phase_dec_tb;
 
     @(negedge clk);
     code = 7'(to);
-
+    @(negedge clk);
     if (tap_from == tap_to) begin
-      @(negedge clk);
       if (shown_code() != to) fail($sformatf("fine step %0d to %0d", from, to));
     end else begin
-      @(negedge clk);
-      if (sel !== (6'd1 << tap_from | 6'd1 << tap_to) || t !== (upward ? 12'h7ff : 12'h000))
-        fail($sformatf("no overlap of taps %0d and %0d", tap_from, tap_to));
-      @(negedge clk);
-      if (sel !== 6'd1 << tap_to || t !== (upward ? 12'h7ff : 12'h000))
-        fail($sformatf("old tap %0d not dropped after one cycle", tap_from));
-      @(negedge clk);
-      if (shown_code() != to) fail($sformatf("handover %0d to %0d ends at %0d", from, to, shown_code()));
-      if (upward) handovers_up++;
-      else        handovers_down++;
+      if (sel !== 6'd1 << tap_to || t !== (upward ? 12'h000 : 12'h7ff))
+        fail($sformatf("boundary %0d to %0d is not one cycle to tap %0d", from, to, tap_to));
+      if (upward) boundaries_up++;
+      else        boundaries_down++;
     end
 
     // nothing moves once the code is reached
@@ -79,49 +72,40 @@ module phase_dec_tb;
     end
   endtask
 
-  // A jump must go the short way, one unit a cycle, and never leave sel empty
+  // A jump must go the short way, one unit every cycle
   task automatic jump(input int to);
     int previous;
     int now;
-    int cycles;
+    int distance;
     bit upward;
-    bit dropped;
 
     previous = shown_code();
-    upward   = ((to - previous + 72) % 72) <= 36;
+    distance = (to - previous + 72) % 72;
+    upward   = distance <= 36;
+    if (!upward) distance = 72 - distance;
     @(negedge clk);
     code = 7'(to);
-    cycles  = 0;
-    dropped = 1'b0;
-    while (shown_code() != to && cycles < 200) begin
+    repeat (distance) begin
       @(negedge clk);
-      cycles++;
-      if (sel == '0) fail("empty select");
-
-      // the cycle after the overlap shows the new tap with t still at the old end
-      if ($countones(sel) == 2) dropped = 1'b1;
-      else if (dropped) begin
-        dropped = 1'b0;
-        continue;
-      end
-
       now = shown_code();
-      if (now >= 0) begin
-        if (now != previous && now != (upward ? (previous + 1) % 72 : (previous + 71) % 72))
-          fail($sformatf("jump to %0d moved from %0d to %0d", to, previous, now));
-        previous = now;
-      end
+      if (now != (upward ? (previous + 1) % 72 : (previous + 71) % 72))
+        fail($sformatf("jump to %0d moved from %0d to %0d", to, previous, now));
+      previous = now;
     end
     if (shown_code() != to) fail($sformatf("jump to %0d never arrives", to));
   endtask
 
+  // sel one-hot and t a thermometer at every edge once out of reset
+  always @(negedge clk)
+    if (rst_n && shown_code() < 0) fail("sel not one-hot or t not a thermometer");
+
   initial begin
-    failures       = 0;
-    handovers_up   = 0;
-    handovers_down = 0;
-    clk            = 1'b0;
-    code           = 7'd0;
-    rst_n          = 1'b0;
+    failures        = 0;
+    boundaries_up   = 0;
+    boundaries_down = 0;
+    clk             = 1'b0;
+    code            = 7'd0;
+    rst_n           = 1'b0;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
 
@@ -137,8 +121,8 @@ module phase_dec_tb;
     repeat (72) step(1'b0);
     if (shown_code() != 0) fail("downward sweep does not end at 0");
 
-    if (handovers_up != 6)   fail($sformatf("%0d upward handovers, 6 expected", handovers_up));
-    if (handovers_down != 6) fail($sformatf("%0d downward handovers, 6 expected", handovers_down));
+    if (boundaries_up != 6)   fail($sformatf("%0d upward boundaries, 6 expected", boundaries_up));
+    if (boundaries_down != 6) fail($sformatf("%0d downward boundaries, 6 expected", boundaries_down));
 
     // jumps either way round, including through the wrap
     jump(40);

@@ -170,7 +170,7 @@ band 0's top on its scaled curves (today the relock at 600 MHz).
 | F3 band gap | Curves scaled so that 600 MHz lies midway (geometric mean) between bands 3 and 4 at the mid preset | lock, no cal_fail, vctrl inside the window |
 | S2 supply | Cold start at 1.89 V, then the rail falls to 1.71 V over 20 us | the flag holds, the phase settles, vctrl stays inside the window at 1.71 V |
 | S6 gain count | Straight curves of 300 and 1000 MHz/V | lock, and at least 55 degrees of margin with the icp code the gain count chose |
-| S1 phase steps | Phase code 0 to 30, 30 to 6, 6 to 66 and 66 to 6 (through the wrap) | sel_p never empty, one-cycle overlap of neighbouring taps at each of the six boundaries, no other tap change, one unit a cycle elsewhere, sel_n equal to sel_p, each code reached |
+| S1 phase steps | Phase code 0 to 30, 30 to 6, 6 to 66 and 66 to 6 (through the wrap) | sel_p always a single tap, one switch to the neighbouring tap at each of the six boundaries with t at the far end in the same cycle, one unit a cycle elsewhere, sel_n equal to sel_p, each code reached |
 | relock | At 600 MHz, after lock the oscillator curves drop 25 % at once | the flag drops, a new search runs and finds a band without cal_fail, locked asserts again after it and the phase holds, and vctrl ends inside the window |
 | relock_400 | The same at 400 MHz, where faster bands are left | the same |
 | relock_cold | Lock at 400, 500 and 600 MHz on curves 1.2 times as fast (band 1's top at ss, 1.89 V, -40 C against ss), then back to the case file's curves | lock holds through the step while the band in use still reaches the target, otherwise the relock checks, and vctrl ends inside the window |

@@ -99,11 +99,15 @@ lock is lost once it has moved by 2.
 
 The code n = 12 c + k selects B/D tap c (one-hot `sel_p`) and k units of the DAC on the late group
 (`t = (1 << k) - 1`). The decoder walks one unit a reference cycle the short way round toward
-register 3, so code 71 steps up to code 0. A fine step changes one bit of `t`. A coarse step takes
-three cycles: the new tap is selected beside the old one, the old one is dropped a cycle later, and
-then `t` moves to the opposite end (for example 23 to 24 goes `sel_p` 000010, 000110, 000100 with
-`t` at 7ff, then `t` 000). `sel_n` equals `sel_p` because the data-N mux is wired rotated by three
-inputs.
+register 3, so code 71 steps up to code 0. A fine step changes one bit of `t`. A coarse step also
+takes one cycle, in which `sel_p` goes straight from the old tap to the new one and `t` to the
+opposite end (for example 23 to 24 goes `sel_p` 000010 to 000100 and `t` 7ff to 000 on one edge).
+The make-before-break is left to the mux, whose retiming flops enable the new tap at once and drop
+the old one a ring cycle later. That is the only timescale short enough, because the rings turn
+back over a span in about 3 ns after the fine code's jump, and switching in the middle of that turn
+keeps the phase at the pins within about half a span of the two codes. With any whole reference
+cycle (20 ns) between the tap switch and the jump, the output would sit a whole span away for that
+cycle. `sel_n` equals `sel_p` because the data-N mux is wired rotated by three inputs.
 
 ## Registers
 
@@ -138,8 +142,8 @@ Counts are saturated to 8 bits, and unused addresses read 0.
 The reset test holds reset with every other input unknown, then starts the clocks, releases reset
 and looks again eight cycles later, sweeping `reg_addr` over all 16 addresses each time. It counts
 the output bits that were ever X or Z. The phase decoder check steps up through all 72 codes and
-round the wrap, then down again, checking every fine step, the one-cycle overlap at each of the 12
-handovers and a few long jumps. The smoke test (`tests/ctrl_tb.sv`) closes the logic around a
+round the wrap, then down again, checking that every fine step and each of the 12 boundaries takes
+one cycle, that `sel` is a single tap and `t` a thermometer at every edge, and a few long jumps. The smoke test (`tests/ctrl_tb.sv`) closes the logic around a
 behavioural oscillator with an ideal loop. It covers a cold start at each divide ratio with the icp
 code expected from its Kvco, a target in a band gap, targets beyond band 0 and band 7, loops 0.5 %
 and 1 % off, a loss of lock with and without a new search, `fb` at -200, 0 and +200 ps from `ref_clk`
@@ -153,7 +157,7 @@ inverted 16 checks fail.
 | `make test`, phase decoder | `phase_dec_failures = 0` |
 | `make test`, smoke test | `ctrl_failures = 0` |
 | `make reset-test` | `reset_unknown_outputs = 0` |
-| `make synth` | 267 flops, 1422 cells, 14491 um2 at tt, no latches |
+| `make synth` | 294 flops (31 on the falling edge), 1378 cells, 14125 um2 at tt, no latches |
 
 ## Flow
 
