@@ -136,6 +136,7 @@ Counts are saturated to 8 bits, and unused addresses read 0.
 | `make lint` | Verilator 5.046 `--lint-only -Wall` on every module |
 | `make test` | The phase decoder check, the smoke test and the reset test, failing on any failure |
 | `make reset-test` | Icarus reset test, prints `reset_unknown_outputs = N` |
+| `make phase-trace` | The decoder's outputs at every edge of a walk up through all 72 codes, each boundary also crossed down and up again, into `TRACE_DIR/phase_trace.txt` (the core bench replays it) |
 | `make synth` | Yosys with read_slang onto sky130_fd_sc_hd (tt), failing on a latch or an unmapped cell |
 | `make files` | The sources in compile order, as absolute paths |
 
