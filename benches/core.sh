@@ -11,8 +11,8 @@ step=33p
 codes=72
 region=12
 
-# Transient plan in ns. Every decoder edge that changes t or sel is one step, and the step after it
-# waits for a settled read. A code is read over the window_ns before its read time, which starts
+# Transient plan in ns. Every decoder edge that changes t or sel is one step, and each step waits
+# for the settled read of the one before. A code is read over the window_ns before its read time, which starts
 # fine_ns after a fine step and boundary_ns after a tap switch, and moves on by extend_ns until
 # dat_p's first and last edges in the window sit within drift_limit degrees of each other against
 # clk_p. After a tap switch the rings turn back over a whole span.
