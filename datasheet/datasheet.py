@@ -305,7 +305,7 @@ def coarse_step(spec, build):
         if line.strip():
             code, start, stop = line.split()
             windows[int(code)] = (float(start) * 1e-9, float(stop) * 1e-9)
-    start, stop = windows[11][0] - 5e-9, windows[12][1] + 5e-9
+    start, stop = windows[11][0] - 5e-9, windows[12][1]
     meas = need(ROOT / "meas" / "build" / "safiq_meas")
 
     def edges(node):
@@ -324,7 +324,28 @@ def coarse_step(spec, build):
                 continue
             period = after[0] - before[-1]
             out.write(f"{edge * 1e9:.4f} {360 * (edge - before[-1]) / period:.3f}\n")
-    return windows[11][1] * 1e9, (windows[11][1] + 20e-9) * 1e9
+    return windows[11][1] * 1e9
+
+
+def boundaries(spec):
+    lines = ["| Boundary | " + " | ".join(f"{c} up | {c} down" for c in CORNERS) + " |",
+             "|---|" + "---|---|" * len(CORNERS)]
+    values = {}
+    for corner in CORNERS:
+        log = spec / "core" / corner / "command.log"
+        values[corner] = (figures(log), log)
+    for boundary in (12, 24, 36, 48, 60, 0):
+        cells = []
+        for corner in CORNERS:
+            found, log = values[corner]
+            for direction in ("up", "down"):
+                cells.append(number(figure(found, f"boundary_{boundary}_{direction}_excursion_deg", log)))
+        label = "71 to 0" if boundary == 0 else f"{boundary - 1} to {boundary}"
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    bad = [number(figure(found, "boundary_bad_edges", log)) for found, log in values.values()]
+    lines.append("")
+    lines.append(f"Lost, added or short pulses at the data pins through every crossing (tt, ss, ff): {', '.join(bad)}.")
+    return "\n".join(lines)
 
 
 def main():
@@ -341,6 +362,7 @@ def main():
     replace["TUNING"], replace["WINDOWS"] = tuning(spec, build)
     replace["PLL"] = pll_modes(spec)
     replace["CODES"] = phase_codes(spec)
+    replace["BOUNDARIES"] = boundaries(spec)
     replace["CORRECTOR"] = corrector(spec)
     replace["BLOCKS"] = block_figures(spec)
     replace["CPU"] = bench_cpu(spec, signoff / "safiq_rings" / "spec")
@@ -358,8 +380,8 @@ def main():
     gnuplot("../benches/lock_plot.gp", folder=spec / "loop" / "tt", output="doc/lock_tt.png", corner="tt")
     replace["JITTER"] = f"{phase_noise(spec, build):.2f}"
     gnuplot("phase_noise.gp", folder=build, output="doc/phase_noise.png")
-    assert_at, drop_at = coarse_step(spec, build)
-    gnuplot("coarse_step.gp", folder=build, output="doc/coarse_step.png", assert_at=assert_at, drop_at=drop_at)
+    switch_at = coarse_step(spec, build)
+    gnuplot("coarse_step.gp", folder=build, output="doc/coarse_step.png", switch_at=switch_at)
 
     text = need(ROOT / "datasheet" / "template.md").read_text()
     for key, value in replace.items():

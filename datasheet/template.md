@@ -57,9 +57,16 @@ through all 72 codes at 600 MHz:
 
 @CODES@
 
-At a coarse step the new tap is enabled beside the old one for a reference cycle, and the fine code
-goes back to 0 once the old tap is off. The AC-coupled restorers then need about 14 ring cycles to
-settle, which shows as the swing after the old tap drops:
+At a coarse step the decoder moves the select to the new tap and the fine code to the opposite end
+on the same reference edge. The mux's retiming flops enable the new tap at once and drop the old one
+a ring cycle later, while the rings turn back over about four ring cycles, so dat_p moves outside
+the span between the two codes for a few nanoseconds. The core bench drives the core with the
+decoder's own sequence, from the RTL, and crosses every boundary both ways. The table gives how far
+dat_p's edges went outside the interval between the old and the new code's phase (degrees):
+
+@BOUNDARIES@
+
+The step from code 11 to 12 at tt, dat_p against clk_p edge by edge:
 
 ![Coarse step](coarse_step.png)
 
