@@ -119,12 +119,14 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        new one is enabled.
      - Breaks the serialiser
      - Each input's enable is now set from its synchroniser stage and cleared only from the second
-       flop, so a new tap is enabled a falling edge before the old one is dropped. The decoder
-       will also hold the old select a reference cycle longer.
-     - Logic bench, the S1 scenario with a one-cycle overlap at every boundary, in both
-       directions and through the wrap. The mux deck's select steps print the longest period and
-       the shortest pulse at the output, which no row judges. Met in the logic bench. The
-       excursion at a coarse step is D5.
+       flop, so a new tap is enabled a ring cycle before the old one is dropped. The decoder
+       moves the select from the old tap to the new one in one edge and leaves the overlap to
+       the mux (E2).
+     - Logic bench, the S1 scenario: a single tap at every cycle and one switch to the
+       neighbouring tap at every boundary, in both directions and through the wrap. The core
+       bench's row boundary_edges counts lost, added and short pulses at the data pins through
+       every boundary crossed both ways. Met in the logic bench, and boundary_edges reads 0 at tt.
+       The excursion at a coarse step is D5.
    * - S2
      - A band chosen at 1.89 V cannot hold lock when the supply falls to 1.71 V.
      - Silent loss of lock
@@ -321,9 +323,10 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Blocks range_low
      - Both mode inverters lvt in both halves, about 2 um, each tail-limited down to the lowest
        vosc in use, with the A/C gate load matched.
-     - Rings bench at vosc 0.85, 1.0 and 1.2 V, with 0.85 V as a row of the project's own (the
-       bench runs 1.0 and 1.2 V today), and the osc bench's grid at each band's floor. Not built
-       yet.
+     - Rings bench at vosc 0.85, 1.0 and 1.2 V, with 0.85 V as a row of the project's own
+       (rings_order_low), and the osc bench's grid at each band's floor. The bench and the row
+       are built. The drawn rings read 14.0 degrees at 0.85 V at tt (b0 at 104 against 90), and
+       the lvt mode inverters are not drawn yet. Open, pending rings_order_low.
    * - D4
      - At ss, 1.71 V and -40 C, a crossing inside the specification's range, the grid breaks at
        the bottom of every band (11.6 to 14.2 degrees), the codes are not monotonic (DNL 5.6,
@@ -348,7 +351,11 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        in the datasheet rather than held to 1 LSB.
      - Core bench driven by the decoder's own sequence, with each boundary's excursion printed,
        and a row of the project's own that no edge at the pins is lost, added or shorter than
-       35 % of a period through any boundary. Not built yet.
+       35 % of a period through any boundary. Built: the bench replays a trace of the RTL
+       decoder, crosses every boundary both ways and prints each crossing's excursion (row
+       boundary_edges, and the excursions in the datasheet). At tt the excursions are 15.6 to
+       25.3 degrees up and 19.1 to 28.3 down, with no bad pulse. Met for the row; the
+       excursion is printed, as planned.
    * - D6
      - Read independently from the core bench's waveforms, dat_p's phase still moves by 1.0
        degree on average and by up to 4.0 degrees (tt) and 4.9 degrees (ss) between the halves
@@ -395,9 +402,11 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        outputs), so both edges follow the later tap. The excursion is bounded by half a span
        with the drop timed near the middle of the rotation, printed and given in the datasheet,
        and the pins show no lost, extra or runt edge.
-     - Core bench, the boundary figures, driven by the decoder's own sequence. Not built yet. At
-       block level the pair_lvl deck runs the restorer through a 12-cycle overlap into a tap pair
-       60 degrees later with no lost, extra or short edge (row pair_overlap_edges).
+     - Core bench, the boundary figures, driven by the decoder's own sequence. Built with the
+       pair restorers in the top (D5 for the figures). At block level the pair_lvl deck runs the
+       restorer through a 12-cycle overlap into a tap pair 60 degrees later with no lost, extra
+       or short edge (row pair_overlap_edges). Met at tt for boundary_edges; the largest
+       excursion, 28.3 degrees on a crossing down, is just under half a span.
    * - E2
      - safiq_phase_dec holds the old and new selects for a reference cycle (20 ns), drops the old
        one and moves the fine code from 11 to 0 a reference cycle later. For those 20 ns the
@@ -408,7 +417,12 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        sequence timed for the smallest excursion, and the core bench drives the core with that
        sequence.
      - The decoder's Icarus test, which must check the new order and timing, and the core
-       bench's boundary figures. Not built yet.
+       bench's boundary figures. Built: the select and the fine code move on the same reference
+       edge, because the next edge the logic has is 10 or 20 ns later, and the mux's retiming
+       flops make the new tap a ring cycle before they break the old one. The Icarus test checks
+       one cycle a boundary, a single tap at every edge and t at the opposite end. A scratch run
+       with the select a ring cycle after the fine jump lowered the largest excursion only from
+       28.3 to 26.1 degrees (crossings down better, up worse). Met.
    * - E3
      - Each A/C node gates four early and late followers and two mode inverters. Followers from 2
        to 4 um and mode inverters from 0.84 to 2 um add about 3 um2 of gate a node, twice what
