@@ -51,9 +51,18 @@ simulate rings.sp $(printf 'rings_%s.raw ' "${supplies[@]}")
 worst=0
 for volts in "${supplies[@]}"; do
   threshold=$(calc "$volts / 2")
-  frequency=$("$meas" freq "rings_$volts.raw" a0 --from ${from_ns}e-9 --to ${stop_ns}e-9 --threshold "$threshold" | value freq_hz)
-  [ -n "$frequency" ] || fail "no frequency at vosc = $volts V"
   label=${volts/./v}
+  locked_supply=0
+  [[ " ${locked[*]} " == *" $volts "* ]] && locked_supply=1
+  frequency=$("$meas" freq "rings_$volts.raw" a0 --from ${from_ns}e-9 --to ${stop_ns}e-9 --threshold "$threshold" | value freq_hz) || true
+
+  # Rings stopped below the locked supplies leave their own row without a figure, which fails it,
+  # and the locked row is still read
+  if [ -z "$frequency" ]; then
+    (( locked_supply )) && fail "no frequency at vosc = $volts V"
+    echo "stopped_${label} = 1"
+    continue
+  fi
   echo "f_${label}_mhz = $(calc "$frequency / 1e6")"
 
   local_worst=0
@@ -66,7 +75,7 @@ for volts in "${supplies[@]}"; do
     local_worst=$(calc "max($error, $local_worst)")
   done
   echo "phase_error_${label}_deg = $local_worst"
-  [[ " ${locked[*]} " == *" $volts "* ]] && worst=$(calc "max($local_worst, $worst)")
+  (( locked_supply )) && worst=$(calc "max($local_worst, $worst)")
 done
 echo "phase_error_deg = $worst"
 echo "rings_cpu_s = $(cpu_since "$start_cpu")"
