@@ -1,4 +1,4 @@
-SAFIQ data mux: input-to-input delay spread and select steps at 600 MHz
+SAFIQ data mux: input-to-input delay spread and select steps at 600 MHz, into the pair restorers
 .include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .param per=1.6667n
 
@@ -44,6 +44,32 @@ cnode3 in3 0 40f
 cnode4 in4 0 40f
 cnode5 in5 0 40f
 
+* the same six phases again for the N muxes, so that every node carries two mux inputs as in the top
+xring0n ring0 in0c vosc ring_stage
+xringb0n in0c in0d vosc ring_stage
+xring1n ring1 in1c vosc ring_stage
+xringb1n in1c in1d vosc ring_stage
+xring2n ring2 in2c vosc ring_stage
+xringb2n in2c in2d vosc ring_stage
+xring3n ring3 in3c vosc ring_stage
+xringb3n in3c in3d vosc ring_stage
+xring4n ring4 in4c vosc ring_stage
+xringb4n in4c in4d vosc ring_stage
+xring5n ring5 in5c vosc ring_stage
+xringb5n in5c in5d vosc ring_stage
+xrings0n in0d in0n vosc ring_stage
+xrings1n in1d in1n vosc ring_stage
+xrings2n in2d in2n vosc ring_stage
+xrings3n in3d in3n vosc ring_stage
+xrings4n in4d in4n vosc ring_stage
+xrings5n in5d in5n vosc ring_stage
+cnode0n in0n 0 40f
+cnode1n in1n 0 40f
+cnode2n in2n 0 40f
+cnode3n in3n 0 40f
+cnode4n in4n 0 40f
+cnode5n in5n 0 40f
+
 * selects from the 1.8 V logic, driver input low selects
 vsel0 sel0 0 pulse(0 0 0 100p 100p 1u 2u)
 vsel1 sel1 0 pulse({vdd} {vdd} 0 100p 100p 1u 2u)
@@ -58,12 +84,24 @@ xsel3 sel3 0 0 vdd vdd s3 sky130_fd_sc_hd__inv_1
 xsel4 sel4 0 0 vdd vdd s4 sky130_fd_sc_hd__inv_1
 xsel5 sel5 0 0 vdd vdd s5 sky130_fd_sc_hd__inv_1
 
-* data mux and clock mux on the same phases, each into its restorer
-* The clock lane is the analog top's cell, with input 0 always on.
+* data and clock muxes, P on the phases and N on the phases turned by three, as in the top
+* The clock lane is the analog top's cell, with input 0 always on. The figures are read on the P
+* outputs, out and clock_out.
 xmux vosc 0 in0 in1 in2 in3 in4 in5 s0 s1 s2 s3 s4 s5 out safiq_mux
-xlvl vdd 0 out lvl_out safiq_lvl
+xmux_n vosc 0 in3n in4n in5n in0n in1n in2n s0 s1 s2 s3 s4 s5 out_n safiq_mux
 xclock vosc 0 in0 in1 in2 in3 in4 in5 clock_out safiq_mux_clock
-xlvl_clock vdd 0 clock_out lvl_clock_out safiq_lvl
+xclock_n vosc 0 in3n in4n in5n in0n in1n in2n clock_out_n safiq_mux_clock
+
+* each lane into its pair restorer and buffers, the trims on the corrector's reference level
+vtrim trim 0 {0.45*vdd}
+xlvl vdd 0 out out_n trim trim lvl_p lvl_n safiq_pair_lvl
+xbuf vdd 0 lvl_p lvl_n pin_p pin_n safiq_buf_pair
+xlvl_clock vdd 0 clock_out clock_out_n trim trim lvl_clock_p lvl_clock_n safiq_pair_lvl
+xbuf_clock vdd 0 lvl_clock_p lvl_clock_n clock_pin_p clock_pin_n safiq_buf_pair
+cpin_p pin_p 0 25f
+cpin_n pin_n 0 25f
+cpin_clock_p clock_pin_p 0 25f
+cpin_clock_n clock_pin_n 0 25f
 
 .option method=trap klu
 .control
