@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Pair bench: data-lane pair error at the worst of the 72 codes, from tap pairs and mux paths
+# Pair bench: data-lane pair at the pins, 72 codes with the corrector held, then closed at the worst
 set -euo pipefail
 
 # Statistics over sample folders (benches/pair.sh summary FOLDER), run outside a sign-off
@@ -7,18 +7,23 @@ if [ "${1:-}" = summary ]; then
   folder=${2:?usage: benches/pair.sh summary FOLDER}
   files=("$folder"/*/pair_codes.txt)
   [ -f "${files[0]}" ] || { echo "pair: no pair_codes.txt under $folder" >&2; exit 1; }
+  for file in "${files[@]}"; do
+    [ -s "${file%/*}/pair_closed.txt" ] || { echo "pair: ${file%/*} has no pair_closed.txt" >&2; exit 1; }
+  done
   awk -v samples="${#files[@]}" '
-    function spread(sum, square) { return sqrt((square - sum * sum / samples) / (samples - 1)) }
+    function spread(sum, square) { return sqrt(max(0, square - sum * sum / samples) / (samples - 1)) }
+    function max(a, b) { return a > b ? a : b }
     function count_lines() { if (sample && lines != 72) { print "pair: " name " has " lines " codes" > "/dev/stderr"; bad = 1; exit 1 } }
+    FILENAME ~ /pair_closed.txt$/ {
+      if (FNR != 1 || NF != 6) { print "pair: " FILENAME " is not a closed-loop line" > "/dev/stderr"; bad = 1; exit 1 }
+      closed += $3; closed2 += $3 * $3; trim += $4; trim2 += $4 * $4; limited += $5
+      next
+    }
     FNR == 1 { count_lines(); sample++; worst[sample] = 0; lines = 0; name = FILENAME }
     {
-      if (NF != 5 || $1 != FNR - 1) { print "pair: " FILENAME " line " FNR " is not a code line" > "/dev/stderr"; bad = 1; exit 1 }
-      code = $1; local = $3 + $4
+      if (NF != 3 || $1 != FNR - 1) { print "pair: " FILENAME " line " FNR " is not a code line" > "/dev/stderr"; bad = 1; exit 1 }
+      code = $1
       total[code] += $2; total2[code] += $2 * $2
-      ring[code] += $3; ring2[code] += $3 * $3
-      gate[code] += $4; gate2[code] += $4 * $4
-      own[code] += local; own2[code] += local * local
-      shared[code] += $5; shared2[code] += $5 * $5
       if ($2 * $2 > worst[sample] * worst[sample]) worst[sample] = $2
       lines = FNR
     }
@@ -26,35 +31,33 @@ if [ "${1:-}" = summary ]; then
       if (bad) exit 1
       count_lines()
       if (samples < 2) { print "pair: at least two samples are needed" > "/dev/stderr"; exit 1 }
-      printf "| Code | Mean | Sigma | Tap pair sigma | Mux sigma | Per-tap sigma | Common sigma |\n"
-      printf "|---|---|---|---|---|---|---|\n"
+      printf "| Code | Mean | Sigma |\n"
+      printf "|---|---|---|\n"
       for (code = 0; code < 72; code++) {
         sigma = spread(total[code], total2[code])
-        ring_sigma = spread(ring[code], ring2[code])
-        gate_sigma = spread(gate[code], gate2[code])
-        tap_sigma = spread(own[code], own2[code])
-        common_sigma = spread(shared[code], shared2[code])
-        printf "| %d | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f |\n", code, total[code] / samples, sigma, ring_sigma, gate_sigma, tap_sigma, common_sigma
+        printf "| %d | %.2f | %.2f |\n", code, total[code] / samples, sigma
         if (sigma > largest) { largest = sigma; largest_code = code }
-        variance += sigma * sigma; tap_variance += tap_sigma * tap_sigma; common_variance += common_sigma * common_sigma
-        ring_variance += ring_sigma * ring_sigma; gate_variance += gate_sigma * gate_sigma
+        variance += sigma * sigma
       }
       for (i = 1; i <= samples; i++) { mean += worst[i]; square += worst[i] * worst[i] }
       sigma = spread(mean, square); mean /= samples
+      closed_sigma = spread(closed, closed2); closed /= samples
       printf "samples = %d\n", samples
-      printf "sigma_max_deg = %.4g\n", largest
-      printf "sigma_max_code = %d\n", largest_code
-      printf "sigma_rms_deg = %.4g\n", sqrt(variance / 72)
-      printf "tap_pair_sigma_rms_deg = %.4g\n", sqrt(ring_variance / 72)
-      printf "mux_sigma_rms_deg = %.4g\n", sqrt(gate_variance / 72)
-      printf "per_tap_sigma_rms_deg = %.4g\n", sqrt(tap_variance / 72)
-      printf "common_sigma_rms_deg = %.4g\n", sqrt(common_variance / 72)
-      printf "per_tap_share = %.4g\n", tap_variance / variance
-      printf "skew_mean_deg = %.4g\n", mean
-      printf "skew_sigma_deg = %.4g\n", sigma
-      printf "skew_low_deg = %.4g\n", mean - 3 * sigma
-      printf "skew_high_deg = %.4g\n", mean + 3 * sigma
-    }' "${files[@]}"
+      printf "open_sigma_max_deg = %.4g\n", largest
+      printf "open_sigma_max_code = %d\n", largest_code
+      printf "open_sigma_rms_deg = %.4g\n", sqrt(variance / 72)
+      printf "open_worst_mean_deg = %.4g\n", mean
+      printf "open_worst_sigma_deg = %.4g\n", sigma
+      printf "open_worst_low_deg = %.4g\n", mean - 3 * sigma
+      printf "open_worst_high_deg = %.4g\n", mean + 3 * sigma
+      printf "skew_mean_deg = %.4g\n", closed
+      printf "skew_sigma_deg = %.4g\n", closed_sigma
+      printf "skew_low_deg = %.4g\n", closed - 3 * closed_sigma
+      printf "skew_high_deg = %.4g\n", closed + 3 * closed_sigma
+      printf "trim_mean_mv = %.4g\n", trim / samples
+      printf "trim_sigma_mv = %.4g\n", spread(trim, trim2)
+      printf "trim_at_limit_samples = %d\n", limited
+    }' "${files[@]}" "${files[@]/%pair_codes.txt/pair_closed.txt}"
   exit
 fi
 
@@ -65,95 +68,73 @@ start_cpu=$(cpu_seconds)
 
 target=600e6
 
-# Time steps a ring cycle. The P and N paths end in fast 1.8 V edges, so the same code read in two
-# runs differed by up to 0.5 degrees at 64 steps and 0.35 at 80. 80 steps would pass five CPU minutes.
-steps=64
+# Time steps a ring cycle, held sweep and closed run
+sweep_steps=40
+closed_steps=64
 
-# Hold times and windows in ring cycles. A select change leaves one cycle with both taps enabled,
-# and the restorers' self-bias takes about 14 cycles to recover from it.
-settle_start=14
-settle_jump=6
-settle_fine=5
-settle_select=16
-tap_window=3
-path_window=3
+# Held sweep in ring cycles. A code is read over a window that starts hold_start, hold_fine or
+# hold_select cycles after it is set, and moves on by extend cycles until the pair errors of the
+# window's first and last cycles agree within drift_limit degrees.
+hold_start=14
+hold_fine=2
+hold_select=8
+window=4
+extend=2
+extensions=6
+drift_limit=0.75
 
-# Fine codes of each coarse code's two windows: taps at an outer code, then one DAC step towards the
-# middle, taps and paths. A jump of several units would upset the restorers just before the paths.
-outer=(0 2 4 7 9 11)
-middle=(1 3 5 6 8 10)
+# Closed run in ring cycles: windows of closed_window cycles after closed_start, at most
+# closed_windows of them, until from one window to the next the pair error moves by less than
+# closed_limit degrees and the trim by less than trim_limit mV. The trim test keeps a turning
+# point of the loop's ringing, where two windows can read alike, from passing as settled.
+closed_start=20
+closed_window=8
+closed_windows=24
+closed_limit=0.1
+trim_limit=1
 
-# Taps in mux input order, as safiq_core wires them
-read -r -a p_taps < <(awk '$1 == "xmux_dat_p" { print $4, $5, $6, $7, $8, $9 }' "$top")
-read -r -a n_taps < <(awk '$1 == "xmux_dat_n" { print $4, $5, $6, $7, $8, $9 }' "$top")
-[ "${#p_taps[@]}" = 6 ] && [ "${#n_taps[@]}" = 6 ] || fail "data muxes not found in $top"
-for tap in "${p_taps[@]}" "${n_taps[@]}"; do
-  [[ $tap =~ ^[bd][012]$ ]] || fail "data mux input $tap is not a B/D tap"
-done
+# The corrector is at its limit when one side of its trim stage carries less than this share of
+# the tail
+limit_share=0.05
 
-# Control pins and their levels over time
 pins=(t{0..11} selp{0..5} seln{0..5})
-declare -A level=() level_of=() start_level=() events=()
+declare -A level=()
 
 code_levels() {
   local coarse=$1 fine=$2 j
-  for j in $(seq 0 11); do level_of[t$j]=$(( j < fine ? 1 : 0 )); done
+  for j in $(seq 0 11); do level[t$j]=$(( j < fine ? 1 : 0 )); done
   for j in $(seq 0 5); do
-    level_of[selp$j]=$(( j == coarse ? 1 : 0 ))
-    level_of[seln$j]=$(( j == coarse ? 1 : 0 ))
+    level[selp$j]=$(( j == coarse ? 1 : 0 ))
+    level[seln$j]=$(( j == coarse ? 1 : 0 ))
   done
 }
 
-start_code() {
-  local pin
-  code_levels "$1" "$2"
-  for pin in "${pins[@]}"; do
-    level[$pin]=${level_of[$pin]} start_level[$pin]=${level_of[$pin]} events[$pin]=""
-  done
-  windows=()
-  clock=0
+# Output path of the top with the data restorer's trim on trim_lvl
+output_path_tied() {
+  local lines
+  lines=$(output_path)
+  grep -q '^xlvl_dat .* trim_dat trim_ref ' <<< "$lines" || fail "the data restorer is not on trim_dat and trim_ref in $top"
+  sed '/^xlvl_dat /s/ trim_dat / trim_lvl /' <<< "$lines"
 }
 
-# Code change at the clock
-set_code() {
-  local pin
-  code_levels "$1" "$2"
-  for pin in "${pins[@]}"; do
-    [ "${level_of[$pin]}" = "${level[$pin]}" ] && continue
-    events[$pin]+=" $clock $(drive_level "${level[$pin]}") $(calc "$clock + 100e-12") $(drive_level "${level_of[$pin]}")"
-    level[$pin]=${level_of[$pin]}
-  done
-}
-
-# Measurement windows: from, to, coarse, fine
-hold() { clock=$(calc "$clock + $1 * $period"); }
-measure_here() {
-  windows+=("$clock $(calc "$clock + $1 * $period") $2 $3")
-  hold "$1"
-}
-
-# Core, bias, restorers and buffers into 25 fF, every control pin through a kit inverter. Every
-# deck has the same devices in the same order, so a mismatch sample draws the same values in each.
+# Core, bias, output path and corrector into 25 fF, every control pin through a kit inverter. Every
+# deck has the same devices in the same order, so a mismatch sample draws the same values in each,
+# and only the net that vtie ties trim_lvl to differs (trim_ref held, trim_dat closed).
 circuit() {
-  local title=$1 band=$2 volts=$3 pin bit lane
+  local title=$1 band=$2 volts=$3 tie=$4 bit pin lane
   deck_head "$title"
   drivers
   echo "vctrl vctrl 0 $volts"
   echo "vicp vdd icp 0"
   echo "xbias vdd 0 hi lo lo icp idac safiq_bias"
   for bit in 0 1 2; do driven_pin "band$bit" $(( band >> bit & 1 )); done
-  for pin in "${pins[@]}"; do
-    if [ -n "${events[$pin]}" ]; then
-      echo "v${pin}_in ${pin}_in 0 pwl(0 $(drive_level "${start_level[$pin]}")${events[$pin]})"
-      echo "xdrive_$pin ${pin}_in 0 0 io io $pin sky130_fd_sc_hd__inv_1"
-    else
-      driven_pin "$pin" "${start_level[$pin]}"
-    fi
-  done
+  for pin in "${pins[@]}"; do driven_pin "$pin" "${level[$pin]}"; done
   echo "xcore vdd 0 vctrl idac band0 band1 band2 ${pins[*]}"
   echo "+ mux_clk_p mux_clk_n mux_dat_p mux_dat_n safiq_core"
-  output_path
+  output_path_tied
+  echo "vtie trim_lvl $tie 0"
   for lane in clk_p clk_n dat_p dat_n; do echo "cload_$lane $lane 0 25f"; done
+  echo ".ic v(xdcc.vint)={vdd/2} v(xdcc.zi)={vdd/2} v(xdcc.sp)={vdd/2} v(xdcc.sn)={vdd/2} v(xdcc.sp1)={vdd/2} v(xdcc.sn1)={vdd/2}"
   echo ".option method=trap klu noinit"
 }
 
@@ -199,9 +180,9 @@ search_deck() {
   centre=$(calc "0.78 * $vdd")
   low=0.3
   high=$(calc "$vdd - 0.2")
-  start_code 0 6
+  code_levels 0 6
   {
-    circuit "pair bench, band search" 0 "$centre"
+    circuit "pair bench, band search" 0 "$centre" trim_ref
     ring_start xcore. 1 quadrature
     echo ".save v(xcore.a0)"
     echo ".control"
@@ -276,46 +257,132 @@ search_deck() {
   } > search.sp
 }
 
-# Timed deck from the symmetric start
-timed_deck() {
-  local name=$1 title=$2 first
-  first=$(echo "${windows[0]}" | awk -v period="$period" '{ printf "%.6g", $1 - 2 * period }')
-  step=$(calc "$period / $steps")
+# Session deck from the symmetric start, paused and driven through the session
+session_deck() {
+  local name=$1 title=$2 tie=$3
   {
-    circuit "pair bench, $title" "$band" "$vctrl"
+    circuit "pair bench, $title" "$band" "$vctrl" "$tie"
     ring_start xcore. 1 symmetric
-    echo ".save v(xcore.a0) v(xcore.c0) v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.d0) v(xcore.d1) v(xcore.d2)"
-    echo ".save v(mux_dat_p) v(mux_dat_n) v(dat_p) v(dat_n)"
+    echo ".save v(xcore.a0) v(xcore.b0) v(xcore.c0) v(dat_p) v(dat_n) v(trim_lvl) v(trim_ref)"
+    echo ".save @m.xdcc.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdcc.xm6.msky130_fd_pr__nfet_01v8[id]"
     echo ".control"
     echo "set num_threads=1"
-    echo "tran $step $clock $first $step"
-    echo "write $name.raw"
-    echo "rusage totiter traniter tranpoints rejected time"
     echo ".endc"
     echo ".end"
   } > "$name.sp"
 }
 
-# Phase readings
+# Commands to the session. Its reply up to the marker is logged and checked like a batch run.
+session_start() {
+  session_name=$1
+  : > "$session_name.log"
+  coproc session { exec ngspice -p "$session_name.sp" 2> "$session_name.err"; }
+  running=0
+}
+ask() {
+  local line reply=""
+  printf '%s\n' "$@" "echo @@ready" >&"${session[1]}"
+  while IFS= read -r line <&"${session[0]}"; do
+    [ "$line" = "@@ready" ] && break
+    reply+="$line"$'\n'
+  done
+  printf '%s' "$reply" >> "$session_name.log"
+  [ "$line" = "@@ready" ] || fail "the ngspice session ended early, see $work/$session_name.log and $session_name.err"
+  if grep -qiE "$ngspice_errors" "$session_name.err" || grep -qiE "$ngspice_errors" <<< "$reply"; then
+    fail "ngspice reported an error in the session, see $work/$session_name.log and $session_name.err"
+  fi
+}
+session_end() {
+  printf 'quit\n' >&"${session[1]}"
+  wait "$session_PID" || fail "ngspice session exited with an error, see $work/$session_name.log and $session_name.err"
+  ! grep -qiE "$ngspice_errors" "$session_name.err" || fail "ngspice reported an error in the session, see $work/$session_name.err"
+}
+
+# The transient is set up to its longest plan and paused at every read, time in ring cycles
+run_to() {
+  local stop
+  stop=$(precise "($1 + 0.01) * $period")
+  if (( running )); then
+    ask "delete all" "stop when time > $stop" "resume"
+  else
+    ask "stop when time > $stop" "tran $step $(precise "$limit * $period") 0 $step"
+    running=1
+  fi
+  ask "write $session_name.raw"
+  [ -s "$session_name.raw" ] || fail "ngspice wrote no $session_name.raw, see $work/$session_name.log"
+}
+drive() { ask "alter v${1}_in dc = $(drive_level "$2")"; }
+
+# Phase of B after A over cycles from and to
 phase() {
   local result
-  result=$("$meas" phase "$raw" "$1" "$2" --from "$3" --to "$4" | value phase_deg) || fail "no phase $1 to $2 in $raw"
-  [ -n "$result" ] || fail "no phase $1 to $2 in $raw"
+  result=$("$meas" phase "$session_name.raw" "$1" "$2" --from "$(precise "$3 * $period")" --to "$(precise "$4 * $period")" | value phase_deg) ||
+    fail "no phase $1 to $2 in $session_name.raw"
+  [ -n "$result" ] || fail "no phase $1 to $2 in $session_name.raw"
   echo "$result"
 }
-fold() { awk "BEGIN { x = ($1); x -= 360 * int(x / 360); if (x > 180) x -= 360; if (x <= -180) x += 360; printf \"%.6g\", x }"; }
+
+# Pair error of every dat_p cycle between cycles from and to: the first dat_n rise in the cycle,
+# less 180 degrees. Prints the mean and the change from the first cycle to the last.
+pair_error() {
+  local from to p_edges n_edges
+  from=$(precise "$1 * $period") to=$(precise "$2 * $period")
+  p_edges=$("$meas" edges "$session_name.raw" dat_p --from "$from" --to "$to") || exit 1
+  n_edges=$("$meas" edges "$session_name.raw" dat_n --from "$from" --to "$to") || exit 1
+  awk 'NR == FNR { if ($1 == "edge") p[++np] = $3; next }
+    $1 == "edge" { n[++nn] = $3 }
+    END {
+      j = 1
+      for (i = 1; i < np; i++) {
+        while (j <= nn && n[j] <= p[i]) j++
+        if (j > nn || n[j] >= p[i + 1]) exit 1
+        error = 360 * (n[j] - p[i]) / (p[i + 1] - p[i]) - 180
+        if (!count++) first = error
+        sum += error
+      }
+      if (count < 2) exit 1
+      printf "%.6g %.6g\n", sum / count, error - first
+    }' <(echo "$p_edges") <(echo "$n_edges") || fail "no pair error in $session_name.raw from cycle $1 to $2"
+}
+average() {
+  local result
+  result=$("$meas" average "$session_name.raw" "$1" --from "$(precise "$2 * $period")" --to "$(precise "$3 * $period")" | value average) ||
+    fail "no average of $1 in $session_name.raw"
+  [ -n "$result" ] || fail "no average of $1 in $session_name.raw"
+  echo "$result"
+}
 
 # Ring order: A against C near 180 degrees and b0 after a0, not the reversed order
 ring_order() {
   local a0_c0 a0_b0
   a0_c0=$(phase xcore.a0 xcore.c0 "$1" "$2")
   a0_b0=$(phase xcore.a0 xcore.b0 "$1" "$2")
-  is_true "$a0_c0 > 150 && $a0_c0 < 210" || fail "$raw: A and C are $a0_c0 degrees apart, near the symmetric state"
-  is_true "$a0_b0 > 0 && $a0_b0 < 180" || fail "$raw: b0 is $a0_b0 degrees after a0, the reversed order"
+  is_true "$a0_c0 > 150 && $a0_c0 < 210" || fail "$session_name: A and C are $a0_c0 degrees apart, near the symmetric state"
+  is_true "$a0_b0 > 0 && $a0_b0 < 180" || fail "$session_name: b0 is $a0_b0 degrees after a0, the reversed order"
   echo "$a0_c0 $a0_b0"
 }
 
+# One code of the held sweep, read at its earliest time or later until its window's first and last
+# cycles agree
+extended=0 unsettled=0 drift_max=0
+read_code() {
+  local end=$1 k reading
+  for (( k = 0; ; k++ )); do
+    run_to "$end"
+    reading=$(pair_error "$(calc "$end - $window")" "$end") || exit 1
+    read -r error drift <<< "$reading"
+    drift=$(calc "abs($drift)")
+    is_true "$drift < $drift_limit" && break
+    (( k < extensions )) || { unsettled=$(( unsettled + 1 )); break; }
+    end=$(calc "$end + $extend")
+  done
+  (( k == 0 )) || extended=$(( extended + 1 ))
+  drift_max=$(calc "max($drift, $drift_max)")
+  now=$end
+}
+
 # Band and vctrl
+search_cpu=$(cpu_seconds)
 search_deck
 simulate search.sp
 band=$(deck_value search.sp band)
@@ -323,116 +390,125 @@ vctrl=$(deck_value search.sp next_volts)
 frequency=$(deck_value search.sp first_frequency)
 band=$(awk -v b="$band" 'BEGIN { printf "%d", b + 0.5 }')
 is_true "$frequency > 0" || fail "band $band does not oscillate at vctrl $vctrl"
-period=$(calc "1 / $frequency")
+period=$(precise "1 / $frequency")
 echo "band = $band"
 echo "vctrl_v = $(calc "$vctrl")"
-# Tap pairs and paths
-start_code 0 6
-hold $settle_start
-for coarse in 0 1 2 3 4 5; do
-  set_code $coarse "${outer[$coarse]}"
-  hold $settle_jump
-  measure_here $tap_window $coarse "${outer[$coarse]}"
-  set_code $coarse "${middle[$coarse]}"
-  hold $settle_jump
-  measure_here $path_window $coarse "${middle[$coarse]}"
-done
-timed_deck main "tap pairs and paths"
-simulate main.sp main.raw
-raw=main.raw
-read -r from to _ <<< "${windows[0]}"
-order=$(ring_order "$from" "$to")
+echo "search_cpu_s = $(cpu_since "$search_cpu")"
+
+# Held sweep
+# Coarse codes in turn, the fine code up on even coarse codes and down on odd ones, so that a select
+# change leaves the DAC where it is and only the restorer has to recover.
+held_cpu=$(cpu_seconds)
+code_levels 0 0
+session_deck held "72 codes, corrector held" trim_ref
+session_start held
+step=$(precise "$period / $sweep_steps")
+limit=$(( hold_start + 72 * (hold_fine + window + extensions * extend) + 10 ))
+declare -A open=() drift_of=()
+read_code $(( hold_start + window ))
+start_to=$now
+order=$(ring_order "$(calc "$now - $window")" "$now")
 read -r a0_c0 a0_b0 <<< "$order"
+open[0]=$error drift_of[0]=$drift
+for coarse in 0 1 2 3 4 5; do
+  if (( coarse > 0 )); then
+    drive selp$(( coarse - 1 )) 0
+    drive seln$(( coarse - 1 )) 0
+    drive selp$coarse 1
+    drive seln$coarse 1
+    read_code "$(calc "$now + $hold_select + $window")"
+    open[$(( 12 * coarse + fine ))]=$error drift_of[$(( 12 * coarse + fine ))]=$drift
+  fi
+  for step_index in $(seq 1 11); do
+    if (( coarse % 2 == 0 )); then
+      fine=$step_index
+      drive t$(( fine - 1 )) 1
+    else
+      fine=$(( 11 - step_index ))
+      drive t$fine 0
+    fi
+    read_code "$(calc "$now + $hold_fine + $window")"
+    open[$(( 12 * coarse + fine ))]=$error drift_of[$(( 12 * coarse + fine ))]=$drift
+    if (( coarse == 0 && fine == 6 )); then
+      measured=$("$meas" freq held.raw xcore.a0 --from "$(precise "($now - $window) * $period")" --to "$(precise "$now * $period")" | value freq_hz) ||
+        fail "no frequency in held.raw"
+      [ -n "$measured" ] || fail "no frequency in held.raw"
+    fi
+  done
+  (( coarse % 2 == 0 )) && fine=11 || fine=0
+done
+session_end
 echo "a0_c0_deg = $a0_c0"
 echo "a0_b0_deg = $a0_b0"
-
-# Frequency at the fine code of the search (the fine code moves it by about 1 %)
-for entry in "${windows[@]}"; do
-  read -r from to _ fine <<< "$entry"
-  [ "$fine" = 6 ] && break
-done
-measured=$("$meas" freq "$raw" xcore.a0 --from "$from" --to "$to" | value freq_hz) || fail "no frequency in $raw"
-[ -n "$measured" ] || fail "no frequency in $raw"
 echo "pair_mhz = $(calc "$measured / 1e6")"
 is_true "$measured > 0.98 * $target && $measured < 1.02 * $target" \
   || fail "the core runs at $measured Hz, more than 2 % from the target"
 
-declare -A tap=() mux=() common=()
-for entry in "${windows[@]}"; do
-  read -r from to coarse fine <<< "$entry"
-  for pair in 0 1 2 3 4 5; do
-    reading=$(phase "xcore.${p_taps[$pair]}" "xcore.${n_taps[$pair]}" "$from" "$to")
-    tap[$pair,$fine]=$(fold "$reading - 180")
-  done
-  [ "$fine" = "${middle[$coarse]}" ] || continue
-  p_in=$(phase "xcore.${p_taps[$coarse]}" mux_dat_p "$from" "$to")
-  n_in=$(phase "xcore.${n_taps[$coarse]}" mux_dat_n "$from" "$to")
-  p_out=$(phase mux_dat_p dat_p "$from" "$to")
-  n_out=$(phase mux_dat_n dat_n "$from" "$to")
-  mux[$coarse]=$(fold "$n_in - $p_in")
-  common[$coarse]=$(fold "$n_out - $p_out")
-done
-
-# Sum of the parts for each code
-worst=0 worst_code=0 tap_max=0 path_max=0
+# Worst code, open
+worst=0 worst_code=-1
 : > pair_codes.txt
-for coarse in 0 1 2 3 4 5; do
-  path=$(calc "${mux[$coarse]} + ${common[$coarse]}")
-  path_max=$(calc "max(abs($path), $path_max)")
-  for fine in $(seq 0 11); do
-    code=$(( 12 * coarse + fine ))
-    part=${tap[$coarse,$fine]}
-    total=$(calc "$part + $path")
-    echo "$code $total $part ${mux[$coarse]} ${common[$coarse]}" >> pair_codes.txt
-    tap_max=$(calc "max(abs($part), $tap_max)")
-    if is_true "$(calc "abs($total) > abs($worst)")"; then
-      worst=$total worst_code=$code
-    fi
-  done
+for code in $(seq 0 71); do
+  [ -n "${open[$code]:-}" ] || fail "code $code was not read"
+  echo "$code ${open[$code]} ${drift_of[$code]}" >> pair_codes.txt
+  if (( worst_code < 0 )) || is_true "abs(${open[$code]}) > abs($worst)"; then
+    worst=${open[$code]} worst_code=$code
+  fi
 done
-echo "tap_max_deg = $tap_max"
-echo "path_max_deg = $path_max"
+echo "held_cycles = $(calc "$now")"
+echo "codes_extended = $extended"
+echo "codes_unsettled = $unsettled"
+echo "drift_max_deg = $drift_max"
 echo "skew_code = $worst_code"
-echo "skew_deg = $worst"
+echo "open_deg = $worst"
+echo "held_cpu_s = $(cpu_since "$held_cpu")"
 
-# Direct sweep check, on request
-if [ "${PAIR_DIRECT:-0}" = 1 ]; then
-  direct_cpu=$(cpu_seconds)
-  start_code 0 6
-  hold $settle_start
-  for coarse in 0 1 2 3 4 5; do
-    for fine in $(seq 0 11); do
-      set_code $coarse "$fine"
-      if [ "$fine" = 0 ]; then hold $settle_select; else hold $settle_fine; fi
-      measure_here $path_window $coarse "$fine"
-    done
-  done
-  timed_deck direct "direct sweep"
-  simulate direct.sp direct.raw
-  raw=direct.raw
-  read -r from to _ <<< "${windows[0]}"
-  ring_order "$from" "$to" > /dev/null
-  declare -A direct=()
-  for entry in "${windows[@]}"; do
-    read -r from to coarse fine <<< "$entry"
-    reading=$(phase dat_p dat_n "$from" "$to")
-    direct[$(( 12 * coarse + fine ))]=$(fold "$reading - 180")
-  done
-  error=0 direct_worst=0 direct_code=0
-  : > pair_direct.txt
-  while read -r code total _; do
-    echo "$code ${direct[$code]} $total" >> pair_direct.txt
-    error=$(calc "max(abs(${direct[$code]} - ($total)), $error)")
-    if is_true "$(calc "abs(${direct[$code]}) > abs($direct_worst)")"; then
-      direct_worst=${direct[$code]} direct_code=$code
-    fi
-  done < pair_codes.txt
-  echo "skew_direct_deg = $direct_worst"
-  echo "skew_direct_code = $direct_code"
-  echo "decomposition_error_deg = $error"
-  echo "direct_cpu_s = $(cpu_since "$direct_cpu")"
-fi
+# Closed run at the worst code, from the symmetric start with the integrator balanced
+closed_cpu=$(cpu_seconds)
+code_levels $(( worst_code / 12 )) $(( worst_code % 12 ))
+session_deck closed "corrector closed at code $worst_code" trim_dat
+session_start closed
+step=$(precise "$period / $closed_steps")
+limit=$(( closed_start + closed_windows * closed_window + 10 ))
+end=$closed_start previous="" settled=0
+for (( k = 1; k <= closed_windows; k++ )); do
+  end=$(( end + closed_window ))
+  from=$(( end - closed_window ))
+  run_to "$end"
+  reading=$(pair_error "$from" "$end") || exit 1
+  read -r error _ <<< "$reading"
+  trim_lvl=$(average trim_lvl "$from" "$end")
+  trim_ref=$(average trim_ref "$from" "$end")
+  trim=$(calc "1000 * ($trim_lvl - $trim_ref)")
+  if [ -n "$previous" ] && is_true "abs($error - ($previous)) < $closed_limit && abs($trim - ($previous_trim)) < $trim_limit"; then
+    settled=1
+    break
+  fi
+  previous=$error previous_trim=$trim
+done
+(( settled )) || fail "the closed loop still moved after $closed_windows windows of $closed_window cycles (last $error degrees, trim $trim mV)"
+ring_order "$from" "$end" > /dev/null
 
-# Waveforms are removed once read (about 1 MB a sample), decks and logs stay for a rerun
-rm -f main.raw direct.raw
+# Trim, share of the trim stage's tail on trim_p, and the pins' duty difference as the corrector sees it
+side=$(average "i(@m.xdcc.xm5.msky130_fd_pr__nfet_01v8[id])" "$from" "$end")
+other=$(average "i(@m.xdcc.xm6.msky130_fd_pr__nfet_01v8[id])" "$from" "$end")
+share=$(calc "$side / ($side + $other)")
+at_limit=$(is_true "$share < $limit_share || $share > 1 - $limit_share" && echo 1 || echo 0)
+read -r edge_from edge_to < <("$meas" edges closed.raw dat_p --from "$(precise "$from * $period")" --to "$(precise "$end * $period")" |
+  sed -n 's/^edge = //p' | awk -v period="$period" 'NR == 1 { first = $1 } { last = $1 } END { if (NR > 1) print first / period, last / period }')
+[ -n "${edge_to:-}" ] || fail "fewer than two dat_p edges in the last closed window"
+pin_p=$(average dat_p "$edge_from" "$edge_to")
+pin_n=$(average dat_n "$edge_from" "$edge_to")
+residual=$(calc "180 * ($pin_p - $pin_n) / $vdd")
+session_end
+echo "$worst_code $worst $error $trim $at_limit $residual" > pair_closed.txt
+echo "closed_cycles = $end"
+echo "trim_mv = $trim"
+echo "trim_share = $share"
+echo "trim_at_limit = $at_limit"
+echo "residual_deg = $residual"
+echo "skew_deg = $error"
+echo "closed_cpu_s = $(cpu_since "$closed_cpu")"
+
+# Waveforms are removed once read, decks and logs stay for a rerun
+rm -f held.raw closed.raw
 echo "pair_cpu_s = $(cpu_since "$start_cpu")"
