@@ -45,7 +45,7 @@ lock: all
 flow:
 	signoff sim signoff/safiq.toml flow
 
-# Pair error over 300 mismatch samples at tt, with its tap-pair, mux and common parts (outside CI)
+# Pair error over 300 mismatch samples at tt, held at every code and closed at the worst (outside CI)
 pair-sigma: all
 	@mkdir -p build
 	-signoff sim signoff/safiq.toml pair --corner tt --samples 300 -j 2 | tee build/pair_sigma.txt

@@ -3,182 +3,150 @@
 The data lane's complementary pair comes from two 6-to-1 muxes on the six B/D taps. The P mux takes
 b0 d1 b2 d0 b1 d2 and the N mux takes the same taps turned by three inputs (d0 b1 d2 b0 d1 b2), so
 with sel_n = sel_p the N output sits 180 degrees after the P output. Code n = 12 c + k selects input
-c on both muxes and sets k late units in the DAC. Each mux output goes through its own restorer
-(safiq_lvl) and buffer (safiq_buf) to a 25 fF pin.
+c on both muxes and sets k late units in the DAC. Both mux outputs go to the lane's pair restorer
+(safiq_pair_lvl), then through the paired buffers (safiq_buf_pair) to two 25 fF pins. The corrector
+(safiq_dcc) senses dat_p against dat_n at the pins and integrates their difference into the data
+restorer's trim (trim_dat against trim_ref), as described in doc/dcc.md.
 
 The pair error of a code is the delay of the rising edge of dat_n after that of dat_p, less 180
-degrees, with its sign (positive when dat_n is late). The specification holds the pair within
-4 degrees of 180 under mismatch, untrimmed. The pair_skew row takes the code with the largest
-|error| in each of 20 mismatch samples at tt and holds the mean plus and minus three sigma of those
-20 values within +/-4 degrees. The architecture budgets a sigma of 0.7 degrees (3.2 ps) for each
-code (design review finding R10).
+degrees, with its sign (positive when dat_n is late). The pair_skew row takes, in each of 20
+mismatch samples at tt, the error with the corrector closed at the code whose error is largest with
+the corrector held, and holds the mean plus and minus three sigma of those 20 values within
++/-4 degrees.
 
 ## Where the error comes from
 
-| Part | From | To | What moves it |
-|---|---|---|---|
-| Tap pair | P tap of coarse code c | N tap of coarse code c | fine code k, rings, followers and their tails |
-| Mux path | each tap | its mux output | the input's gates and enable flop, and the tap's edge shape |
-| Common path | mux output | pin | restorer and buffer, and the duty cycle the mux hands them |
-
-The tap pair and the mux path make up the per-tap path of the architecture, and the common path is
-the restorer and buffer. The three parts add, so the pair error of code 12 c + k is the error of tap
-pair c at fine code k plus the mux and common paths of coarse code c. Only six tap pairs exist
-(b_j against d_j, each used by two coarse codes with opposite sign), but the bench reads all six as
-they are wired, so a change of mux wiring is picked up from safiq_top.
+The restorer makes both output edges from the crossings of its P and N inputs. A skew of the tap
+pair or of the two mux paths therefore delays both outputs alike and leaves a duty error at the
+pins, which is what the corrector senses and removes. What the corrector leaves is its own offset
+and finite gain, and the mean-delay mismatch of the two halves of the restorer and buffers, which
+it cannot see because it compares the pins' averages. With the corrector held, the error still
+depends on the code through the tap pair and the mux paths. With the corrector closed it does not,
+so one closed run at each sample's worst code gives the row.
 
 ## The pair bench
 
-A direct sweep of the 72 codes at the pins takes about 14 CPU minutes a sample, because every coarse
-step needs the restorers to settle again. The pair bench (benches/pair.sh, bench `pair`) builds the
-72 errors from the three parts in a single shorter transient.
+The pair bench (benches/pair.sh, bench `pair`) runs three decks a sample. ngspice draws the
+mismatch values in device order, so the three decks list the same devices in the same order. The
+data restorer's trim input is put on a net of its own (trim_lvl), which a zero-volt source ties to
+trim_ref in the search and held decks and to trim_dat in the closed deck. The corrector is present
+in every deck and its integrator starts balanced, with the same .ic lines as benches/dcc.sp.
 
-It first finds the band and vctrl for 600 MHz: successive approximation over the bands at 0.78 vdd
-from quadrature starts, the nearer of the two bands around 600 MHz, and one secant step in vctrl.
-It then runs one transient from the symmetric start with two windows on each coarse code.
+1. Band search. Successive approximation over the bands at 0.78 vdd from quadrature starts, the
+   nearer of the two bands around 600 MHz, and one secant step in vctrl.
+2. Held sweep. One ngspice session from the symmetric start at code 0, paused at every read. The
+   coarse codes are taken in turn, with the fine code counting up on even coarse codes and down on
+   odd ones, so a select change leaves the DAC where it is and only the restorer has to recover.
+3. Closed run. A new session at the worst code of the held sweep, with the loop closed from the
+   start, read in windows until it has settled.
 
-| Coarse code | Tap window, fine code | Path window, fine code |
+Every reading is made from the pins' edges. The pair error of a cycle is the first dat_n rise after
+a dat_p rise, less 180 degrees, against that dat_p cycle's period, and a window's error is the mean
+over its complete dat_p cycles.
+
+| Rule | Held sweep | Closed run |
 |---|---|---|
-| 0 | 0 | 1 |
-| 1 | 2 | 3 |
-| 2 | 4 | 5 |
-| 3 | 7 | 6 |
-| 4 | 9 | 8 |
-| 5 | 11 | 10 |
+| Time step | 1/40 of a ring cycle | 1/64 of a ring cycle |
+| First window | from 14 cycles after the start | from 20 cycles after the start |
+| Hold before a read | 2 cycles after a fine step, 8 after a select change | |
+| Window | 4 cycles | 8 cycles |
+| Settled when | the first and last cycles of the window agree within 0.75 degree | from one window to the next, the error moves by less than 0.1 degree and the trim by less than 1 mV |
+| Otherwise | the window moves on by 2 cycles, at most 6 times, then the code counts as unsettled | next window, at most 24, then the bench fails |
 
-Every window reads all six tap pairs on the ring nodes, so the twelve windows give every pair at
-every fine code. The path window also reads the selected coarse code's mux path (each tap to its mux
-output) and common path (mux output to pin). A select change leaves one ring cycle in which both
-taps are enabled, and the AC-coupled restorers need about 14 ring cycles to recover from that duty
-step. The tap window takes the first part of that time, and the path window starts 15 cycles after
-the select change, one DAC step after the tap window. A jump of several DAC units between the two
-windows upset the restorers again just before the path window, by up to 1.5 degrees on one sample.
-The time step is 1/64 of a ring cycle.
+The trim test in the closed run keeps a turning point of the loop's ringing, where two windows can
+read alike, from passing as settled. A select change shows a transient of 10 to 20 degrees for two
+or three cycles and a tail of about a degree over five more, while a fine step shows nothing above
+the cycle-to-cycle spread of about 0.4 degree at this step, which is why the drift limit sits at
+0.75 degree.
 
 | Figure | Meaning |
 |---|---|
 | band, vctrl_v | band and vctrl found for 600 MHz |
-| a0_c0_deg, a0_b0_deg | ring phases in the first window, which show that the rings left the symmetric state in the right order |
-| pair_mhz | frequency at fine code 6 (the fine code moves it by about 1 %) |
-| tap_max_deg, path_max_deg | largest tap pair error and largest mux plus common path |
-| skew_code, skew_deg | the code with the largest pair error and that error, with its sign |
-| pair_cpu_s | CPU seconds of the run |
+| a0_c0_deg, a0_b0_deg | ring phases at the first read, which show that the rings left the symmetric state in the right order |
+| pair_mhz | frequency at code 6 |
+| held_cycles, codes_extended, codes_unsettled, drift_max_deg | length of the held sweep, codes read late or never settled, largest drift of a read window |
+| skew_code, open_deg | the code with the largest held error and that error |
+| closed_cycles | end of the closed run's settled window |
+| trim_mv | trim_dat - trim_ref over the last window |
+| trim_share, trim_at_limit | share of the corrector's trim-stage tail on the trim side, and 1 when either side carries less than 5 % of it |
+| residual_deg | 180 (mean of dat_p - mean of dat_n) / vdd over whole cycles of the last window, the duty difference the corrector still sees |
+| skew_deg | closed error at the worst code, the row's value |
+| search_cpu_s, held_cpu_s, closed_cpu_s, pair_cpu_s | CPU seconds of each step and of the run |
 
-The bench also leaves pair_codes.txt in its run folder, one line per code with the pair error, the
-tap pair part, the mux part and the common part, for the statistics below. The bench fails when
-the rings stay near the symmetric state or run in the reversed order, when the core is more than
-2 % off 600 MHz, or when any phase cannot be read.
-
-## Check against the direct sweep
-
-With PAIR_DIRECT=1 the bench adds a direct sweep of the 72 codes at the pins, with the same time
-step and settling, and prints skew_direct_deg, skew_direct_code and decomposition_error_deg (the
-largest difference between the sum and the direct reading over the 72 codes). The sweep takes about
-14 CPU minutes more, past the bench's 10-minute limit in the sign-off configuration, so the check
-was run outside sign-off with the header and netlist that sign-off gives the bench. It was run on
-the nominal sample and on mismatch sample 1, both at tt, on the schematic of the results below.
-
-| Figure | Nominal | Sample 1 |
-|---|---|---|
-| skew_deg, from the sum | 0.37 (code 16) | 4.84 (code 35) |
-| skew_direct_deg | -0.50 (code 54) | 5.01 (code 31) |
-| decomposition_error_deg | 0.78 (code 54) | 1.00 (code 60) |
-| RMS difference over the 72 codes | 0.23 | 0.43 |
-| direct_cpu_s | 864 s | 856 s |
-
-So the sum holds within 1.0 degree of the direct sweep at every code, 0.4 degrees RMS, and its
-worst code reads within 0.2 degrees of the direct sweep's worst on the mismatch sample. Two things
-set the difference. The mux and common paths move a little with the fine code, because the taps'
-edges and duty cycle change with it, and the bench reads them at one fine code per coarse code. And
-the direct sweep itself reads neighbouring codes up to about 0.5 degrees apart where the tap pairs
-change smoothly, from the time step on the fast pin edges.
+The bench also leaves pair_codes.txt (code, held error, drift of its window) and pair_closed.txt
+(worst code, held error, closed error, trim in mV, at-limit flag, residual) in its run folder. It
+fails when the rings stay near the symmetric state or run in the reversed order, when the core is
+more than 2 % off 600 MHz, when any reading cannot be made, or when the closed run does not settle.
 
 ## Results at tt
 
-On the present core (ring NMOS at L 0.15; `signoff sim signoff/safiq.toml pair --corner tt --samples
-20`, seeds 1 to 20, 2026-12-20) the 20 worst codes have a mean of 1.05 degrees and a sigma of 5.36
-degrees, so the row reads -15.0 to +17.1 degrees and is missed. The summary gives a per-code sigma of
-2.97 degrees RMS (largest 3.63 at code 12): tap pairs 1.41, mux paths 2.15, per-tap path 2.62,
-restorer and buffer 1.96. Each sample took 165 to 235 CPU seconds. The rest of this section is the
-earlier core's run.
+The 20 samples of the row (`signoff sim signoff/safiq.toml pair --corner tt --samples 20 --seed 1
+-j 3`, extracted rings, the rest on the schematic) all found band 2 at vctrl 1.379 to 1.407 V and
+599.1 to 599.9 MHz at code 6. No code stayed unsettled, 2 to 15 codes a sample were read late, and
+the closed run settled after 68 to 172 cycles.
 
-These runs used the schematic as it stood at the time: the rings, DAC and muxes after the repairs of
-design review findings B2 to B4 (follower tails sized for matching, the retiming flops behind a tap
-inverter, the same gates from every mux input, equal loads on all twelve ring nodes) and the
-first-cut restorers and buffers. The search picked band 0 at vctrl 1.38 to 1.42 V in every sample.
+| Sample | skew_code | open_deg | skew_deg | trim_mv | residual_deg | pair_cpu_s |
+|---|---|---|---|---|---|---|
+| 10001 | 43 | 7.54 | 0.40 | -64.5 | 0.119 | 675 |
+| 10002 | 68 | 3.07 | -0.18 | -19.2 | -0.014 | 646 |
+| 10003 | 7 | -9.58 | 0.11 | +113.7 (limit) | -0.184 | 686 |
+| 10004 | 18 | 6.36 | 0.18 | -52.7 | 0.027 | 649 |
+| 10005 | 31 | 8.32 | 0.59 | -57.6 | 0.507 | 619 |
+| 10006 | 67 | 3.03 | -0.41 | -26.0 | -0.177 | 633 |
+| 10007 | 27 | -5.64 | -0.19 | +59.4 | 0.388 | 642 |
+| 10008 | 31 | -9.73 | -0.37 | +109.0 (limit) | -0.591 | 604 |
+| 10009 | 36 | -4.78 | -0.02 | +55.1 | 0.326 | 670 |
+| 10010 | 50 | 9.46 | 0.19 | -96.6 | 0.055 | 612 |
+| 10011 | 39 | -8.88 | 0.21 | +112.7 (limit) | 0.017 | 597 |
+| 10012 | 3 | -7.83 | 0.19 | +98.1 | 0.084 | 549 |
+| 10013 | 44 | 7.60 | -0.01 | -75.7 | 0.218 | 564 |
+| 10014 | 47 | 9.21 | -0.04 | -91.9 | 0.222 | 633 |
+| 10015 | 0 | -14.79 | -5.19 | +108.5 (limit) | -5.393 | 669 |
+| 10016 | 45 | 10.80 | 0.30 | -96.6 | 0.075 | 644 |
+| 10017 | 38 | -2.86 | 0.59 | +32.7 | 0.522 | 665 |
+| 10018 | 67 | -6.41 | 0.31 | +79.7 | 0.268 | 681 |
+| 10019 | 46 | 6.93 | 0.07 | -68.9 | 0.093 | 798 |
+| 10020 | 46 | -2.99 | 0.05 | +39.2 | 0.119 | 815 |
 
-On the nominal sample the tap pairs stay within 0.05 degrees and the mux and common paths within
-0.33 degrees, and the direct sweep reads every code within 0.5 degrees of 180, so without mismatch
-the pair is well inside the row.
+The closed errors have a mean of -0.16 degree and a sigma of 1.21 degrees, so the row reads -3.80
+to +3.48 degrees and is met. Without sample 10015 the sigma would be about 0.3 degree. That sample
+has a held error of -10 to -14.8 degrees at every code, and the corrector's trim stage ends fully
+steered at +108.5 mV, so 5.2 degrees remain. Three more samples (10003, 10008, 10011) end with less
+than 5 % of the trim stage's tail on one side, at +109 to +114 mV, and still close to within
+0.4 degree. In those four the trim moved the pair by about 9.6 degrees, which is the reach of the
+corrector on the positive side at 600 MHz and tt. The negative side reached -96.6 mV with the stage
+still in its range.
 
-The 20 mismatch samples of the pair_skew row (`signoff sim signoff/safiq.toml pair --corner tt
---samples 20`, seeds 1 to 20) gave:
+The held error is mostly common to all codes of a sample (sample 10015 reads -9.7 to -14.8
+degrees), while each code's sigma over the samples is 5.8 degrees RMS over the 72 codes (largest
+6.5 at code 0). That matches the restorer's own duty spread in doc/dcc.md. Where the trim is in
+range, the closed error follows the residual the corrector sees to within 0.6 degree (0.23 RMS),
+which is the part it cannot see.
 
-| Sample | skew_deg | skew_code | tap_max_deg | path_max_deg | pair_cpu_s |
-|---|---|---|---|---|---|
-| 1 | 4.84 | 35 | 1.58 | 5.46 | 164 |
-| 2 | -3.27 | 36 | 1.44 | 2.36 | 147 |
-| 3 | -4.52 | 33 | 1.90 | 2.62 | 236 |
-| 4 | -4.61 | 3 | 1.23 | 3.63 | 231 |
-| 5 | -4.69 | 12 | 1.73 | 3.18 | 194 |
-| 6 | 3.47 | 69 | 3.05 | 2.93 | 171 |
-| 7 | 5.55 | 48 | 3.28 | 2.75 | 206 |
-| 8 | -4.60 | 4 | 2.74 | 2.58 | 216 |
-| 9 | -7.50 | 45 | 1.35 | 6.16 | 223 |
-| 10 | 3.48 | 35 | 0.93 | 2.55 | 224 |
-| 11 | 6.21 | 20 | 1.74 | 4.47 | 157 |
-| 12 | -4.79 | 66 | 1.76 | 4.73 | 131 |
-| 13 | -4.20 | 47 | 2.06 | 3.51 | 200 |
-| 14 | 2.05 | 37 | 1.66 | 2.42 | 189 |
-| 15 | -3.71 | 13 | 0.80 | 3.19 | 178 |
-| 16 | 5.73 | 36 | 1.13 | 4.67 | 171 |
-| 17 | -4.32 | 0 | 1.23 | 3.09 | 213 |
-| 18 | -1.99 | 27 | 1.50 | 1.97 | 214 |
-| 19 | 4.93 | 12 | 1.21 | 3.73 | 214 |
-| 20 | -3.42 | 48 | 1.27 | 2.75 | 240 |
+## CPU
 
-Their mean is -0.77 degrees and their sigma 4.63 degrees, so the row's mean plus and minus three
-sigma runs from -14.65 to +13.12 degrees against +/-4, and pair_skew is missed. Because the row
-takes each sample's worst code with its sign, the 20 values split into a positive and a negative
-group, and three sigma of them is about three times the typical worst magnitude. The row therefore
-needs every sample's worst code within about 1.3 degrees.
-
-The same 20 samples through `benches/pair.sh summary` give the split of the per-code sigma:
-
-| Figure | Value |
-|---|---|
-| sigma_rms_deg, per-code sigma over the 72 codes | 2.60 degrees |
-| sigma_max_deg | 2.88 degrees (code 17) |
-| tap_pair_sigma_rms_deg | 1.09 degrees |
-| mux_sigma_rms_deg | 2.08 degrees |
-| per_tap_sigma_rms_deg (tap pair and mux) | 2.43 degrees |
-| common_sigma_rms_deg (restorer and buffer) | 1.99 degrees |
-| per_tap_share | 0.88 |
-
-The per-tap and common parts do not add in quadrature to the total (2.43 and 1.99 against 2.60),
-because they are split at the mux output's mid-swing crossing. A mux input whose rise and fall
-delays are mismatched changes the duty cycle it hands the restorer, which moves the mux part one way
-and the common part the other. Every part is above the 0.7-degree budget on its own, the tap pairs
-included, and the mux paths and the restorers' response to their duty cycle are the largest.
+A sample took 549 to 815 CPU seconds with three samples at a time on a shared host: 31 to 76 s for
+the band search, 408 to 625 s for the held sweep (478 to 512 ring cycles) and 72 to 186 s for the
+closed run. The same two first samples took 533 and 543 s on a quieter host. The held sweep alone
+is three times the target of 2 CPU minutes a sample, so the target is not met with 72 codes read at
+the pins. The reads are already at the shortest that settles: two cycles after a fine step and a
+four-cycle window. At 32 steps a cycle and one cycle of hold after a fine step, the sweep read 37
+codes late and one never settled, and took 441 s against 405 s on sample 10002, whose worst code
+moved from 68 to 20.
 
 ## The 300-sample make target
 
 `make pair-sigma` runs the bench on 300 mismatch samples at tt (seeds 1 to 300, two at a time) and
 then `benches/pair.sh summary` over their run folders. The summary prints a table of every code
-(mean and sigma of the pair error, sigma of the tap pair, mux, per-tap and common parts) and these
-figures:
+(mean and sigma of the held error over the samples) and these figures:
 
 | Figure | Meaning |
 |---|---|
-| sigma_max_deg, sigma_max_code | the largest per-code sigma and its code |
-| sigma_rms_deg | per-code sigma, RMS over the 72 codes |
-| tap_pair_sigma_rms_deg, mux_sigma_rms_deg | sigma of the tap pair part and of the mux part |
-| per_tap_sigma_rms_deg | sigma of tap pair and mux together, the per-tap path |
-| common_sigma_rms_deg | sigma of the restorer and buffer part |
-| per_tap_share | per-tap variance over total variance |
-| skew_mean_deg, skew_sigma_deg, skew_low_deg, skew_high_deg | the row's statistic over all samples |
+| open_sigma_max_deg, open_sigma_max_code | the largest per-code sigma of the held error and its code |
+| open_sigma_rms_deg | per-code sigma of the held error, RMS over the 72 codes |
+| open_worst_mean_deg, open_worst_sigma_deg, open_worst_low_deg, open_worst_high_deg | the row's statistic on each sample's worst held error |
+| skew_mean_deg, skew_sigma_deg, skew_low_deg, skew_high_deg | the row's statistic on the closed errors |
+| trim_mean_mv, trim_sigma_mv, trim_at_limit_samples | the settled trims and the number of samples with the trim at its limit |
 
-At about 3.3 CPU minutes a sample (131 to 240 s over the 20 above) the full run needs about 16 CPU
-hours, eight hours with two processes, so it is left to the make target. The samples of the row are
-its first 20 seeds, and the table above is the make target's summary over those 20 (about
-65 CPU minutes).
+At 9 to 14 CPU minutes a sample the full run needs about 50 CPU hours, so it is left to the make
+target.
