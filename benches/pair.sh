@@ -406,7 +406,6 @@ step=$(precise "$period / $sweep_steps")
 limit=$(( hold_start + 72 * (hold_fine + window + extensions * extend) + 10 ))
 declare -A open=() drift_of=()
 read_code $(( hold_start + window ))
-start_to=$now
 order=$(ring_order "$(calc "$now - $window")" "$now")
 read -r a0_c0 a0_b0 <<< "$order"
 open[0]=$error drift_of[0]=$drift
@@ -444,7 +443,7 @@ echo "pair_mhz = $(calc "$measured / 1e6")"
 is_true "$measured > 0.98 * $target && $measured < 1.02 * $target" \
   || fail "the core runs at $measured Hz, more than 2 % from the target"
 
-# Worst code, open
+# Worst code, held
 worst=0 worst_code=-1
 : > pair_codes.txt
 for code in $(seq 0 71); do
