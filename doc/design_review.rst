@@ -297,7 +297,10 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        the high preset) and is matched on A/C.
      - Core bench, the region spans (58 to 62 degrees) and row pi_dnl, tt ss ff and at the
        slow-cold crossing. Not built yet. A schematic study met the spans at tt and missed them at
-       ss (Design failures, "Class-A followers on the schematic").
+       ss (Design failures, "Class-A followers on the schematic"). The study found that part of
+       the span lost at ss came from the DAC's late switches, which ran out of gate drive; they
+       are now lvt in the drawn design (Design failures, "DAC late switches short of gate drive").
+       Open, pending pi_dnl.
    * - D2
      - pair_skew reads -23.6 to +18.3 degrees, a per-code sigma of 2.92 degrees (tap pairs 1.45,
        mux paths 2.31, restorer and buffer 1.74), against about 0.5 for +/-4. The conclusion
@@ -311,9 +314,12 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        0.1 degree a millivolt) and the buffers' mismatch.
      - Pair bench, row pair_skew, 20 samples at tt, with each sample's worst code run with the
        corrector closed and its residual printed. The 300-sample target ``pair-sigma`` is
-       recorded once the design is final. The restorer, the paired buffers and the corrector are
-       built and meet their block rows (pair_closed, pair_overlap_edges, dcc_duty, dcc_swing), but
-       are not placed in the top yet, so the pair bench is not built yet. Open, pending pair_skew.
+       recorded once the design is final. Built: the restorers, the paired buffers and the
+       corrector are placed in the top, and the pair bench runs the 72 codes with the corrector
+       held, then closes it at the worst code. 20 samples at tt read -3.80 to +3.48 degrees with
+       the first trim range, one sample held at the trim's limit; the trim range and the
+       restorer's hysteresis were widened after it (Design failures, "Corrector trim short of the
+       restorer's spread"). The row's figure is the last CI run's.
    * - D3
      - At tt the osc bench finds B/D 10.2 to 11.2 degrees late at mid code at 0.6 vdd in bands 1
        to 7, so range_low reads band 7's middle (418 MHz). The early mode inverter (0.84/0.15
@@ -450,7 +456,8 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Pair bench, the corrector's residual printed in every sample. The dcc deck, rows dcc_duty and
        dcc_swing, tt ss ff. Built at block level: a 5/2 um NMOS pair with a 12/3 um PMOS mirror,
        1.87 mV of offset sigma by the kit's coefficients, DC gain about 149. Met on the dcc deck.
-       The pair bench's residual waits for the cells to be placed.
+       The pair bench prints the corrector's residual, its trim and whether the trim sits at its
+       limit in every sample.
    * - E5
      - Bisecting each band's grid floor to 5 mV adds about six osc points a band (about 20 CPU
        minutes a corner). A start from vosc = 0 needs about 0.9 us of core (the filter preset
@@ -463,5 +470,6 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        the start bench timed at ff first and shortened before it becomes a row.
      - Every bench prints its CPU seconds, and the CI time is recorded at the landing, under 90
        minutes. Built for the floors (false position with the kept end's weight halved, three steps
-       at most, each step's bands as two decks side by side). The start bench and the corrector
-       are not built yet. The benches' CPU is open, pending bench_cpu.
+       at most, each step's bands as two decks side by side), the start bench (outside CI) and the
+       corrector closed at one code a sample. The pair bench's held sweep of the 72 codes takes 9 to
+       14 CPU minutes a sample, so the benches' CPU is open, pending bench_cpu.

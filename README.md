@@ -45,7 +45,7 @@ capacitance extraction of them, with every other block as its schematic and esti
 
 | Bench | Runs with the extracted rings |
 |---|---|
-| osc, bands, core, pair | the oscillator core with the restorers, buffers and divider loads of the top |
+| osc, bands, core, pair | the oscillator core with the top's output path: the pair restorers, buffers, corrector and divider loads |
 | model, loop | the oscillator points and (at ss) the ISF kicks and ring noise of the block fits; the loop bench's open-loop, step and ripple runs on the whole transistor top |
 | rings | the drawn rings alone, in their own configuration |
 
@@ -65,12 +65,12 @@ they write were compared with those of the last green CI run. Where they differ:
 |---|---|---|
 | osc | The probe that only finds the time scale runs at a 20 ps step and hands band 0's middle its last full period, so no middle runs twice. A point whose a0 to b0 still drifts carries on in place to twice its settling instead of starting again, and a wrong period estimate reruns at the measured period with the same settling. The operating point skips its plain Newton attempt (`noopiter`), which failed on every run. The middles and the ends run as two decks side by side, the ends estimated from their own probe and the bands before them. The grid is judged on all twelve nodes, and each band's floor and ceiling are searched between its fixed points (Design failures, "Grid at the window's bottom at tt" and "Grid judged on two node pairs") | An end whose a0 to b0 drifted carries on or not depending on its step, which moves it by up to 0.7 MHz and 1.2 degrees. range_low now comes from the floors (315.3 MHz at tt, 418.2 before), range_high at ff from band 0's ceiling (1031 MHz, 1058 before) and band_overlap at ff from the ceilings (48.4 %, 51.1 before) |
 | bands | New: every band at the middle preset, for the band search's order (row band_order) | |
-| core | The oscillator points that find the band and vctrl run in one ngspice session. The clock-lane restorers drive the divide-by-2 and its dummy, as in the top. The code sweep runs in one ngspice session paused at every code change, and each code is read once dat_p moves by less than 0.5 degrees over its window (Design failures, "Phase codes read before they settled") | The divider's clock-pin load moves each code's phase by a few tenths of a degree. The settled reads take pi_dnl at tt from 1.90 to 1.43 LSB and widen the regions by about 3 degrees |
-| pair | Each deck adds `noinit` and a closing `rusage`; devices and their order are unchanged, so each sample draws the same mismatch | Identical, code by code |
+| core | The oscillator points that find the band and vctrl run in one ngspice session. The code sweep runs in one ngspice session paused at every step, and each code is read once dat_p moves by less than 0.5 degrees over its window (Design failures, "Phase codes read before they settled"). The steps are a trace of the RTL decoder (`make -C rtl phase-trace`), which walks all 72 codes and crosses every boundary both ways, and the bench prints each crossing's excursion and the pulses lost, added or short at the data pins (row boundary_edges) | With the pair restorers in the top, the decoder's one-edge boundary and the lvt DAC switches, pi_dnl at tt reads 0.85 LSB (1.43 before), the regions 54.9 to 61.5 degrees, and no bad pulse at any corner (single-corner runs before the last CI) |
+| pair | Rewritten for the pair restorers: in each sample the 72 codes with the corrector held, read at the pins, then the corrector closed at the worst code until its pair error and trim stop moving (`doc/pair_sigma.md`) | 20 samples at tt (seed 1) with the first trim range read -3.80 to +3.48 degrees (-23.6 to +18.3 with the single-ended restorers) at 9 to 14 CPU minutes a sample |
 | model, loop (block fits) | Oscillator points carry on from a state saved by the same deck at the same vctrl and settle 2 ns after a band change; the loop finds its band by the logic's successive approximation at the middle preset instead of running all eight; the pump fit runs one code a deck at the pump deck's tolerance; the regulator is loaded with the running rings' mean current and the slope of the band's curve at the 600 MHz point; no phase per code is fitted, since the model reads none | Oscillator points up to 0.2 % slower at the window's top, because the cold points read before they had settled (Design failures, "Oscillator fit points read before they settled"); phase margin, lock time and jitter within 0.1 degree, 0.05 us and 0.01 ps |
 | loop | The open-loop secant runs after the first carry on from the run before at their new vctrl, with R1 and the regulator's gate RC left to the operating point. The ripple is read 400 ns after its onset instead of 500, because the loop carries the PFD error to the ripple's own pattern within 300 ns at ss (about 150 ns at tt) and the read starts one ripple period later | lock_error_ps 19.4, 1.3 and 25.2 ps (19.2, 2.0 and 25.4 before) and model_error_pct within 2.3 points. supply_jitter reads 12.2, 8.8 and 23.6 ps (15.1, 9.6 and 17.0 before): at ff the windows that start 200 to 500 ns after the onset read 11.5 to 19.4 ps in one 700 ns run and show no settled pattern, so the ff read rests on the ss and tt onset only. ref_spur (a stretch row) moves by up to 7 dB, all below -59 dBc |
 | rings | The same deck, written by the library | The same |
-| mux | The ring stages have the rings' present sizes, and the clock lane is the top's own `safiq_mux_clock` | Spread within 0.5 ps |
+| mux | The ring stages have the rings' present sizes, the clock lane is the top's own `safiq_mux_clock`, and each lane's P and N muxes drive a pair restorer and its buffers, as in the top | Spread within 0.3 ps at tt, 354 CPU s against 148 |
 | pfd, pump, ldo | New figures for their rows (the charge rising through zero, the regulator's attenuation) | The same |
 
 

@@ -540,6 +540,84 @@ class-A followers also stop oscillating at vosc 0.85 and 0.92 V at tt (every nod
 the ss high preset, which needs a check against the devices' gate rating. The study's netlists are
 kept apart from the drawn design, and the rings stay as drawn.
 
+The corner spread of the span has two causes, and the first was in the DAC. Its late switches were
+regular nfet_01v8 at 0.42/0.15 with their sources on the late master, which rises to about 0.9 V
+when every unit is late. They ran out of gate drive at the strong end and passed 76 % of the late
+current at tt, 55 % at ss and about a third at ss and 27 C, while ff lost nothing and the early
+switches (lvt PMOS) passed all of theirs. The last codes of every region were therefore short by an
+amount that followed the corner. lvt switches at 1/0.15 pass 98 % or more at every corner and at ss
+cold.
+
+The second cause is temperature rather than process. With the switches mended the rings alone read
+the same span at ss and 27 C as at tt (59.9 against 59.2 degrees), but 12 % less at tt and 125 C,
+and nearly all of the loss is at the late end. With the followers' quiescent current at 2.5 or
+3.75 uA, tails twice as wide, or the DAC at half or four thirds of its current, the loss stayed
+between 10 and 16 %. The spring moved it: its inputs lose drive as they warm, so a spring set by input drive
+rather than by its tails eases at ss just as the followers do. With the inputs at 1 and 2 um (early)
+and 0.5 and 1 um (late) the span fell 12 % from 27 to 125 C, with 2 and 1 um N inputs 16 %, and with
+every input small (0.5/1 and 0.42/0.5 um) 7 %. Note that res_xhigh_po has no temperature coefficient
+in ngspice (its body is a voltage-dependent expression, which drops the model's tc1), so a bias that
+leans on that resistor's TC cannot be checked in simulation. res_generic_nd has a modelled TC, but
+its process corners move less than res_high_po's and undo the gain at ss and ff.
+
+The attempts ran on the rings alone with the bias, the DAC, the band bank and 14 fF on every node
+for the mux gates (600 MHz at vosc 1.22 V in bands 2, 0 and 7 at tt, ss and ff), reading a0 to b0 at
+fine codes 0, 6 and 12 after a quadrature start. The span is code 12 less code 0.
+
+| Variant | Change | Span tt | Span ss | Span ff | Other |
+|---|---|---|---|---|---|
+| h3 | study as committed | 57.3 | 51.8 | 61.5 | ss at 27 C 54.5 |
+| j1 | late switches nfet_01v8 2/0.15 | 59.2 | 55.0 | 61.6 | |
+| j2 | late switches lvt 1/0.15, replicas 1.33 um (3.75 uA) | 59.2 | 54.8 | 61.5 | ss at 27 C 59.9, tt at 125 C 52.2 |
+| j3 | j2 with every DAC current halved | 50.9 | | | tt at 125 C 42.8 |
+| j4 | j2 with spring N inputs 2 and 1 um | 53.4 | | | tt at 125 C 45.0 |
+| j5 | j2 with early and late tails twice as wide | 69.1 | | | tt at 125 C 61.8, mid code 97.5 |
+| j6 | j2 with a 5 and 5 spring of the early devices | 54.6 | | | tt at 125 C 49.0, mid code 104 |
+| j7 | j2 with units of four cells | 70.5 | | | tt at 125 C 61.6 |
+| j8 | j2 with spring inputs 0.5/1 um and 0.42/0.5 um | 78.3 | | | tt at 125 C 73.1, mid code 100 |
+| j9 | j8 with units of two cells, floors 3 early and 1 late | 64.7 | | | tt at 125 C 59.8, mid code 102 |
+| j15 | j9 with no late floor | 66.3 | | | mid code 101.5 |
+| j16 | j15 with early spring inputs 0.75/1.5 um | 55.7 | 55.9 | 54.9 | mid code 93.1, 94.2, 88.8 |
+| j17 | j16 with floors of 2 and 2 cells, early inputs 0.85/1.7 um | 50.7 | 50.1 | 50.7 | mid code 93.3, 93.5, 89.8 |
+
+j2 (the switch repair alone) and j16 went through the core bench, and the study's netlists hold j16
+without the wire stand-in. The core bench reads 6 to 13 %
+wider than the rings alone, and not by the same factor at every corner, so the rings alone rank the
+variants but do not place the span.
+
+| Variant | Corner | Spans | pi_dnl | pi_inl | Monotonic | a0 to b0 |
+|---|---|---|---|---|---|---|
+| j2 | tt | 63.8 to 69.2 | 1.65 | 1.24 | no | 88.5 |
+| j2 | ss | 54.3 to 60.3 | 0.84 | 1.50 | yes | 88.5 |
+| j2 | ff | 65.8 to 68.8 | 1.52 | 1.24 | no | 84.0 |
+| j16 | tt | 59.8 to 63.3 | 1.26 | 1.85 | no | 93.7 |
+| j16 | ss | 60.8 to 67.5 | 1.92 | 2.45 | no | 94.4 |
+| j16 | ff | 57.9 to 62.7 | 1.12 | 1.03 | yes | 89.0 |
+
+j16 brings the region means of the three corners within 3.7 degrees of each other (59.5 to 63.2),
+against 9.2 for j2, but ss still runs wide (region 0 at 67.5) and a0 to b0 sits at 94 at tt and ss.
+Its smaller spring leaves less load on the ring nodes, and the osc bench reads band 0 at ss at
+680.7 MHz at the high preset (665.5 for h3).
+
+j16 has a fault of its own that the rings alone cannot show. It has no late floor, so at fine code 0
+the late mirror carries no current and its gate lines collapse. In the core bench the first late
+unit of a region then reads -1 to 5 degrees and the second 8 to 11 degrees, which is where j16's
+pi_dnl and its non-monotonic steps come from. The rings alone read even first steps (5.8, 7.5 and
+6.9 degrees at ss) and j2, which has a late floor, shows no such step, so the likely cause is the
+mirror still recovering from zero when the code is read, too slowly for the bench's drift test. A
+late floor (j17) keeps the mirror alive, but j17 also narrowed the span by 5 degrees and was not run
+on the core bench.
+
+The rings alone with j16 hold the grid at 1.0 and 1.2 V at every corner (worst node 5.2 and 7.0
+degrees at tt, 6.7 and 5.3 at ss, 3.5 and 6.4 at ff), and stop at 0.85 V at every corner. At 0.85 V
+the nodes settle at the symmetric point (A = C, B = D, every node at 0.53 to 0.57 V), where both
+ring devices sit below threshold (0.56 uA and 33 uS in a ring inverter at tt). Lower class-A bias (1
+and 0.25 uA a half), lvt ring NMOS, lvt cross-coupled NMOS, the drawn spring in place of the lvt
+one, the followers removed, the spring removed, and fine code 0 in place of mid code each left the
+rings at that point. The drawn rings with their followers removed stop there as well, so what
+carries the drawn rings out of the symmetric state at 0.85 V is their DC-coupled follower loop, and
+the class-A followers do not do it. That start is still open.
+
 ## First pair restorer and corrector designs
 Attempts at block level on the schematic (pair_lvl and dcc decks, tt unless stated), before the
 restorer and corrector in `doc/dcc.md`:
@@ -561,3 +639,24 @@ restorer and corrector in `doc/dcc.md`:
 - In the paired buffers, cross-coupled inverters twice the present width halved the mean-delay
   mismatch again (0.26 degree sigma with the restorer) but spread the halves' duty to 2.1 degrees
   sigma. Larger output inverters against the restorer's latch raised the mismatch to 0.83 degree.
+
+## DAC late switches short of gate drive
+The DAC's late steering switches were regular nfet_01v8 at 0.42/0.15 with their sources on the late
+master, which rises to about 0.9 V with every unit late. Near the late end of a region they ran out
+of gate drive and passed only part of the late current, less at ss than at tt, so the last codes of
+every region were short and the spans shrank at ss. The switches are now lvt at 1/0.15. On the core
+bench with the extracted rings, the pair restorers in the top and the decoder's own sequence, pi_dnl
+went from 1.09 to 0.85 LSB at tt (spans 53.7 to 61.9 degrees before, 54.9 to 61.5 after), and with
+the switches mended the spans read 48.3 to 55.1 degrees at ss (pi_dnl 2.11) and 52.8 to 59.1 at ff
+(pi_dnl 1.12). The fault was found in the class-A study, where the same DAC drives the rings.
+
+## Corrector trim short of the restorer's spread
+With the restorers and the corrector placed in the top, the pair bench's 20 samples at tt held
+errors at their worst codes of -14.8 to +10.8 degrees with the corrector held, while the trim stage
+stopped near +110 mV (80 kOhm), about 9.6 degrees at 600 MHz. Four samples ran the trim to its limit,
+and one (held -14.8 degrees) closed at -5.19 degrees, which alone took the row to -3.80 to +3.48
+degrees, inside +/-4 only just. The held spread, about 5.8 degrees sigma a code, is larger than the
+3.8 to 4.9 degrees that scratch runs of the restorer alone gave, because it also holds the mux
+paths' and taps' duty errors. The trim resistors are now 130 kOhm (+/-0.18 V), and the restorer's
+feedback caps 16 fF, which raises its hysteresis from 0.18 to about 0.28 V, so a trim at either end
+of its range still leaves the state held through a coarse-step overlap.
