@@ -84,31 +84,7 @@ core_deck() {
   echo ".end"
 } > oscillator.sp
 
-: > oscillator.log
-coproc session { exec ngspice -p oscillator.sp 2> oscillator.err; }
-
-# Commands to the session. Its reply up to the marker is logged and checked like a batch run.
-session_name=oscillator
-ask() {
-  local line reply=""
-  printf '%s\n' "$@" "echo @@ready" >&"${session[1]}"
-  while IFS= read -r line <&"${session[0]}"; do
-    [ "$line" = "@@ready" ] && break
-    reply+="$line"$'\n'
-  done
-  printf '%s' "$reply" >> $session_name.log
-  [ "$line" = "@@ready" ] || fail "the ngspice session ended early, see $work/$session_name.log and $session_name.err"
-  if grep -qiE "$ngspice_errors" $session_name.err || grep -qiE "$ngspice_errors" <<< "$reply"; then
-    fail "ngspice reported an error in the session, see $work/$session_name.log and $session_name.err"
-  fi
-}
-
-# Session end, checked
-end_session() {
-  printf 'quit\n' >&"${session[1]}"
-  wait "$session_PID" || fail "ngspice session exited with an error, see $work/$session_name.log and $session_name.err"
-  ! grep -qiE "$ngspice_errors" $session_name.err || fail "ngspice reported an error in the session, see $work/$session_name.err"
-}
+session_start oscillator
 
 # Frequency of one point, band and vctrl in volts
 oscillator_point() {
@@ -162,7 +138,7 @@ is_true "$gain > 0" || fail "oscillator gain is not positive in band $band"
 vctrl=$(calc "$vctrl + ($target_hz - $f_refine) / $gain")
 is_true "$vctrl > 0.3 && $vctrl < $vdd" || fail "vctrl for 600 MHz ($vctrl V) lies outside the supply"
 
-end_session
+session_end
 echo "oscillator_cpu_s = $(cpu_since "$start_cpu")"
 
 echo "band = $band"
@@ -228,9 +204,7 @@ shown=$(printf '%s\n' "${step_code[@]}" | awk '$1 >= 0' | sort -un | wc -l)
   echo ".end"
 } > sweep.sp
 
-: > sweep.log
-session_name=sweep
-coproc session { exec ngspice -p sweep.sp 2> sweep.err; }
+session_start sweep
 
 # The transient is set up to its longest possible plan and paused at every step
 limit_ns=$(calc "$start_ns + $steps * ($boundary_ns + $extensions * $extend_ns) + 10")
@@ -314,7 +288,7 @@ for (( i = 1; i < steps; i++ )); do
   now=$read_end
 done
 ask "write sweep.raw"
-end_session
+session_end
 [ -s sweep.raw ] || fail "ngspice wrote no sweep.raw, see $work/sweep.log"
 drift_max=$(printf '%s\n' "${read_drift[@]}" | sort -g | tail -n 1)
 echo "sweep_ns = $now"

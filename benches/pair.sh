@@ -272,30 +272,10 @@ session_deck() {
   } > "$name.sp"
 }
 
-# Commands to the session. Its reply up to the marker is logged and checked like a batch run.
-session_start() {
-  session_name=$1
-  : > "$session_name.log"
-  coproc session { exec ngspice -p "$session_name.sp" 2> "$session_name.err"; }
+# Session with its transient not started yet
+pair_session() {
+  session_start "$1"
   running=0
-}
-ask() {
-  local line reply=""
-  printf '%s\n' "$@" "echo @@ready" >&"${session[1]}"
-  while IFS= read -r line <&"${session[0]}"; do
-    [ "$line" = "@@ready" ] && break
-    reply+="$line"$'\n'
-  done
-  printf '%s' "$reply" >> "$session_name.log"
-  [ "$line" = "@@ready" ] || fail "the ngspice session ended early, see $work/$session_name.log and $session_name.err"
-  if grep -qiE "$ngspice_errors" "$session_name.err" || grep -qiE "$ngspice_errors" <<< "$reply"; then
-    fail "ngspice reported an error in the session, see $work/$session_name.log and $session_name.err"
-  fi
-}
-session_end() {
-  printf 'quit\n' >&"${session[1]}"
-  wait "$session_PID" || fail "ngspice session exited with an error, see $work/$session_name.log and $session_name.err"
-  ! grep -qiE "$ngspice_errors" "$session_name.err" || fail "ngspice reported an error in the session, see $work/$session_name.err"
 }
 
 # The transient is set up to its longest plan and paused at every read, time in ring cycles
@@ -401,7 +381,7 @@ echo "search_cpu_s = $(cpu_since "$search_cpu")"
 held_cpu=$(cpu_seconds)
 code_levels 0 0
 session_deck held "72 codes, corrector held" trim_ref
-session_start held
+pair_session held
 step=$(precise "$period / $sweep_steps")
 limit=$(( hold_start + 72 * (hold_fine + window + extensions * extend) + 10 ))
 declare -A open=() drift_of=()
@@ -465,7 +445,7 @@ echo "held_cpu_s = $(cpu_since "$held_cpu")"
 closed_cpu=$(cpu_seconds)
 code_levels $(( worst_code / 12 )) $(( worst_code % 12 ))
 session_deck closed "corrector closed at code $worst_code" trim_dat
-session_start closed
+pair_session closed
 step=$(precise "$period / $closed_steps")
 limit=$(( closed_start + closed_windows * closed_window + 10 ))
 end=$closed_start previous="" settled=0

@@ -116,3 +116,29 @@ output_path() {
   [ "$(grep -c . <<< "$lines")" = 7 ] || fail "safiq_top does not hold the two restorers, two buffers, the corrector and two divide-by-2 stages"
   echo "$lines"
 }
+
+# ngspice in pipe mode on NAME.sp, one session at a time. Each reply up to a marker is logged to
+# NAME.log and checked like a batch run.
+session_start() {
+  session_name=$1
+  : > "$session_name.log"
+  coproc session { exec ngspice -p "$session_name.sp" 2> "$session_name.err"; }
+}
+ask() {
+  local line reply=""
+  printf '%s\n' "$@" "echo @@ready" >&"${session[1]}"
+  while IFS= read -r line <&"${session[0]}"; do
+    [ "$line" = "@@ready" ] && break
+    reply+="$line"$'\n'
+  done
+  printf '%s' "$reply" >> "$session_name.log"
+  [ "$line" = "@@ready" ] || fail "the ngspice session ended early, see $work/$session_name.log and $session_name.err"
+  if grep -qiE "$ngspice_errors" "$session_name.err" || grep -qiE "$ngspice_errors" <<< "$reply"; then
+    fail "ngspice reported an error in the session, see $work/$session_name.log and $session_name.err"
+  fi
+}
+session_end() {
+  printf 'quit\n' >&"${session[1]}"
+  wait "$session_PID" || fail "ngspice session exited with an error, see $work/$session_name.log and $session_name.err"
+  ! grep -qiE "$ngspice_errors" "$session_name.err" || fail "ngspice reported an error in the session, see $work/$session_name.err"
+}
