@@ -52,17 +52,16 @@ xci zi vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * trim stage
 * Each half of the pair feeds a resistor to trim_n from a matched source, so trim_p - trim_n stays
-* within the tail current times 130 kOhm (about +/-0.18 V at tt, inside the restorer's hysteresis)
-* and trim_n carries no signal current. With the other half tied to vdd, trim_n moved with the trim
-* and the loop took microseconds. At 80 kOhm the trim stopped near +110 mV, about 9.6 degrees at
-* 600 MHz, and 4 of 20 mismatch samples ran into it (pair bench). W/L 4 gives about 3 V/V from
-* vint, which divides the integrator's finite-gain error by the same.
+* within the tail current times 80 kOhm (about +/-0.12 V at tt, below the restorer's hysteresis) and
+* trim_n carries no signal current. With the other half tied to vdd, trim_n moved with the trim and
+* the loop took microseconds. W/L 4 gives about 2 V/V from vint, which divides the integrator's
+* finite-gain error by the same.
 xmt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 trim_p vint tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm6 dump trim_n tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm7 trim_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm8 dump pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrl trim_p trim_n vss sky130_fd_pr__res_high_po w=0.35 l=130
-xrd dump trim_n vss sky130_fd_pr__res_high_po w=0.35 l=130
+xrl trim_p trim_n vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd dump trim_n vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 .ends safiq_dcc

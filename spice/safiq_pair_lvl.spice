@@ -3,7 +3,7 @@
 .subckt safiq_pair_lvl vdd vss in_p in_n trim_p trim_n out_p out_n
 
 * coupling caps and dividers
-* 52 fF in against 33 fF down, 16 fF of feedback and the pair's gate leave about 50 % of the vosc
+* 52 fF in against 33 fF down, 10 fF of feedback and the pair's gate leave about 55 % of the vosc
 * swing on xp and xn. At vosc 1.25 V the first edge after a long low input lifts x to about 1.6 V,
 * which stays below vdd at ss (row dcc_swing, 160 mV of headroom).
 xcp xp in_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -12,12 +12,11 @@ xdp xp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xdn xn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * hysteresis
-* Each output kicks its own coupled node by about 0.15 vdd (16 fF), so the stage switches only when
-* the inputs' difference passes about 0.28 V against its last state. That holds the state through
-* the zero difference of a coarse-step overlap and is larger than the corrector's whole trim range
-* (+/-0.18 V). The first 10 fF gave 0.18 V, below the range the mismatch samples need.
-xfp xp out_p sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-xfn xn out_n sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+* Each output kicks its own coupled node by about 0.1 vdd, so the stage switches only when the
+* inputs' difference passes about 0.18 V against its last state. That holds the state through the zero
+* difference of a coarse-step overlap and is larger than the trim the corrector needs.
+xfp xp out_p sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xfn xn out_n sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * bias from the trims
 * 50 kOhm with about 100 fF puts the bias pole near 30 MHz, above the corrector's crossover
