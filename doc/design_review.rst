@@ -316,10 +316,11 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        corrector closed and its residual printed. The 300-sample target ``pair-sigma`` is
        recorded once the design is final. Built: the restorers, the paired buffers and the
        corrector are placed in the top, and the pair bench runs the 72 codes with the corrector
-       held, then closes it at the worst code. 20 samples at tt read -3.80 to +3.48 degrees with
-       the first trim range, one sample held at the trim's limit; the trim range and the
-       restorer's hysteresis were widened after it (Design failures, "Corrector trim short of the
-       restorer's spread"). The row's figure is the last CI run's.
+       held, then closes it at the worst code. 20 samples at tt (seed 1) read -3.80 to +3.48
+       degrees, one sample closing at -5.19 degrees with the trim at its limit. Wider trims moved
+       the core bench's INL at ss past its limit and were not kept (Design failures, "Corrector
+       trim short of the restorer's spread"). The row's figure at the CI's own draw is the last
+       CI run's.
    * - D3
      - At tt the osc bench finds B/D 10.2 to 11.2 degrees late at mid code at 0.6 vdd in bands 1
        to 7, so range_low reads band 7's middle (418 MHz). The early mode inverter (0.84/0.15

@@ -18,18 +18,17 @@ same restorer with its trims tied. Both lanes' restorers and buffers and the cor
 ## Pair restorer
 
 in_p and in_n are coupled by 52 fF MIM caps onto xp and xn, which also see 33 fF to vss, so about
-50 % of the vosc swing reaches the stage. Each coupled node is biased through 50 kOhm from its trim,
+55 % of the vosc swing reaches the stage. Each coupled node is biased through 50 kOhm from its trim,
 and the difference of the two trims shifts the crossing and with it the pair's duty cycle. An lvt
 NMOS pair with a 100 uA tail and diode loads amplifies xp - xn, and two converters turn it into two
 rail-to-rail outputs that switch on the same difference. Minimum-length cross-coupled inverters
 between out_p and out_n keep them complementary.
 
 During a coarse-step overlap both taps are on, so P = old OR new and N likewise are both high for
-240 degrees, and P - N is exactly zero for 60 degrees twice a cycle. A 16 fF cap from each output
-back to its own coupled node gives about 0.28 V of hysteresis, so the stage holds its state through
-that zero difference and both edges follow the later tap, even with the trim at either end of its
-range. We tried cross-coupled loads in the first stage for the hysteresis instead. They gave 0.18 V
-(as much as the first 10 fF caps) but 700 ps of delay.
+240 degrees, and P - N is exactly zero for 60 degrees twice a cycle. A 10 fF cap from each output
+back to its own coupled node gives about 0.18 V of hysteresis, so the stage holds its state through
+that zero difference and both edges follow the later tap. We tried cross-coupled loads in the first
+stage for the hysteresis instead. They gave the same 0.18 V but 700 ps of delay.
 
 The restorer draws 210 uA at tt, and a lane with its buffers takes 670 uW at 600 MHz.
 
@@ -38,7 +37,7 @@ The restorer draws 210 uA at tt, and a lane with its buffers takes 670 uW at 600
 Two RC sections a pin average dat_p and dat_n. A regular NMOS pair (5/2 um) with a PMOS mirror
 (12/3 um), about 1.4 uA a side, integrates their difference, with a zero (35 kOhm and 0.6 pF) that
 keeps the loop from ringing at 600 MHz and creeping at 400 MHz. Its output steers a tail between a
-resistor to trim_p and a matched dump branch, so trim_p - trim_n stays within about +/-0.18 V at
+resistor to trim_p and a matched dump branch, so trim_p - trim_n stays within about +/-0.12 V at
 tt and trim_n, a 0.45 vdd divider, carries no signal current. trim_n is also the clock lane's tied
 trim.
 
@@ -67,12 +66,6 @@ schematic, nominal devices:
 | Duty error at the pins, 40 to 60 % in (%, row dcc_duty) | 0.21 | 0.11 | 0.14 |
 | Coupled nodes below vdd (mV, row dcc_swing) | 257 | 161 | 330 |
 
-The table comes from the first trim range (80 kOhm) and 10 fF feedback caps. With the present
-130 kOhm and 16 fF, the same decks read pair_closed 0.10, 0.03 and 0.14 degree, dcc_duty 0.28, 0.20
-and 0.22 %, dcc_swing 265, 150 and 349 mV, no bad edge, settling in 64 to 114, 93 to 144 and 53 to
-94 ns, and 449 to 489, 624 to 685 and 332 to 353 ps from the input crossing to the pins (tt, ss, ff,
-single-corner runs before the last CI).
-
 Mismatch first ran in scratch decks at tt (30 to 40 seeds, outside the sign-off). The
 corrector's offset came out at 2.03 mV sigma. The buffers' mean-delay mismatch, which the corrector
 cannot see, is 0.16 degree sigma with the cross-coupling (0.57 without), and with the restorer
@@ -81,6 +74,7 @@ restorer's own duty spread is 3.8 to 4.9 degrees sigma open loop at 600 MHz, whi
 vosc 1.25 V the trim covers only about +/-6 degrees (and at ss the integrator saturates near
 -94 and +82 mV), so a sample beyond about 1.5 sigma can run the trim to its limit there. In the top, the pair
 bench's 20 samples at tt held -14.8 to +10.8 degrees at their worst codes, and four of them ran the
-first trim (about +110 mV, 9.6 degrees) to its limit, so the trim range and the hysteresis were
-widened (Design failures, "Corrector trim short of the restorer's spread"). The pair bench prints
-the trim and whether it sits at its limit in every sample (`doc/pair_sigma.md`).
+trim (about +110 mV, 9.6 degrees) to its limit. A wider trim moved the core bench's codes at ss past
+the INL limit, so the trim stays as it is (Design failures, "Corrector trim short of the restorer's
+spread"). The pair bench prints the trim and whether it sits at its limit in every sample
+(`doc/pair_sigma.md`).

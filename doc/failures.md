@@ -650,13 +650,27 @@ went from 1.09 to 0.85 LSB at tt (spans 53.7 to 61.9 degrees before, 54.9 to 61.
 the switches mended the spans read 48.3 to 55.1 degrees at ss (pi_dnl 2.11) and 52.8 to 59.1 at ff
 (pi_dnl 1.12). The fault was found in the class-A study, where the same DAC drives the rings.
 
-## Corrector trim short of the restorer's spread
-With the restorers and the corrector placed in the top, the pair bench's 20 samples at tt held
-errors at their worst codes of -14.8 to +10.8 degrees with the corrector held, while the trim stage
-stopped near +110 mV (80 kOhm), about 9.6 degrees at 600 MHz. Four samples ran the trim to its limit,
-and one (held -14.8 degrees) closed at -5.19 degrees, which alone took the row to -3.80 to +3.48
-degrees, inside +/-4 only just. The held spread, about 5.8 degrees sigma a code, is larger than the
-3.8 to 4.9 degrees that scratch runs of the restorer alone gave, because it also holds the mux
-paths' and taps' duty errors. The trim resistors are now 130 kOhm (+/-0.18 V), and the restorer's
-feedback caps 16 fF, which raises its hysteresis from 0.18 to about 0.28 V, so a trim at either end
-of its range still leaves the state held through a coarse-step overlap.
+## Corrector trim short of the restorer's spread (open)
+With the restorers and the corrector placed in the top, the pair bench's 20 samples at tt (seed 1)
+held errors at their worst codes of -14.8 to +10.8 degrees with the corrector held, while the trim
+stage stopped near +110 mV (80 kOhm), about 9.6 degrees at 600 MHz. Four samples ran the trim to its
+limit, and one (held -14.8 degrees) closed at -5.19 degrees, which alone took the row to -3.80 to
++3.48 degrees, inside +/-4 only just. The held spread, about 5.8 degrees sigma a code, is larger
+than the 3.8 to 4.9 degrees that scratch runs of the restorer alone gave, because it also holds the
+mux paths' and taps' duty errors. Three wider trims were tried, each on the core bench at tt, ss
+and ff with the lvt DAC switches:
+
+| Attempt | pi_dnl (LSB, tt / ss / ff) | pi_inl (LSB, tt / ss / ff) | Monotonic |
+|---|---|---|---|
+| First trim (80 kOhm, 10 fF feedback caps) | 0.85 / 2.11 / 1.12 | 1.72 / 2.31 / 1.73 | yes |
+| 130 kOhm and 16 fF (trim +/-0.18 V, hysteresis about 0.28 V) | 1.17 / 2.11 / 1.13 | 1.46 / 3.04 / 1.89 | not at tt |
+| The same with the integrator's cap 1.6 times larger and its zero resistor 1.6 times smaller, so the loop gain stays | 0.92 / 2.08 / 0.99 | 1.70 / 2.63 / 1.57 | yes |
+| That with the first 10 fF caps | 1.03 / 1.80 / 1.18 | 2.12 / 2.64 / 1.71 | yes |
+
+Every wider trim put pi_inl at ss over 2.5 and left one to three codes unsettled at ss, where the corrector
+moves dat_p while the core bench reads it.
+With 130 kOhm and 16 fF the block rows held (pair_closed 0.10/0.03/0.14 degree, dcc_duty
+0.28/0.20/0.22 %, dcc_swing 265/150/349 mV) and two samples of the CI's draw closed at 0.20 and
+0.21 degrees. The first trim stays, so pair_skew rests on how far the held errors of the draw reach.
+The next step is a smaller held spread, from a restorer input pair and loads larger than their
+0.3 um2 now, rather than a wider trim.
