@@ -72,7 +72,7 @@ crossings: all
 	  -j $(JOBS) --out build/crossings/osc | tee build/crossings/osc.txt
 	$(PYTHON) crossings/report.py build/crossings > doc/crossings_table.md
 
-# Start-up of the core from vosc = 0 at ff and at slow and cold (outside CI)
+# The start bench on the filter's own preset for 1 us, at ff and at slow and cold (outside CI)
 start: all
 	@mkdir -p build
 	-signoff sim crossings/safiq_crossings.toml start --corner ff,ss_cold -j 2 --out build/start | tee build/start.txt

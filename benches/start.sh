@@ -10,12 +10,31 @@ cd "$work"
 start_cpu=$(cpu_seconds)
 
 # The sequencer's start state: bias and regulator on, filter preset to the middle tap, pump off,
-# band 0 and code 0 from reset. Everything starts at 0 V and en and preset rise after 1 ns.
+# band 0 and code 0 from reset. Every node but the supplies starts at 0 V, and en and preset rise
+# after 1 ns.
 rise=1e-9
-stop=${START_STOP:-1000e-9}
 read_time=20e-9
 # 50 steps a cycle at band 0's speed at ff and the middle preset
 step=19p
+
+# vctrl drive: "drive" (default) or "filter", the filter's own preset alone for 1 us
+preset=${START_PRESET:-drive}
+
+# The filter's own preset takes 630 to 790 ns to settle (C1 through the divider), while the order is
+# chosen as vosc passes the followers' dead zone. So the bench drives vctrl through 100 ohm as well:
+# to 0.4 vdd in 20 ns, where vosc is still below the rings' start, then up to the middle preset in
+# 140 ns, and holds it. The ramp's 4.6 to 5.1 mV/ns is a little below the filter preset's own slope
+# where the rings start at ff (5.5 mV/ns). The filter's preset stays on underneath.
+start_v=$(calc "0.4 * $vdd")
+start_time=$(calc "$rise + 20e-9")
+top_time=$(calc "$start_time + 140e-9")
+settle=120e-9
+case $preset in
+  drive) stop=${START_STOP:-$(calc "$top_time + $settle")}
+         echo "preset_top_ns = $(calc "$top_time * 1e9")" ;;
+  filter) stop=${START_STOP:-1000e-9} ;;
+  *) fail "START_PRESET must be drive or filter, not $preset" ;;
+esac
 
 {
   deck_head "start from vosc = 0"
@@ -24,6 +43,10 @@ step=19p
   echo "xdrive_en en_in 0 0 io io en sky130_fd_sc_hd__inv_1"
   echo "vpreset_in preset_in 0 pwl(0 $vdd $rise $vdd $(calc "$rise + 1e-10") 0)"
   echo "xdrive_preset preset_in 0 0 io io preset sky130_fd_sc_hd__inv_1"
+  if [ "$preset" = drive ]; then
+    echo "vdrive drive 0 pwl(0 0 $rise 0 $start_time $start_v $top_time $mid_v)"
+    echo "rdrive drive vctrl 100"
+  fi
   echo "vicp vdd icp 0"
   echo "xbias vdd 0 en lo lo icp idac safiq_bias"
   echo "xlpf vdd 0 vctrl preset lo lo safiq_lpf"
@@ -33,6 +56,9 @@ step=19p
 
   # every capacitor of the loop and the rings empty
   echo ".ic v(vctrl)=0 v(xlpf.vc1)=0 v(xcore.vosc)=0 v(xcore.xldo.vgate)=0"
+  # The supplies start up, as they are long before reset ends. Stepped from 0 under uic, vdd would
+  # kick the regulator's sink gate to vdd, and its 390 ns decay would hold vosc back by 0.15 V.
+  echo ".ic v(vdd)=$vdd v(io)=$vdd"
   ring_start xcore. 0 symmetric
   echo ".option method=trap klu noinit"
   echo ".save v(vctrl) v(xcore.vosc) $(printf 'v(xcore.%s) ' "${ring_nodes[@]}")"

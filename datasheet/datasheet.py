@@ -102,8 +102,10 @@ def row_table(config_dir, config):
         by_corner = {corner: "" for corner in CORNERS}
         for entry in entries:
             where = entry["where"]
-            corner = where.split(",")[0]
+            corner, _, conditions = where.split(",")[0].partition(" ")
             text = number(float(entry["value"]))
+            if conditions:
+                text += f" ({conditions})"
             if "sigma" in where or "samples" in where:
                 text = " to ".join(number(float(e["value"])) for e in entries if e["where"] == where)
                 text += f" ({where.split(', ', 1)[1]})"
@@ -210,11 +212,17 @@ def cpu_seconds(folder, bench):
     return None
 
 
+def corner_folder(folder, corner):
+    """A bench's run at a corner, or at the corner with its row's own temperature (ss_temp_-40)"""
+    moved = sorted(folder.glob(f"{corner}_temp_*"))
+    return moved[0] if moved and not (folder / corner).is_dir() else folder / corner
+
+
 def corner_cpu(folder):
     """CPU seconds of a bench folder at each corner, as table cells, and their sum"""
     cells, total = {}, 0.0
     for corner in CORNERS:
-        value = cpu_seconds(folder / corner, folder.name)
+        value = cpu_seconds(corner_folder(folder, corner), folder.name)
         if value is not None:
             cells[corner] = f"{value:.0f}"
             total += value

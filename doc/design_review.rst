@@ -395,8 +395,9 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Risks reversed phase codes after power-up
      - The core must settle in the forward order from vosc = 0 on the sequencer's ramp.
      - A start bench at ss cold and at ff, with a0 to b0 between 0 and 180 degrees as a row of
-       the project's own. Built and run outside CI (``make start``): forward at both from 152 and
-       670 ns (``doc/crossings.md``). Not a row yet, because the preset ramp sets its 1 us length.
+       the project's own. Built: row start_forward on the start bench, ss and ff at -40 C, with
+       vctrl driven to the middle preset in 160 ns. ``make start`` runs the same bench on the
+       filter's own preset for 1 us, outside CI (``doc/crossings.md``).
    * - E1
      - At 600 MHz with both taps on, P = old OR new and N likewise are both high for 240 degrees,
        so P - N is exactly zero for 60 degrees twice a cycle (278 ps). The restorer sees only its
@@ -471,6 +472,6 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        the start bench timed at ff first and shortened before it becomes a row.
      - Every bench prints its CPU seconds, and the CI time is recorded at the landing, under 90
        minutes. Built for the floors (false position with the kept end's weight halved, three steps
-       at most, each step's bands as two decks side by side), the start bench (outside CI) and the
-       corrector closed at one code a sample. The pair bench's held sweep of the 72 codes takes 9 to
+       at most, each step's bands as two decks side by side), the start bench (vctrl driven to the
+       middle preset in 160 ns, timed at ff first) and the corrector closed at one code a sample. The pair bench's held sweep of the 72 codes takes 9 to
        14 CPU minutes a sample, so the benches' CPU is open, pending bench_cpu.

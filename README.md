@@ -45,7 +45,7 @@ capacitance extraction of them, with every other block as its schematic and esti
 
 | Bench | Runs with the extracted rings |
 |---|---|
-| osc, bands, core, pair | the oscillator core with the top's output path: the pair restorers, buffers, corrector and divider loads |
+| osc, bands, core, pair, start | the oscillator core with the top's output path: the pair restorers, buffers, corrector and divider loads |
 | model, loop | the oscillator points and (at ss) the ISF kicks and ring noise of the block fits; the loop bench's open-loop, step and ripple runs on the whole transistor top |
 | rings | the drawn rings alone, in their own configuration |
 
@@ -133,7 +133,7 @@ is met, the run ends SIGNOFF OPEN with the open items listed in `signoff/pending
 | `make flow` | The logic through the stock OpenROAD flow (`signoff sim signoff/safiq.toml flow`), with its slack, derate and route figures |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from a sign-off run's folders (`SIGNOFF_OUT`, default `build/signoff`) |
 | `make crossings` | Each block's shortest bench at the crossings and the oscillator at the band-drift corners (outside CI), tables in `doc/crossings_table.md` |
-| `make start` | The core, bias, filter and regulator from vosc = 0 on the sequencer's preset ramp at ff and at slow and cold, and the order the rings settle in (outside CI) |
+| `make start` | The start bench on the filter's own preset for 1 us at ff and at slow and cold, and the order the rings settle in (outside CI; the sign-off's start_forward row drives vctrl up in 160 ns) |
 | `make pair-sigma` | The pair bench on 300 mismatch samples at tt, with the sigma and its split (outside CI, about 15 CPU hours) |
 | `make layout` | Draws the rings into `build/gds/safiq_rings.gds` (part of `make all`) |
 | `make node-loads` | Extracts the rings with `signoff extract` and prints each ring node's wiring load |
@@ -153,7 +153,7 @@ configuration in `signoff/` (side by side), and prints the open items.
 | `rtl/` | The control logic in SystemVerilog, its Icarus tests and the reset test (`rtl/README.md`) |
 | `model/` | The C++ loop model around the Verilated logic, the logic bench and their tests (`model/README.md`) |
 | `meas/` | C++ measurements (raw-file reader, edge timing, lock, linearity, jitter, spurs) and their tests |
-| `benches/` | Sign-off benches: command benches (`osc.sh`, `bands.sh`, `core.sh`, `pair.sh`, `pll.sh` with the block fits `pll/fit_*.sh` and the loop runs `pll/loop.sh`, `logic.sh`, `rings.sh`, `flow.sh`) on the shared library `lib/` (set-up, ngspice runs with one error check, deck heads and drivers, ring starts, the oscillator points of the osc and bands benches), and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`, `dcc.sp`, `pair_lvl.sp`) |
+| `benches/` | Sign-off benches: command benches (`osc.sh`, `bands.sh`, `core.sh`, `pair.sh`, `pll.sh` with the block fits `pll/fit_*.sh` and the loop runs `pll/loop.sh`, `start.sh`, `logic.sh`, `rings.sh`, `flow.sh`) on the shared library `lib/` (set-up, ngspice runs with one error check, deck heads and drivers, ring starts, the oscillator points of the osc and bands benches), and decks (`mux.sp`, `pfd.sp`, `pump.sp`, `ldo.sp`, `dcc.sp`, `pair_lvl.sp`) |
 | `tests/` | Cases the project wrote (`cases/`) and the planted faults (`faults/`, each a patch applied to a copy) |
 | `crossings/` | The crossings configuration and its report script |
 | `datasheet/` | The datasheet's generator, template and plot scripts |

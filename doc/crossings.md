@@ -70,19 +70,34 @@ first run that covers temperature.
 
 ## Start from vosc = 0
 
-`make start` runs the start bench (`benches/start.sh`) at ff and at slow and cold: the core with its
-output loads, the bias, the filter and the regulator from 0 V on every node, with en and the filter
-preset (middle tap) rising after 1 ns, band 0 and code 0 as after reset, and the pump off, for 1 us.
-The rings must end in the forward order (a0 to b0 between 0 and 180 degrees, a0 to c0 within 20
-degrees of 180). Figures from the runs of 2026-12-21, extracted rings:
+The start bench (`benches/start.sh`) runs the core with its output loads, the bias, the filter and
+the regulator from 0 V on every node but the supplies, with en and the filter preset (middle tap)
+rising after 1 ns, band 0 and code 0 as after reset, and the pump off. The rings must end in the
+forward order (a0 to b0 between 0 and 180 degrees, a0 to c0 within 20 degrees of 180), which is the
+sign-off's row start_forward at ss (1.71 V) and ff (1.89 V), both at -40 C.
 
-| Figure | ff | ss, 1.71 V, -40 C |
-|---|---|---|
-| First a0 edge over 0.4 V (ns) | 112 | 490 |
-| Forward in every 20 ns window from (ns) | 152 | 670 |
-| vctrl and vosc at 1 us (V) | 1.456 and 1.229 | 1.313 and 1.067 |
-| a0 to b0 and a0 to c0 at 1 us (deg) | 67.1 and 178.3 | 90.4 and 178.8 |
-| CPU (s) | 491 | 335 |
+The filter's own preset takes 630 to 790 ns to settle, but the order is set in the rings' first
+cycles. For the row, the bench therefore also drives vctrl through 100 ohm, to 0.4 vdd in 20 ns and
+then to 0.78 vdd in 140 ns, a little below the preset's own slope where the rings start at ff. The
+run ends 120 ns after the ramp and is read over its last 20 ns. `make start` runs the same bench on
+the filter's preset alone for 1 us (`START_PRESET=filter` in the crossings configuration), at ff and
+at ss cold, outside CI. Figures from the runs of 2026-12-22, extracted rings:
 
-Both settle in the forward order. vctrl is still 1 to 2 % short of the tap at 1 us, so the preset
-sets the run's length, and the bench is not yet a row of the sign-off (about 8 CPU minutes at ff).
+| Figure | ff, drive | ff, filter preset | ss cold, drive | ss cold, filter preset |
+|---|---|---|---|---|
+| a0 first over 0.4 V (ns) | 26.9 | 81.5 | 81.4 | 403.1 |
+| Rings oscillating from (ns) | 57 | 129 | 155 | 579 |
+| Forward in every 20 ns window from (ns) | 46.9 | 121.5 | 141.4 | 583.1 |
+| vctrl and vosc at the end (V) | 1.470 and 1.244 | 1.456 and 1.235 | 1.316 and 1.095 | 1.313 and 1.093 |
+| Frequency at the end (MHz) | 1021.8 | 1008.7 | 469.9 | 467.4 |
+| a0 to b0 and a0 to c0 at the end (deg) | 66.2 and 178.4 | 66.8 and 178.3 | 87.6 and 178.7 | 87.7 and 178.7 |
+| CPU (s) | 198 | 824 | 116 | 504 |
+
+The drive reads the same order as the filter's preset at both corners, within 0.6 degree. With the
+supplies up, a0 first crosses 0.4 V as the ring nodes rise with vosc, before the rings oscillate,
+so the window read starts a little early. The rings start oscillating at vosc 0.85 V (drive) and
+0.86 V (preset) at ff, and at 1.06 and 0.99 V at ss cold. At ff the drive passes that point at
+5.1 mV/ns on vctrl against the preset's 5.5, but at ss cold the preset has slowed to 1.4 mV/ns there
+and the drive is 3.4 times faster, so it carries vosc further before the first cycles. That slower
+start is covered by `make start` only. The earlier runs stepped the supplies up from 0 V and
+read forward from 152 and 670 ns (Design failures, "Start bench with the supply stepped from 0 V").

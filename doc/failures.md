@@ -674,3 +674,14 @@ With 130 kOhm and 16 fF the block rows held (pair_closed 0.10/0.03/0.14 degree, 
 0.21 degrees. The first trim stays, so pair_skew rests on how far the held errors of the draw reach.
 The next step is a smaller held spread, from a restorer input pair and loads larger than their
 0.3 um2 now, rather than a wider trim.
+
+## Start bench with the supply stepped from 0 V
+The start bench first began with every node at 0 V under uic, the supplies included, so vdd stepped
+up at the first time point. The step coupled the regulator's feed-forward sink gate (2 pF to vdd,
+195 k to vss) up to vdd, and the sink then pulled vosc down until the gate decayed with its 390 ns
+time constant. With the regulator alone on a 450 ohm load at ff and the start bench's vctrl drive,
+vosc read 1.07 V at 160 ns against 1.23 V with the gate at 0 V. In the start bench at ff (extracted
+rings) the same drive ended at vosc 1.139 V and 866 MHz, and with the fix at 1.244 V and 1022 MHz.
+The filter's 1 us preset run showed it too, with vosc still creeping from 1.18 to 1.22 V between 500
+ns and 1 us. The bench now starts with vdd and io at their levels, as they are when reset ends, and
+every other node at 0 V.
