@@ -123,6 +123,9 @@ foreach supply 1.05 1.25
   let vh = $supply / 2
 
   * each input alone, delay through the mux averaged over three cycles
+  * The cycles are read from 24 ns on, after the restorers' input bias (50 kOhm on about 100 fF)
+  * has settled from the operating point, where every mux output sits high. Read from 6 ns, the
+  * inputs whose edges come first read up to 5 ps slow at ss.
   let rise_min = 1
   let rise_max = 0
   let fall_min = 1
@@ -132,14 +135,14 @@ foreach supply 1.05 1.25
       alter vsel$j pulse = [ $high $high 0 100p 100p 1u 2u ]
     end
     alter vsel$k pulse = [ 0 0 0 100p 100p 1u 2u ]
-    tran 5p 13n
+    tran 5p 31n 23n
     let rise = 0
     let fall = 0
     let clock = 0
     foreach n 1 2 3
-      meas tran tin when v(in$k)=$&vh rise=$n td=6n
+      meas tran tin when v(in$k)=$&vh rise=$n td=24n
       meas tran tout when v(out)=$&vh rise=1 td=$&tin
-      meas tran tinf when v(in$k)=$&vh fall=$n td=6n
+      meas tran tinf when v(in$k)=$&vh fall=$n td=24n
       meas tran toutf when v(out)=$&vh fall=1 td=$&tinf
       meas tran tclock when v(clock_out)=$&vh rise=1 td=$&tin
       let rise = rise + (tout - tin) / 3

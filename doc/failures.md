@@ -674,3 +674,36 @@ With 130 kOhm and 16 fF the block rows held (pair_closed 0.10/0.03/0.14 degree, 
 0.21 degrees. The first trim stays, so pair_skew rests on how far the held errors of the draw reach.
 The next step is a smaller held spread, from a restorer input pair and loads larger than their
 0.3 um2 now, rather than a wider trim.
+
+## Mux fall spread at ss with the pair restorers
+With each lane's P and N mux outputs on a pair restorer, the mux bench read a fall spread of
+13.23 ps at ss against the 12 ps limit (rise 8.28 ps, schematic). A copy of the deck that prints
+every input's delay by stage, cycle by cycle, showed two separate causes.
+
+The first was in the mux. Inputs 0 to 2 shared one NAND3 and inputs 3 to 5 the other. After input
+k falls, x_k rises 278 ps later, which at 600 MHz is also when input k+1 falls (60 degrees). That
+deselected input's edge dips its x node by 26 mV through its NAND2's PMOS while the NAND3 is
+switching. Inputs 0 and 3 have that neighbour in their own NAND3, inputs 2 and 5 do not, so the
+NAND3's fall took 259.6, 257.8 and 253.8 ps for inputs 0, 1 and 2 (and the same for 3, 4 and 5) at
+vosc 1.05 V. Read after 30 ns, the fall spread was 8.15 ps at vosc 1.05 V and 4.89 ps at 1.25 V.
+The NAND3s now take alternate inputs (0, 2, 4 and 1, 3, 5). Every input then has the inputs 120
+degrees either side of it in its own NAND3 and the other three in the idle one, the NAND3 stage
+spreads by 0.11 ps, and the settled fall spread is 0.67 ps (rise 1.01 ps). The devices, and so the
+ring nodes' load, are unchanged, and the clock lane shares the gates.
+
+The second was in the deck. It read the three cycles after 6 ns, while the restorers' input bias
+(50 kOhm on about 100 fF) was still settling from the operating point, where every mux output sits
+high. The output stage's fall delay drifted by 2 to 4 ps a cycle there, and since every input's
+edges come at its own phase, the inputs were read at different points of that drift. With the
+alternate NAND3s the early read still gave 5.53 ps of fall spread and 7.17 ps of rise at ss. With
+the restorer's coupling caps three times larger (a scratch copy) the bias settles more slowly, and
+the first falling edge after 6 ns read 70 ps early on input 3. The deck now reads from 24 ns, which
+costs about twice the CPU time (10 minutes at ss). The mux bench on the schematic reads as below,
+the first row with the first grouping and the read from 6 ns.
+
+| Corner | Rise spread (ps) | Fall spread (ps) | Lane offset (ps) | Mean delay (ps) | Step max period (deg) | Step min pulse (deg) |
+|---|---|---|---|---|---|---|
+| ss, before | 8.28 | 13.23 | 12.55 | 865.9 | 428.1 | 132.3 |
+| ss | 1.02 | 0.80 | 7.86 | 860.3 | 420.5 | 127.5 |
+| tt | 1.11 | 0.43 | 5.95 | 657.7 | 420.8 | 145.2 |
+| ff | 1.06 | 0.26 | 4.29 | 493.5 | 419.7 | 149.0 |
