@@ -707,3 +707,7 @@ the first row with the first grouping and the read from 6 ns.
 | ss | 1.02 | 0.80 | 7.86 | 860.3 | 420.5 | 127.5 |
 | tt | 1.11 | 0.43 | 5.95 | 657.7 | 420.8 | 145.2 |
 | ff | 1.06 | 0.26 | 4.29 | 493.5 | 419.7 | 149.0 |
+
+With the restorer's coupling caps 1.5 and 3 times larger (scratch copies of the restorer, mux bench
+at ss), the fall spread reads 1.13 and 1.71 ps and the rise spread 1.05 and 1.25 ps. The select
+step's shortest pulse falls from 127.5 to 123.7 and 99.6 degrees.
