@@ -16,9 +16,12 @@ region=12
 # fine_ns after a fine step and boundary_ns after a tap switch, and moves on by extend_ns until
 # dat_p's first and last edges in the window sit within drift_limit degrees of each other against
 # clk_p. After a tap switch the rings turn back over a whole span.
-start_ns=30
+# The drift test misses slow tails, so the first read waits for the corrector (53 to 144 ns after a
+# change on the dcc deck) and a boundary read for the end of the rings' turn, which at 15 ns still
+# read 2 degrees late at ss (Design failures, "Span against the DAC's reference current").
+start_ns=200
 fine_ns=7
-boundary_ns=15
+boundary_ns=25
 window_ns=5
 extend_ns=2.5
 extensions=8

@@ -674,3 +674,66 @@ With 130 kOhm and 16 fF the block rows held (pair_closed 0.10/0.03/0.14 degree, 
 0.21 degrees. The first trim stays, so pair_skew rests on how far the held errors of the draw reach.
 The next step is a smaller held spread, from a restorer input pair and loads larger than their
 0.3 um2 now, rather than a wider trim.
+
+## Span against the DAC's reference current
+Every DAC unit, floor, spring and feedback tail copies one reference, which was 0.162 vdd over
+res_high_po: 9.94 uA at tt, 7.97 at ss (0.80 of tt) and 12.4 at ff (1.25). With the lvt late
+switches the regions spanned 54.9 to 61.5 degrees at tt, 48.3 to 55.1 at ss and 52.8 to 59.1 at ff
+(core bench, CI of commit ec44c37). We ran the core bench at each corner with the whole reference
+scaled to 0.8 and 1.25 of that V/R current (units of 6 and 9.4 uA at tt, against 7.5), extracted
+rings, schematic bias and DAC, the scaling made in the bias's DAC leg:
+
+| Corner | Scale | Region spans (degrees) | pi_dnl (LSB) | Monotonic |
+|---|---|---|---|---|
+| tt | 0.8 | 67.6 62.1 60.8 62.1 60.6 62.4 | 1.33 | no |
+| tt | 1.25 | 49.1 49.2 45.3 49.3 47.7 49.3 | 2.59 | no |
+| ss | 0.8 | 61.0 58.0 57.1 58.7 53.8 57.8 | 1.08 | yes |
+| ss | 1.25 | 47.0 45.1 42.0 43.8 41.7 44.4 | 3.24 | yes |
+| ff | 0.8 | 62.5 62.5 60.7 60.5 62.0 63.7 | 1.51 | yes |
+| ff | 1.25 | 52.7 51.4 50.5 50.4 48.8 51.7 | 2.17 | yes |
+
+So more current still narrows the span at every corner with the lvt switches, by 25 to 32 degrees
+for a doubling of the scale, as the early and late followers approach their gate-drive limit while
+the tail-limited spring and feedback followers keep scaling. A linear fit of the region means puts
+60 degrees at about 0.88 of the V/R current at tt, 0.72 at ss and 0.88 at ff, that is, a reference
+that falls to about 0.66 of tt at ss and rises to about 1.25 at ff. The V/R current does the second
+but gives 0.80 at ss, which is where the regions came out 8 degrees short.
+
+A shorted ring inverter does the opposite. At the 600 MHz lock point vosc is 1.20 to 1.22 V at all
+three corners, because the band search moves the ring load with the process, and there a shorted
+ring inverter draws 16.2 uA at tt, 21.9 at ss and 19.0 at ff (DC deck on the kit's corner models).
+Its devices sit near threshold at the switching point, so its current also falls to 0.08 of tt at
+ss, 1.71 V and -40 C and rises to 3.6 times at ff, 1.71 V and 125 C. It would have widened the gap
+at ss and left the crossings without a usable span, so it was not built. The on-current of an lvt
+NMOS at a fixed gate drive follows mobility instead. A long device (L of 4 to 16 um) with its gate
+at 1.2 V gives 0.71 to 0.72 of tt at ss and 1.32 to 1.40 at ff, at any length above 1 um.
+
+Core bench runs on the extracted rings with the new reference, each at tt, ss and ff (regions in
+degrees, schematic bias and DAC, the mux before its alternate NAND3 grouping):
+
+| Attempt | Regions tt / ss / ff | pi_dnl (LSB) | pi_inl (LSB) | Monotonic |
+|---|---|---|---|---|
+| lvt NMOS 1/8 um with its gate on vosc, one V/R unit beside it, equal DAC units | 57.1-65.8 / 55.0-61.1 / 54.5-57.9 | 1.11 / 0.84 / 1.23 | 1.63 / 2.15 / 1.87 | no / yes / no |
+| the same, units of 2 3 4 5 2 2 2 2 3 4 4 cells, first read at 200 ns and boundary reads at 25 ns | 57.4-63.6 / 56.0-62.1 / 55.0-58.7 | 1.11 / 0.99 / 1.19 | 1.17 / 1.23 / 1.69 | yes / yes / no |
+| lvt NMOS 0.82/16 um with its gate on vdd, units in half cells (4 5 9 10 4 4 5 4 5 7 9) | 61.1-63.8 / 60.0-65.3 / 55.3-58.9 | 0.77 / 0.98 / 0.97 | 0.81 / 0.72 / 1.42 | yes / yes / yes |
+
+Two faults of the bench showed up on the way. The first read of code 0 came 30 ns after the
+symmetric start and read 61.1 degrees at tt, where the same code read 66.3 to 67.9 at the end of
+the sweep, with a0 to b0 equal within 0.2 degree, so the difference lay in the data path and its
+corrector, which settles in 53 to 144 ns after a change. The first read now comes at 200 ns. The
+read of the first code after a tap switch, 15 ns after it, still caught the end of the rings' turn:
+at ss a0 to b0 read 74.9 degrees 11 ns after the switch, 72.9 at 15 ns and 72.2 at 19 ns, so the
+boundary step read large and the next step small (8.8 and 0.1 degrees at codes 36 and 37). Boundary
+reads now start at 25 ns. Together they cost about 170 CPU seconds a corner.
+
+The equal units read a fine curve that is flat from the second to the fifth unit (steps of 1.3 to
+2.7 degrees) and steep from the seventh to the ninth (6 to 9.4), at every corner, and the phase
+follows the late current alone: the weighted units read the same curve of phase against late cells
+within about 1 degree. The units are now sized to that curve. The first six units still hold half of
+the late cells, so that mid code and the ring order at the rings bench's mid code do not move, and
+the steps are about 3.7 degrees in the first half and 6.2 in the second.
+
+With the gate on vosc the rings bench read B/D 10.6 degrees late at vosc 1.0 V at ss (rings_order),
+because the reference fell with vosc at the window's bottom. With the gate on vdd it reads 9.13,
+9.89 and 9.65 degrees at tt, ss and ff (rings_order_low 14.4, 14.3 and 13.6, as before). The ring
+inverter replica asked for by the review was not built, for the reason above.
