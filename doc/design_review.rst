@@ -3,10 +3,11 @@ Design review of the plan
 
 The plan was reviewed before design work, with concrete cases worked by hand (R1 to R12), and
 a second pass added S1 to S6. Later reviews covered the first transistor loop (B1 to B9), the
-revised plan (F1 to F5), the drawn rings (D1 to D8) and the revised interpolator chain (E1 to E5).
+revised plan (F1 to F5), the drawn rings (D1 to D8), the revised interpolator chain (E1 to E5) and
+the placed chain (G1 to G6).
 Each finding is kept here with its failing case, severity and fix, and with the bench and row that
 cover it. The figures in a failing case are the ones that showed the fault when it was reviewed.
-The reviews of the drawn rings and of the interpolator chain give no severity, so for D1 to E5 the
+The reviews of the drawn rings, the interpolator chain and the placed chain give no severity, so for D1 to G6 the
 column names what the failing case puts at risk.
 
 The status carries no figures. Measured results are kept only in ``doc/datasheet.md``, which
@@ -475,3 +476,62 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
        at most, each step's bands as two decks side by side), the start bench (vctrl driven to the
        middle preset in 160 ns, timed at ff first) and the corrector closed at one code a sample. The pair bench's held sweep of the 72 codes takes 9 to
        14 CPU minutes a sample, so the benches' CPU is open, pending bench_cpu.
+   * - G1
+     - Regions of 47.6 to 55.0 degrees at ss (pi_dnl 2.11). Every DAC, floor, spring and feedback
+       tail copies one V/R current, about 0.80 of tt at ss and 1.24 at ff, while the pull that they
+       work against is drive-limited.
+     - Blocks pi_dnl
+     - The DAC's reference follows the followers' drive. The review asked for a shorted ring
+       inverter on vosc. The unit sweep (G2) showed that the reference must fall at ss, to about
+       0.66 of tt, where a shorted ring inverter rises to 1.35 and collapses at ss cold, so the
+       reference is a long lvt NMOS on full gate drive from vdd with one V/R unit beside it, and
+       the DAC's units are sized to the fine curve (Design failures, "Span against the DAC's
+       reference current").
+     - Core bench, rows pi_dnl, pi_inl and pi_monotonic and the region spans, tt ss ff. Built.
+       The region means are not within 2 degrees of each other at every corner, pending
+       b1_fine_span.
+   * - G2
+     - The rule that more DAC current narrows the span (D1) was measured with the old late
+       switches, which passed 55 % of the late current at ss.
+     - Decides the fix of G1
+     - The unit sweep again with the lvt switches, before any follower change.
+     - Core bench at tt, ss and ff with the whole reference at 0.8 and 1.25 of its current, recorded
+       in Design failures, "Span against the DAC's reference current". Done: more current still
+       narrows the span at every corner.
+   * - G3
+     - Held errors of -14.8 to +10.8 degrees against a trim of about 9.6 degrees, four samples of
+       20 at the trim's limit. The pair restorer's input pair, loads, converters and mirrors are
+       2/0.15 and 1/0.15 um, about 45 to 55 mV input-referred.
+     - Risks pair_skew
+     - The restorer's first stage with several times the area at the same W/L, its caps set to
+       keep the coupled swing and the hysteresis, and the spread split by a run with the
+       restorer's mismatch off.
+     - Pair bench, 20 samples at tt, the held errors and the trim's limit printed in every sample.
+       Tried: the restorer's first stage at four to nine times the area narrowed the held spread
+       to the target, but its closed loop did not settle at four samples' end-of-region codes and the
+       mux's rise spread missed at ss (Design failures, "Pair restorer's held spread"). Not in
+       the design, pending pair_trim_range.
+   * - G4
+     - pair_skew is read at the code whose held error is largest, and the corrector removes the
+       common part, so another code can be worse once closed.
+     - Risks pair_skew
+     - Close at the held worst code and at the two codes furthest from the sample's mean held
+       error, and take the largest.
+     - Pair bench, each closed code printed in every sample. Tried with the resized restorer and
+       not in the bench yet, since the loop did not settle at some of the extra codes (Design
+       failures, "Pair restorer's held spread"). Pending pair_trim_range.
+   * - G5
+     - boundary_edges cannot see the excursion: a forward jump of a whole span stretches a pulse to
+       about 67 % of a period, inside its bounds.
+     - Risks the glitch-free decoder
+     - A row of the project's own on the core bench's largest boundary excursion, at most half a
+       span (30 degrees).
+     - Core bench, row boundary_excursion, tt ss ff. Built, not met, pending
+       safiq:spec:boundary_excursion.
+   * - G6
+     - Figures without their run: the datasheet predated the placed pair restorers, the pending
+       list's figures named no commit, and the README and this table disagreed on bad pulses.
+     - Risks every claim
+     - Every figure names its run's commit and folder, and the datasheet is regenerated from the
+       last CI of the commit that lands.
+     - README, datasheet and pending list. Done for this landing's figures.

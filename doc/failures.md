@@ -785,3 +785,56 @@ With the gate on vosc the rings bench read B/D 10.6 degrees late at vosc 1.0 V a
 because the reference fell with vosc at the window's bottom. With the gate on vdd it reads 9.13,
 9.89 and 9.65 degrees at tt, ss and ff (rings_order_low 14.4, 14.3 and 13.6, as before). The ring
 inverter replica asked for by the review was not built, for the reason above.
+
+## Pair restorer's held spread
+The pair bench's held spread was traced to the restorer by running the held sweep of six samples
+(seed 1, tt, extracted rings) twice: once as committed and once with the kit's mismatch switched
+off in safiq_pair_lvl alone, by a subcircuit parameter mismatch_factor=0 in a scratch copy. An
+operating-point check on sample 10001 showed delvto and resistor values changed only in the two
+restorers' devices, while every other device (core, bias, corrector, buffers) kept its draw.
+
+| Sample | Held worst, restorer mismatch on (deg) | Held worst, off (deg) | Sample's mean held error, on / off (deg) |
+|---|---|---|---|
+| 10001 | -4.67 | +1.71 | -2.86 / +0.38 |
+| 10002 | -8.26 | -2.99 | -5.10 / +0.20 |
+| 10003 | -3.77 | +2.24 | -2.29 / +0.98 |
+| 10004 | +5.76 | +2.72 | +3.46 / +0.22 |
+| 10005 | +11.34 | +3.12 | +8.30 / +0.35 |
+| 10006 | -5.31 | -3.27 | -3.41 / -1.26 |
+
+The restorer moves every code of a sample alike, by 4.6 degrees RMS over these six. Without it the
+samples' means stay within -1.3 to +1.0 degrees, and the spread of the codes about their mean (0.6
+to 1.7 degrees sigma within a sample) is the same either way, so it comes from the muxes and taps.
+
+The first resize took every device of the first stage to nine times its area at the same W/L (input
+pair 6/0.45 lvt, loads and converters 6/0.45, mirrors 3/0.45) and the divider from 33 to 24 fF, which
+kept the swing on the coupled nodes (1.48 V against 1.53 V at the top at tt). It met the block rows
+at tt (pair_closed 0.14 degree, dcc_duty 0.25 %, dcc_swing 293 mV) and ff (0.14 degree, 0.12 %,
+398 mV), but the restorer's delay went from 320 to 651 ps at tt and to 824 ps at ss, where at vosc
+1.05 V and 600 MHz it lost 12 edges through the overlap, closed at -15.2 degrees and left the pins
+at 60.5 and 39.9 % duty in the dcc deck (dcc_duty 10.5 %). Each of an and ap carried three 6/0.45
+PMOS gates, about nine times the first load. The loads and converters went to 4/0.3 and the mirrors
+to 2/0.3, which the kit's Vth mismatch (200 devices a size) puts at 7.2 and 8.7 mV of pair sigma,
+against 13.8 and 30 mV at the first sizes, and they count at about half at the input. That
+restorer meets the block rows at every corner (pair_lvl and dcc decks, schematic, tt/ss/ff:
+pair_closed 0.10/0.27/0.14 degree, dcc_duty 0.19/0.21/0.13 %, dcc_swing 292/172/386 mV).
+
+With it, the mux deck at ss (`signoff sim signoff/safiq.toml mux --corner ss`) reads
+mux_spread_rise 12.14 ps and mux_spread_fall 14.28 ps against 12, where the pending list had 8.28 and
+13.23 ps with the first restorer, so the rising spread now misses at ss as well. The cause is not
+known yet. The coupling cap and the total on the coupled node are unchanged, while the pair's gate,
+which changes with the pair's state, is now about 13 of its 100 fF instead of 1.3.
+This is open.
+
+The pair bench with this restorer and the three closed codes (20 samples, seed 1, tt, extracted
+rings) held -7.58 to +5.80 degrees at the worst codes, against -14.8 to +10.8 with the first
+restorer, and no complete sample ran the trim to its limit. The per-code sigma of the held error
+fell from 5.8 to 2.98 degrees RMS (16 samples). The row was not measured, because in four samples
+the loop did not settle at one of its closed codes (47, 48, 36 and 59, the ends of coarse regions 3
+and 4). The trim there keeps a swing of about 12 mV peak to peak at 16 to 18 MHz that does not
+decay. The 16 complete samples closed at -0.60 to +1.26 degrees (mean 0.14, sigma 0.46). Whether
+the first restorer does the same at those codes has not been run. This is open.
+
+The design keeps the first restorer and the bench its single closed code for now, because the
+closed loop must settle at every code it is run at and the mux's spread must hold at ss with the
+new load before the resize can stand.
