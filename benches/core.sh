@@ -336,18 +336,28 @@ for code in $(seq 0 $(( codes - 1 ))); do
   echo "$code ${read_from[i]} ${read_to[i]}"
 done > code_windows.txt
 
-# Phase of every code, dat_p against clk_p, and the data pair's error at each code
+# Phase of every code: the data pair's crossing against clk_p, that is the mean of dat_p's rising
+# edge and dat_n's less half a period. The corrector trims the pair's duty over 50 to 150 ns after
+# each code change, which moves dat_p's edge alone by up to 4 degrees while a code is read (the same
+# code read 3.8 degrees apart at ss) and leaves the crossing where it is.
+pair_phase() {
+  local data pair
+  data=$(phase clk_p dat_p "$1" "$2")
+  pair=$(phase dat_p dat_n "$1" "$2")
+  awk -v data="$data" -v pair="$pair" 'BEGIN { x = data + (pair - 180) / 2; x -= 360 * int(x / 360)
+    if (x < 0) x += 360; printf "%.6g %.6g\n", x, pair - 180 }'
+}
+
 : > phases.txt
 worst_pair=0
 for code in $(seq 0 $(( codes - 1 ))); do
   i=${code_read[code]}
-  data=$(phase clk_p dat_p ${read_from[i]} ${read_to[i]})
-  pair=$(phase dat_p dat_n ${read_from[i]} ${read_to[i]})
+  read -r data pair <<< "$(pair_phase ${read_from[i]} ${read_to[i]})"
   echo "$code $data" >> phases.txt
-  worst_pair=$(calc "max(abs($pair - 180), $worst_pair)")
+  worst_pair=$(calc "max(abs($pair), $worst_pair)")
 done
 echo "pair_error_max_deg = $worst_pair"
-back=$(phase clk_p dat_p ${read_from[return_read]} ${read_to[return_read]})
+read -r back pair <<< "$(pair_phase ${read_from[return_read]} ${read_to[return_read]})"
 echo "return_error_deg = $(awk -v a="$back" -v b="$(sed -n '1s/^0 //p' phases.txt)" 'BEGIN { d = a - b; d -= 360 * int(d / 360)
   if (d > 180) d -= 360; if (d < -180) d += 360; printf "%.6g", d }')"
 

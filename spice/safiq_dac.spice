@@ -6,7 +6,7 @@
 xref idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 
 * units, t high steers to late
-* Half cells a unit: 4 5 9 10 4 4 | 5 4 5 7 9, and 6 in t11, which the codes never move. The phase
+* Half cells a unit: 4 5 9 10 4 4 | 5 5 4 7 9, and 6 in t11, which the codes never move. The phase
 * against the late current is flat from the second to the fifth unit and steep from the seventh to
 * the ninth, so the units are sized to that curve. The first six hold half of the late cells, as the
 * equal units did, so that mid code stays near 90 degrees for the ring order (Design failures,
@@ -35,10 +35,10 @@ xse5 vbn_e t5 u5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.24
 xu6 u6 idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 xsl6 vbn_l t6 u6 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xse6 vbn_e t6 u6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xu7 u7 idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xu7 u7 idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 xsl7 vbn_l t7 u7 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xse7 vbn_e t7 u7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xu8 u8 idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
+xu8 u8 idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xsl8 vbn_l t8 u8 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xse8 vbn_e t8 u8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xu9 u9 idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7

@@ -785,3 +785,25 @@ With the gate on vosc the rings bench read B/D 10.6 degrees late at vosc 1.0 V a
 because the reference fell with vosc at the window's bottom. With the gate on vdd it reads 9.13,
 9.89 and 9.65 degrees at tt, ss and ff (rings_order_low 14.4, 14.3 and 13.6, as before). The ring
 inverter replica asked for by the review was not built, for the reason above.
+
+The corrector's lag also moved the reads of every code. After a code change the corrector trims the
+pair's duty over 50 to 150 ns, and dat_p's rising edge moves with the trim, so the same code read
+3.8 degrees apart at ss (its first read at 200 ns against its read after a boundary, with the
+regions 61.3 to 65.1 degrees and the wrap from code 71 to 0 read 0.3 degree backwards). The trim
+moves the pair's two crossings in opposite directions and leaves their mean, so the core bench now
+reads each code as the pair's crossing, the mean of dat_p's and dat_n's rising edges less half a
+period. On the same waveforms that read gives regions of 61.8 to 63.9 degrees at ss and no
+backward step. With the eighth and ninth units at 5 and 4 half cells (4 and 5 before), which
+evens the steep part of the curve at ff, the core bench reads as below (extracted rings, commit
+of the landing, before its CI):
+
+| Corner | Regions (degrees) | pi_dnl (LSB) | pi_inl (LSB) | Monotonic | Largest boundary excursion (degrees) |
+|---|---|---|---|---|---|
+| tt | 61.0 to 63.5 | 0.71 | 0.95 | yes | 41.9 |
+| ss | 61.8 to 63.5 | 0.87 | 0.71 | yes | 48.8 |
+| ff | 57.0 to 58.1 | 0.81 | 1.21 | yes | 33.2 |
+
+The region means (62.4, 62.8 and 57.6 degrees) are not yet within 2 degrees of each other. The
+reference's ratio at ss (0.66 of tt) now runs the ss regions a little wide and the one at ff (1.52)
+the ff regions a little narrow. Half of the reference from V/R (0.70 and 1.44) would centre them,
+but it put B/D 10.25 degrees early at vosc 1.2 V at ff on the rings bench.
