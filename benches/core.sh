@@ -16,12 +16,9 @@ region=12
 # fine_ns after a fine step and boundary_ns after a tap switch, and moves on by extend_ns until
 # dat_p's first and last edges in the window sit within drift_limit degrees of each other against
 # clk_p. After a tap switch the rings turn back over a whole span.
-# The drift test misses slow tails, so the first read waits for the corrector (53 to 144 ns after a
-# change on the dcc deck) and a boundary read for the end of the rings' turn, which at 15 ns still
-# read 2 degrees late at ss (Design failures, "Span against the DAC's reference current").
-start_ns=200
+start_ns=30
 fine_ns=7
-boundary_ns=25
+boundary_ns=15
 window_ns=5
 extend_ns=2.5
 extensions=8
@@ -336,28 +333,18 @@ for code in $(seq 0 $(( codes - 1 ))); do
   echo "$code ${read_from[i]} ${read_to[i]}"
 done > code_windows.txt
 
-# Phase of every code: the data pair's crossing against clk_p, that is the mean of dat_p's rising
-# edge and dat_n's less half a period. The corrector trims the pair's duty over 50 to 150 ns after
-# each code change, which moves dat_p's edge alone by up to 4 degrees while a code is read (the same
-# code read 3.8 degrees apart at ss) and leaves the crossing where it is.
-pair_phase() {
-  local data pair
-  data=$(phase clk_p dat_p "$1" "$2")
-  pair=$(phase dat_p dat_n "$1" "$2")
-  awk -v data="$data" -v pair="$pair" 'BEGIN { x = data + (pair - 180) / 2; x -= 360 * int(x / 360)
-    if (x < 0) x += 360; printf "%.6g %.6g\n", x, pair - 180 }'
-}
-
+# Phase of every code, dat_p against clk_p, and the data pair's error at each code
 : > phases.txt
 worst_pair=0
 for code in $(seq 0 $(( codes - 1 ))); do
   i=${code_read[code]}
-  read -r data pair <<< "$(pair_phase ${read_from[i]} ${read_to[i]})"
+  data=$(phase clk_p dat_p ${read_from[i]} ${read_to[i]})
+  pair=$(phase dat_p dat_n ${read_from[i]} ${read_to[i]})
   echo "$code $data" >> phases.txt
-  worst_pair=$(calc "max(abs($pair), $worst_pair)")
+  worst_pair=$(calc "max(abs($pair - 180), $worst_pair)")
 done
 echo "pair_error_max_deg = $worst_pair"
-read -r back pair <<< "$(pair_phase ${read_from[return_read]} ${read_to[return_read]})"
+back=$(phase clk_p dat_p ${read_from[return_read]} ${read_to[return_read]})
 echo "return_error_deg = $(awk -v a="$back" -v b="$(sed -n '1s/^0 //p' phases.txt)" 'BEGIN { d = a - b; d -= 360 * int(d / 360)
   if (d > 180) d -= 360; if (d < -180) d += 360; printf "%.6g", d }')"
 

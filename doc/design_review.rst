@@ -483,13 +483,14 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Blocks pi_dnl
      - The DAC's reference follows the followers' drive. The review asked for a shorted ring
        inverter on vosc. The unit sweep (G2) showed that the reference must fall at ss, to about
-       0.66 of tt, where a shorted ring inverter rises to 1.35 and collapses at ss cold, so the
-       reference is a long lvt NMOS on full gate drive from vdd with one V/R unit beside it, and
-       the DAC's units are sized to the fine curve (Design failures, "Span against the DAC's
+       0.66 of tt, where a shorted ring inverter rises to 1.35 and collapses at ss cold, so a
+       long lvt NMOS on full gate drive from vdd with one V/R unit beside it was tried, with the
+       DAC's units sized to the fine curve (Design failures, "Span against the DAC's
        reference current").
-     - Core bench, rows pi_dnl, pi_inl and pi_monotonic and the region spans, tt ss ff. Built.
-       The region means are not within 2 degrees of each other at every corner, pending
-       b1_fine_span.
+     - Core bench, rows pi_dnl, pi_inl and pi_monotonic and the region spans, tt ss ff, and the
+       osc bench's grid at ss. Tried: it met the pi rows at every corner, but the osc bench at ss
+       lost the grid at the window's bottom, so it is not in the design. Open, pending
+       safiq:spec:pi_dnl and b1_fine_span.
    * - G2
      - The rule that more DAC current narrows the span (D1) was measured with the old late
        switches, which passed 55 % of the late current at ss.

@@ -78,17 +78,9 @@ xswd2 icp icp1 sd1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * route to the pump
 cwire_icp icp vss 20f
 
-* phase DAC reference, 8.4 uA at tt
-* The span narrows as the follower tails near the followers' own drive, which falls with mobility at
-* ss and 125 C, so the reference must fall faster there than V/R does (0.66 of tt against 0.80).
-* An lvt NMOS on full gate drive gives 0.66 of tt at ss and 1.52 at ff. Long, so that mobility and
-* not velocity saturation sets it (Design failures, "Span against the DAC's reference current").
-* Its gate is on vdd and not vosc: on vosc its current fell with the window's bottom and B/D ran
-* 10.6 degrees late at vosc 1.0 V at ss.
-xtrk idac vdd st vss sky130_fd_pr__nfet_01v8_lvt w=0.82 l=16 ad=0.24 as=0.24 pd=2.22 ps=2.22
-xswt st en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one V/R unit of 1.7 uA beside it, so that the reference does not rest on one device alone
-xsegi si nbias vss vss sky130_fd_pr__nfet_01v8 w=0.535 l=4 ad=0.155 as=0.155 pd=1.65 ps=1.65
+* phase DAC reference, 10 uA
+* 6 units, each 7 % wide of the pump unit so that 6 give 10 uA instead of 9.4
+xsegi si nbias vss vss sky130_fd_pr__nfet_01v8 w=0.535 l=4 ad=0.155 as=0.155 pd=1.65 ps=1.65 m=6
 xswi idac en si vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * route to the DAC
 cwire_idac idac vss 20f

@@ -697,10 +697,13 @@ deselected input's edge dips its x node by 26 mV through its NAND2's PMOS while 
 switching. Inputs 0 and 3 have that neighbour in their own NAND3, inputs 2 and 5 do not, so the
 NAND3's fall took 259.6, 257.8 and 253.8 ps for inputs 0, 1 and 2 (and the same for 3, 4 and 5) at
 vosc 1.05 V. Read after 30 ns, the fall spread was 8.15 ps at vosc 1.05 V and 4.89 ps at 1.25 V.
-The NAND3s now take alternate inputs (0, 2, 4 and 1, 3, 5). Every input then has the inputs 120
+With the NAND3s taking alternate inputs (0, 2, 4 and 1, 3, 5), every input has the inputs 120
 degrees either side of it in its own NAND3 and the other three in the idle one, the NAND3 stage
 spreads by 0.11 ps, and the settled fall spread is 0.67 ps (rise 1.01 ps). The devices, and so the
-ring nodes' load, are unchanged, and the clock lane shares the gates.
+ring nodes' load, are unchanged, and the clock lane shares the gates. That grouping moves the data
+taps' delays, and the core and pair benches have run it only with the tracking DAC reference of
+"Span against the DAC's reference current", which is not in the design, so the mux keeps its first
+grouping for now and the deck's settled read alone mends the row.
 
 The second was in the deck. It read the three cycles after 6 ns, while the restorers' input bias
 (50 kOhm on about 100 fF) was still settling from the operating point, where every mux output sits
@@ -710,11 +713,16 @@ alternate NAND3s the early read still gave 5.53 ps of fall spread and 7.17 ps of
 the restorer's coupling caps three times larger (a scratch copy) the bias settles more slowly, and
 the first falling edge after 6 ns read 70 ps early on input 3. The deck now reads from 24 ns, which
 costs about twice the CPU time (10 minutes at ss). The mux bench on the schematic reads as below,
-the first row with the first grouping and the read from 6 ns.
+the first row with the first grouping and the read from 6 ns, the next three with the first
+grouping, which the design keeps, and the read from 24 ns, and the last three with the alternate
+grouping.
 
 | Corner | Rise spread (ps) | Fall spread (ps) | Lane offset (ps) | Mean delay (ps) | Step max period (deg) | Step min pulse (deg) |
 |---|---|---|---|---|---|---|
 | ss, before | 8.28 | 13.23 | 12.55 | 865.9 | 428.1 | 132.3 |
+| tt, first grouping, read from 24 ns | 1.53 | 5.66 | | | | |
+| ss, first grouping, read from 24 ns | 2.16 | 8.43 | | | | |
+| ff, first grouping, read from 24 ns | 1.06 | 4.38 | | | | |
 | ss | 1.02 | 0.80 | 7.86 | 860.3 | 420.5 | 127.5 |
 | tt | 1.11 | 0.43 | 5.95 | 657.7 | 420.8 | 145.2 |
 | ff | 1.06 | 0.26 | 4.29 | 493.5 | 419.7 | 149.0 |
@@ -807,6 +815,16 @@ The region means (62.4, 62.8 and 57.6 degrees) are not yet within 2 degrees of e
 reference's ratio at ss (0.66 of tt) now runs the ss regions a little wide and the one at ff (1.52)
 the ff regions a little narrow. Half of the reference from V/R (0.70 and 1.44) would centre them,
 but it put B/D 10.25 degrees early at vosc 1.2 V at ff on the rings bench.
+
+The CI of commit 68c7b3e, on a clean clone with this reference and units, met pi_dnl, pi_inl and
+monotonicity at every corner with the figures above, but its osc bench at ss found that bands 6
+and 7 hold the grid nowhere in their windows and that the floors of bands 0 to 5 moved up (band 5's
+to 421.6 MHz, with 9.8 degrees of grid error), so range_low read 421.6 MHz and band_overlap -100 %
+at ss. At the window's bottom the reference at 0.66 of tt leaves the spring and feedback tails too
+weak to hold B and D on the grid. The design keeps the V/R reference, its equal units and the core
+bench's dat_p read until a reference holds both the span at 600 MHz and the grid at the window's
+bottom at ss, for example one that follows vosc as well (the gate on vosc held the rings bench at
+1.0 V only to 10.6 degrees at ss), and the osc bench must run at ss before the core bench does.
 
 ## Pair restorer's held spread
 The pair bench's held spread was traced to the restorer by running the held sweep of six samples
