@@ -71,7 +71,7 @@ they write were compared with those of the last green CI run. Where they differ:
 | loop | The open-loop secant runs after the first carry on from the run before at their new vctrl, with R1 and the regulator's gate RC left to the operating point. The ripple is read 400 ns after its onset instead of 500, because the loop carries the PFD error to the ripple's own pattern within 300 ns at ss (about 150 ns at tt) and the read starts one ripple period later | lock_error_ps 19.4, 1.3 and 25.2 ps (19.2, 2.0 and 25.4 before) and model_error_pct within 2.3 points. supply_jitter reads 12.2, 8.8 and 23.6 ps (15.1, 9.6 and 17.0 before): at ff the windows that start 200 to 500 ns after the onset read 11.5 to 19.4 ps in one 700 ns run and show no settled pattern, so the ff read rests on the ss and tt onset only. ref_spur (a stretch row) moves by up to 7 dB, all below -59 dBc |
 | rings | The same deck, written by the library | The same |
 | mux | The ring stages have the rings' present sizes, the clock lane is the top's own `safiq_mux_clock`, and each lane's P and N muxes drive a pair restorer and its buffers, as in the top. The delays are read from 24 ns, once the restorers' input bias has settled (Design failures, "Mux fall spread at ss with the pair restorers") | With the mux's first grouping, the rise and fall spreads read 1.53 and 5.66 ps at tt, 2.16 and 8.43 at ss and 1.06 and 4.38 at ff (13.23 ps fall at ss before; `signoff sim` of the mux deck on the landed design, schematic), at about twice the CPU of the read from 6 ns |
-| start | New as a row (start_forward): the core, bias, filter and regulator from vosc = 0, vctrl driven to the middle preset in 160 ns, at ss and ff at -40 C | a0 to b0 85.6 degrees at ss and 66.6 at ff, both forward, at 148 and 231 CPU s (CI of commit 68c7b3e) |
+| start | New as a row (start_forward): the core, bias, filter and regulator from vosc = 0, vctrl driven to the middle preset in 160 ns, at ss and ff at -40 C | a0 to b0 87.6 degrees at ss and 66.2 at ff, both forward, at 116 to 198 CPU s (`signoff sim` of the start bench on the V/R reference, schematic blocks and extracted rings) |
 | pfd, pump, ldo | New figures for their rows (the charge rising through zero, the regulator's attenuation) | The same |
 
 
