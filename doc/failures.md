@@ -776,34 +776,34 @@ degrees, schematic bias and DAC, the mux before its alternate NAND3 grouping):
 Two faults of the bench showed up on the way. The first read of code 0 came 30 ns after the
 symmetric start and read 61.1 degrees at tt, where the same code read 66.3 to 67.9 at the end of
 the sweep, with a0 to b0 equal within 0.2 degree, so the difference lay in the data path and its
-corrector, which settles in 53 to 144 ns after a change. The first read now comes at 200 ns. The
+corrector, which settles in 53 to 144 ns after a change. With the tracking reference the first read came at 200 ns. The
 read of the first code after a tap switch, 15 ns after it, still caught the end of the rings' turn:
 at ss a0 to b0 read 74.9 degrees 11 ns after the switch, 72.9 at 15 ns and 72.2 at 19 ns, so the
 boundary step read large and the next step small (8.8 and 0.1 degrees at codes 36 and 37). Boundary
-reads now start at 25 ns. Together they cost about 170 CPU seconds a corner.
+reads started at 25 ns. Together they cost about 170 CPU seconds a corner.
 
 The equal units read a fine curve that is flat from the second to the fifth unit (steps of 1.3 to
 2.7 degrees) and steep from the seventh to the ninth (6 to 9.4), at every corner, and the phase
 follows the late current alone: the weighted units read the same curve of phase against late cells
-within about 1 degree. The units are now sized to that curve. The first six units still hold half of
+within about 1 degree. The weighted units were sized to that curve. Their first six units held half of
 the late cells, so that mid code and the ring order at the rings bench's mid code do not move, and
 the steps are about 3.7 degrees in the first half and 6.2 in the second.
 
 With the gate on vosc the rings bench read B/D 10.6 degrees late at vosc 1.0 V at ss (rings_order),
 because the reference fell with vosc at the window's bottom. With the gate on vdd it reads 9.13,
 9.89 and 9.65 degrees at tt, ss and ff (rings_order_low 14.4, 14.3 and 13.6, as before). The ring
-inverter replica asked for by the review was not built, for the reason above.
+inverter replica proposed in the design review was not built, for the reason above.
 
 The corrector's lag also moved the reads of every code. After a code change the corrector trims the
 pair's duty over 50 to 150 ns, and dat_p's rising edge moves with the trim, so the same code read
 3.8 degrees apart at ss (its first read at 200 ns against its read after a boundary, with the
 regions 61.3 to 65.1 degrees and the wrap from code 71 to 0 read 0.3 degree backwards). The trim
-moves the pair's two crossings in opposite directions and leaves their mean, so the core bench now
-reads each code as the pair's crossing, the mean of dat_p's and dat_n's rising edges less half a
+moves the pair's two crossings in opposite directions and leaves their mean, so the core bench then
+read each code as the pair's crossing, the mean of dat_p's and dat_n's rising edges less half a
 period. On the same waveforms that read gives regions of 61.8 to 63.9 degrees at ss and no
 backward step. With the eighth and ninth units at 5 and 4 half cells (4 and 5 before), which
-evens the steep part of the curve at ff, the core bench reads as below (extracted rings, commit
-of the landing, before its CI):
+evens the steep part of the curve at ff, the core bench read as below (extracted rings, CI of
+commit 68c7b3e):
 
 | Corner | Regions (degrees) | pi_dnl (LSB) | pi_inl (LSB) | Monotonic | Largest boundary excursion (degrees) |
 |---|---|---|---|---|---|
