@@ -14,7 +14,7 @@ BUILD := build
 # keeps the output of "make -C rtl files" to the list alone
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all lint files reset-test phase-test phase-trace ctrl-test test synth clean
+.PHONY: all lint files reset-test phase-test phase-trace ctrl-test wiring-test test synth clean
 
 all: lint test
 
@@ -51,6 +51,12 @@ ctrl-test: $(BUILD)/ctrl_tb.vvp
 	@grep -E '^ctrl_failures = [0-9]+$$' $(BUILD)/ctrl_test.log
 	@grep -qx 'ctrl_failures = 0' $(BUILD)/ctrl_test.log
 
+# The wiring check on its own small cases
+wiring-test:
+	@mkdir -p $(BUILD)
+	@bash tests/top_wiring_test.sh > $(BUILD)/wiring_test.log || { cat $(BUILD)/wiring_test.log; exit 1; }
+	@grep -E '^top_wiring_test_failures = [0-9]+$$' $(BUILD)/wiring_test.log
+
 # Decoder outputs at every edge of the core bench's walk, into TRACE_DIR/phase_trace.txt. A bench
 # passes its own folder, so that parallel runs never share the compiled file.
 TRACE_DIR ?= $(BUILD)
@@ -60,7 +66,7 @@ phase-trace: tests/phase_trace_tb.sv safiq_phase_dec.sv
 	$(IVERILOG) -g2012 -o $(TRACE_DIR)/phase_trace_tb.vvp -s phase_trace_tb tests/phase_trace_tb.sv safiq_phase_dec.sv
 	$(VVP) -n $(TRACE_DIR)/phase_trace_tb.vvp > $(TRACE_DIR)/phase_trace.txt
 
-test: phase-test ctrl-test reset-test
+test: phase-test ctrl-test reset-test wiring-test
 	@grep -qx 'reset_unknown_outputs = 0' $(BUILD)/reset_test.log
 
 # Maps onto sky130_fd_sc_hd and fails on any latch or unmapped cell

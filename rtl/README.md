@@ -129,6 +129,38 @@ Writes take effect on the rising edge of `ref_clk`, and `reg_rdata` is a combina
 
 Counts are saturated to 8 bits, and unused addresses read 0.
 
+## Wiring to the analog top
+
+The logic drives the analog top `safiq_top` (`spice/safiq_top.spice`) and counts two of its clocks.
+Buses are wired bit for bit in the order given, so `band[2:0]` drives `band2` to `band0` and `band[0]`
+drives `band0`. Note that `psel` is a code (mid 0, high 1, low 2), while the top has one pin for each
+tap it selects. The logic bench checks this table against the ports of `safiq_ctrl` and `safiq_top`
+(`top_wiring.sh`, row logic_top_wiring).
+
+| Logic port | Analog top port | Function |
+|---|---|---|
+| `ref_clk` | `ref` | the 50 MHz reference pin, which also drives the detector |
+| `rst_n` | chip pin | |
+| `reg_addr[3:0]` | chip pin | |
+| `reg_wdata[7:0]` | chip pin | |
+| `reg_we` | chip pin | |
+| `reg_rdata[7:0]` | chip pin | |
+| `locked` | chip pin | |
+| `cal_fail` | chip pin | |
+| `fb` | `fb` | divided clock, the output of the divide by 4, 5 or 6 |
+| `div2` | `div2` | the divide-by-2 output, buffered, for the gain count |
+| `en` | `en` | bias enable |
+| `cp_en` | `cp_en` | pump enable |
+| `preset` | `preset` | filter preset |
+| `psel[0]` | `psel` | high preset tap |
+| `psel[1]` | `plow` | low preset tap |
+| `band[2:0]` | `band2` to `band0` | band bank |
+| `icp[1:0]` | `icp1` to `icp0` | pump current code |
+| `msel[1:0]` | `msel1` to `msel0` | divide ratio, 0 for M = 4, 1 for 5, 2 for 6 |
+| `t[11:0]` | `t11` to `t0` | fine code, one DAC unit a bit |
+| `sel_p[5:0]` | `selp5` to `selp0` | data-P tap, one-hot |
+| `sel_n[5:0]` | `seln5` to `seln0` | data-N tap, one-hot |
+
 ## Building and testing
 
 | Command | What it does |
