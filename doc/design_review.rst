@@ -4,7 +4,7 @@ Design review of the plan
 The plan was reviewed before design work, with concrete cases worked by hand (R1 to R12), and
 a second pass added S1 to S6. Later reviews covered the first transistor loop (B1 to B9), the
 revised plan (F1 to F5), the drawn rings (D1 to D8), the revised interpolator chain (E1 to E5) and
-the placed chain (G1 to G6).
+the placed chain (G1 to G6), and the wiring of the logic to the analog top (H1).
 Each finding is kept here with its failing case, severity and fix, and with the bench and row that
 cover it. The figures in a failing case are the ones that showed the fault when it was reviewed.
 The reviews of the drawn rings, the interpolator chain and the placed chain give no severity, so for D1 to G6 the
@@ -536,3 +536,8 @@ with its reason, and "Not built yet" means the fix and its test are not in the t
      - Every figure names its run's commit and folder, and the datasheet is regenerated from the
        last CI of the commit that lands.
      - README, datasheet and pending list. Done for this landing's figures.
+   * - H1
+     - No div2 port on safiq_top, so the gain count read 0 and chose icp code 3 (42.8 degrees at ss).
+     - Risks phase_margin
+     - div2 port, buffered from qb.
+     - Rows logic_top_wiring and tr_div2_counts. Met, last sign-off run.

@@ -27,7 +27,7 @@ xmux_dat_n vosc vss d0 b1 d2 b0 d1 b2 seln0 seln1 seln2 seln3 seln4 seln5 mux_da
 
 .subckt safiq_top vdd vss ref en cp_en preset psel plow icp0 icp1 band0 band1 band2 msel0 msel1
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 selp0 selp1 selp2 selp3 selp4 selp5
-+ seln0 seln1 seln2 seln3 seln4 seln5 clk_p clk_n dat_p dat_n fb
++ seln0 seln1 seln2 seln3 seln4 seln5 clk_p clk_n dat_p dat_n fb div2
 
 * bias, detector, pump, filter
 xbias vdd vss en icp0 icp1 icp idac safiq_bias
@@ -57,4 +57,9 @@ xdcc vdd vss dat_p dat_n trim_dat trim_ref safiq_dcc
 xdiv2 vdd vss lvl_clk_p div2_q div2_qb safiq_div2
 xdiv2_dummy vdd vss lvl_clk_n dummy_q dummy_qb safiq_div2
 xdiv456 vdd vss div2_q msel0 msel1 fb safiq_div456
+
+* divide-by-2 clock to the logic's gain counter, about 25 fF of clock pin and route
+* Taken from qb, so q keeps the divide-by-4/5/6 as its only load and the clock restorers see the
+* same dividers as before.
+xbuf_div2 vdd vss div2_qb div2 safiq_buf
 .ends safiq_top

@@ -173,10 +173,11 @@ top_deck() {
     echo "vcp_en_in cp_en_in 0 $pump"
     echo "xdrive_cp_en cp_en_in 0 0 io io cp_en sky130_fd_sc_hd__inv_1"
     control_pins "$band" "$icp_code"
-    pin[vdd]=vdd pin[vss]=0 pin[ref]=ref pin[cp_en]=cp_en pin[fb]=fb
+    pin[vdd]=vdd pin[vss]=0 pin[ref]=ref pin[cp_en]=cp_en pin[fb]=fb pin[div2]=div2
     for lane in clk_p clk_n dat_p dat_n; do pin[$lane]=$lane; done
     instance xtop safiq_top
     for lane in clk_p clk_n dat_p dat_n; do echo "cload_$lane $lane 0 25f"; done
+    echo "cload_div2 div2 0 25f"
     echo "$start"
     echo ".option method=trap klu"
     echo ".save $saves"
@@ -218,7 +219,7 @@ resume_in_lock() {
 }
 
 open_saves="v(fb) v(clk_p) v(xtop.vctrl) v(xtop.xcore.vosc) v(xtop.xcore.a0) v(xtop.xcore.b0) v(xtop.xcore.c0) $pass_current"
-run_saves="v(ref) v(fb) v(clk_p) v(xtop.vctrl) v(xtop.xcore.vosc) v(xtop.xcore.a0) v(xtop.xcore.b0) v(xtop.xcore.c0) i(vrail)"
+run_saves="v(ref) v(fb) v(div2) v(clk_p) v(xtop.vctrl) v(xtop.xcore.vosc) v(xtop.xcore.a0) v(xtop.xcore.b0) v(xtop.xcore.c0) i(vrail)"
 
 # Divided-clock frequency over the window before the run's stop
 declare -a open_vctrl=() open_hz=() open_stop=()
@@ -495,7 +496,8 @@ model_out=$("$model" step "$fit" --band "$band" --icp "$icp_code" --m "$m_code" 
   --cycles "$step_cycles" --freq-error-pct "$residual") || fail "the model's step run failed"
 
 # Output cycles in each reference cycle, between the fb edges nearest its two reference edges
-step_counts=$(awk -v refs="$step_refs" -v fbs="$step_fbs" -v outs="$step_outs" 'BEGIN {
+cycle_counts() {
+  awk -v refs="$step_refs" -v fbs="$step_fbs" -v outs="$1" 'BEGIN {
     n = split(refs, r, "\n"); nf = split(fbs, f, "\n"); no = split(outs, o, "\n")
     for (i = 1; i <= n; i++) {
       best = 1
@@ -508,27 +510,37 @@ step_counts=$(awk -v refs="$step_refs" -v fbs="$step_fbs" -v outs="$step_outs" '
       if (near[i] != near[i - 1] + 1) count = -1
       print count
     }
-  }')
+  }'
+}
+step_counts=$(cycle_counts "$step_outs")
+
+# Rising edges at the top's div2 port in the same cycles, which the logic's gain counter counts
+step_div2s=$(edge_list step.raw div2 0 "$step_stop")
+div2_counts=$(cycle_counts "$step_div2s")
 for (( m = 1; m <= lock_cycles; m++ )); do
   echo "tr_lock_error_ps_$m = $(sed -n "${m}p" <<< "$step_errors")"
 done
-worst=0 bad=0
+worst=0 bad=0 bad_div2=0
 : > step_errors.txt
 for (( m = 1; m <= step_cycles; m++ )); do
   transistor=$(sed -n "$(( lock_cycles + m ))p" <<< "$step_errors")
   count=$(sed -n "$(( lock_cycles + m - 1 ))p" <<< "$step_counts")
   predicted=$(value "step_error_ps_$m" <<< "$model_out")
   [ -n "$predicted" ] || fail "the model gave no step_error_ps_$m"
+  div2_count=$(sed -n "$(( lock_cycles + m - 1 ))p" <<< "$div2_counts")
   echo "tr_count_$m = $count"
+  echo "tr_div2_count_$m = $div2_count"
   echo "tr_error_ps_$m = $transistor"
   echo "step_error_ps_$m = $predicted"
   echo "$m $transistor $predicted" >> step_errors.txt
   [ "$count" = "$divide" ] || bad=$(( bad + 1 ))
+  [ "$div2_count" = "$(( divide / 2 ))" ] || bad_div2=$(( bad_div2 + 1 ))
   worst=$(calc "(($predicted) - ($transistor))^2 > ($worst)^2 ? ($predicted) - ($transistor) : $worst")
 done
 first=$(sed -n "$(( lock_cycles + 1 ))p" <<< "$step_errors")
 last=$(sed -n "$(( lock_cycles + step_cycles ))p" <<< "$step_errors")
 echo "tr_bad_counts = $bad"
+echo "tr_bad_div2_counts = $bad_div2"
 echo "tr_right_sign = $(is_true "($last - $first) * $first < 0 && ($last)^2 < ($first)^2" && echo 1 || echo 0)"
 echo "model_error_pct = $(calc "100 * sqrt(($worst)^2) / ($step_s * 1e12)")"
 

@@ -24,6 +24,8 @@ Embedded Phase-Interpolator in 16nm FinFET", Sections III and IV. Synthesisable 
           |                            level restorers        level restorers
           |                               |       |                |
           +-- div 4/5/6 <-- TSPC div 2 <--+   clock buffers   data buffers --> 25 fF pins
+              |                 |
+              +-- fb, div2 --> logic (band search, gain count, lock detect)
 ```
 
 ## Results
@@ -115,7 +117,8 @@ through one differential stage with hysteresis, and the data lane's corrector
 error within 0.3 degree, no lost, extra or short edge through a coarse-step overlap, the duty error
 within 2 % for 40 to 60 % in at 400 and 600 MHz, and the coupled nodes below vdd. The cells are
 placed in the top, one restorer and one buffer pair a lane, and every bench that runs the core
-copies that output path from the top.
+copies that output path from the top. The buffer of the top's `div2` port, which feeds the logic's
+gain counter from the divider's qb, is simulated in the loop bench's whole-top runs only.
 
 ## Set-up and commands
 

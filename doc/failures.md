@@ -878,3 +878,28 @@ the first restorer does the same at those codes has not been run. This is open.
 The design keeps the first restorer and the bench its single closed code for now, because the
 closed loop must settle at every code it is run at and the mux's spread must hold at ss with the
 new load before the resize can stand.
+
+## Divide-by-2 clock not brought out of the analog top (fixed)
+The logic chooses the pump current from a ripple count of the divide-by-2 clock on its `div2`
+input, but `safiq_top` brought out only `fb`, and the divide-by-2 output was an internal net. On a
+chip built from the two as they stood, `div2` never toggles, the count difference reads 0 and the
+logic picks icp code 3 at every ratio and corner. The model drives `div2` from its own oscillator
+edges and the transistor benches drive the top with fixed codes, so no bench saw it. A copy of the
+model with `div2` held at 0, on the slow-corner curves (`tests/cases/model/ss_curves.fit`), chose
+code 3 and gave 42.8, 44.1 and 45.7 degrees of phase margin at M = 4, 5 and 6 with a 3.0 MHz
+crossover, against code 1 and 59.3, 59.9 and 60.7 degrees with `div2` driven. The loop still locked
+in 21.6 to 23.1 us.
+
+The top now has a `div2` port, driven by a `safiq_buf` from the divider's qb, so q keeps the
+divide-by-4/5/6 as its only load. The logic's README holds the wiring of every logic port to the
+top, and the logic bench checks it against both port lists (row logic_top_wiring, 1 miss on the old
+top, 0 now). The loop bench's transistor step run counts the port's rising edges in each reference
+cycle, which must be M (row tr_div2_counts, 6 in each of the ten cycles at tt in the loop bench's
+first run with the port).
+
+The buffer's edges cost CPU in every transient that holds them. The loop's step run at tt, rerun
+alone from the same deck, took 283 CPU s without the port, 341 s with the buffer and 403 s with a
+second buffer on the dummy divider's qb, and a buffer of minimum inverters cost the same 345 s. The
+dummy's buffer was dropped, since nothing on the clock restorers' side sees the divider's qb, and
+the benches that copy the top's output path leave the port's buffer out for the same reason. Only
+the loop bench, which runs the whole top, carries it.

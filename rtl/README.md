@@ -166,7 +166,8 @@ tap it selects. The logic bench checks this table against the ports of `safiq_ct
 | Command | What it does |
 |---|---|
 | `make lint` | Verilator 5.046 `--lint-only -Wall` on every module |
-| `make test` | The phase decoder check, the smoke test and the reset test, failing on any failure |
+| `make test` | The phase decoder check, the smoke test, the reset test and the wiring check's tests, failing on any failure |
+| `make wiring-test` | `top_wiring.sh` on its cases in `tests/cases/wiring`, prints `top_wiring_test_failures = N` |
 | `make reset-test` | Icarus reset test, prints `reset_unknown_outputs = N` |
 | `make phase-trace` | The decoder's outputs at every edge of a walk up through all 72 codes, each boundary also crossed down and up again, into `TRACE_DIR/phase_trace.txt` (the core bench replays it) |
 | `make synth` | Yosys with read_slang onto sky130_fd_sc_hd (tt), failing on a latch or an unmapped cell |
@@ -182,7 +183,10 @@ code expected from its Kvco, a target in a band gap, targets beyond band 0 and b
 and 1 % off, a loss of lock with and without a new search, `fb` at -200, 0 and +200 ps from `ref_clk`
 with 20 ps rms of seeded jitter holding lock for 300 windows, and forced mode. With the `fb` count
 sampled on the rising edge instead, the 0 ps case loses lock, and with the search's compare
-inverted 16 checks fail.
+inverted 16 checks fail. The wiring check's tests run it on a small port list, table and top, and on
+variants with a port missing from the top or the table, a row for a port the logic lacks, and
+garbled or missing inputs, which must stop it. Note that a swap of the two `psel` bits still names
+real ports, so the check cannot see it, and one test case holds that.
 
 | Run | Result |
 |---|---|
@@ -190,6 +194,7 @@ inverted 16 checks fail.
 | `make test`, phase decoder | `phase_dec_failures = 0` |
 | `make test`, smoke test | `ctrl_failures = 0` |
 | `make reset-test` | `reset_unknown_outputs = 0` |
+| `make wiring-test` | `top_wiring_test_failures = 0` |
 | `make synth` | 294 flops (31 on the falling edge), 1378 cells, 14125 um2 at tt, no latches |
 
 ## Flow
