@@ -356,6 +356,18 @@ def boundaries(spec):
     return "\n".join(lines)
 
 
+def commit():
+    """Commit of the tree that writes the datasheet, which must be the tree that made the run"""
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=7", "HEAD"],
+                              check=True, capture_output=True, text=True).stdout.strip()
+        changes = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no",
+                                  "--", ".", ":!doc"], check=True, capture_output=True, text=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        fail(f"no commit for the run: {error}")
+    return head + (" with uncommitted changes" if changes.strip() else "")
+
+
 def main():
     if len(sys.argv) != 2:
         fail("usage: datasheet.py SIGNOFF_FOLDER (the folder that holds safiq/ and safiq_rings/)")
@@ -380,6 +392,7 @@ def main():
     replace["VERDICTS"] = ", ".join(
         f"{name} {json.loads(need(signoff / name / 'report.json').read_text())['verdict']}"
         for name in ("safiq", "safiq_rings"))
+    replace["COMMIT"] = commit()
     flow = figures(spec / "flow" / "tt" / "command.log")
     replace["FLOW_CELLS"] = f"{figure(flow, 'cells', 'flow'):.0f}"
     replace["FLOW_AREA"] = f"{figure(flow, 'area_um2', 'flow'):.0f}"

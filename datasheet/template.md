@@ -9,8 +9,8 @@ The oscillator is four voltage-follower-coupled three-stage rings, and the phase
 built into it: the fine code moves the B/D rings against A/C, and the data muxes pick one of six
 B/D taps.
 
-Every figure below was read from one sign-off run (`signoff run` on each configuration in
-`signoff/`; verdicts: @VERDICTS@). The Run column says where a figure comes from: transistors
+Every figure below was read from one sign-off run of commit @COMMIT@ (`signoff run` on each
+configuration in `signoff/`; verdicts: @VERDICTS@). The Run column says where a figure comes from: transistors
 (schematic blocks with the drawn rings' extraction), the loop's settling run (transistor PFD, pump,
 filter, regulator and bias around a behavioural oscillator and dividers fitted at the corner), a
 schematic block deck with no rings in it, the C++ model fitted at that corner, the RTL around the
@@ -31,6 +31,9 @@ R and C, ff 1.89 V -40 C with low R and C.
 | clk_p, clk_n | out | vdd | clock-lane pair, 25 fF load each |
 | dat_p, dat_n | out | vdd | data-lane pair, shifted by the phase code, 25 fF load each |
 
+Inside the chip the logic drives the analog top's controls and counts its `fb` and `div2` clocks.
+Each logic port's net in the analog top is listed in the logic's README, "Wiring to the analog top".
+
 ## Modes
 
 **Free-running bands.** With the loop held the oscillator follows vctrl. The usable window is the
@@ -41,6 +44,11 @@ grid breaks between them. Frequency at the three points, and the range where the
 @TUNING@
 
 ![Tuning curves](tuning.png)
+
+**Off.** Clearing run from any state returns the sequencer to OFF, with en, preset and cp_en low.
+It does not stop the oscillator, because the regulator has no enable and vctrl holds on the filter,
+so the outputs keep running near their last frequency. While the rings are stopped, the pair
+restorers toggle the outputs by themselves.
 
 **PLL.** Register 1 sets the output (M = 4, 5, 6 gives N = 8, 10, 12). From reset the logic starts
 the bias and regulator, searches the band, sets the pump current from the measured gain and

@@ -33,7 +33,9 @@ the earlier pump (gmin and source stepping both failed); with the present pump i
 
 ## What failed
 
-- **ss_cold.** The twelve-phase grid breaks at the window's bottom in every band (B/D 11.6 to 14.2
+- **ss_cold.** The band search fails for 600 MHz. Band 0 at the high preset tap runs below
+  600 MHz, so the count at the high tap falls short of the target, cal_fail rises and the PLL does
+  not lock. The twelve-phase grid breaks at the window's bottom in every band (B/D 11.6 to 14.2
   degrees off), so the band's usable range starts at its middle. The phase codes lose monotonicity
   (DNL 5.6 LSB, INL 4.9 LSB), the PFD reset pulse is 263.8 ps against its 250 ps limit, and the mux's
   fall spread is 13.6 ps against 12. The model bench stopped: at the window's bottom band 0 runs at

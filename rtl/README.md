@@ -34,7 +34,9 @@ of register 2. After a loss of lock, or an ACQUIRE that times out, the sequencer
 and searches again when relock is set and force is not. Otherwise it stays on the same band and
 waits for lock again. A search that fails holds the filter preset and raises `cal_fail` until run is
 cleared, because releasing a loop that cannot reach its target would only rail vctrl. Clearing run
-from any state turns everything off.
+from any state returns the sequencer to OFF, with en, preset and cp_en low. It does not stop the
+oscillator, because the regulator has no enable and vctrl holds on the filter. While the rings are
+stopped, the pair restorers toggle the outputs by themselves.
 
 A cold start takes 1078 reference cycles (21.6 us) from reset to `locked` in the Icarus smoke
 test, when the loop settles within the release time.
