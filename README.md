@@ -32,13 +32,15 @@ Embedded Phase-Interpolator in 16nm FinFET", Sections III and IV. Synthesisable 
 
 Every row of the specification, with its figure at tt, ss and ff and the run it comes from, is in
 `doc/datasheet.md`, which `make datasheet` writes from the folders of one sign-off run (`signoff
-run` on both configurations in `signoff/`). The committed datasheet and plots come from `.ci/run`
-on a clean clone of the design as of 2026-12-21 (35 minutes on 8 cores, verdicts safiq OPEN and
-safiq_rings PASS). The same page holds the block figures, the band table, the phase codes and each
-bench's CPU time with the faults' reruns. Every bench's time-out in `signoff/safiq.toml` is at least
-2.5 times its wall time in that run, so that a host twice as slow still finishes. The same benches
-have run 2 to 2.5 times slower in CPU time on other hosts of the same kind (osc at tt 892 CPU s in
-an earlier CI against 335 s alone on this one).
+run` on both configurations in `signoff/`) and must be run in the tree that made them, since it names
+that tree's commit. The committed datasheet and plots come from `.ci/run` on a clean clone of commit
+3a8a9c8 (145 minutes on 8 cores, 985 CPU minutes with the faults' reruns, verdicts safiq OPEN and
+safiq_rings OPEN). The same page holds the block figures, the band table, the phase codes and each
+bench's CPU time. That host is slow: the pfd and pump decks, unchanged since the datasheet's
+earlier run (the CI of 2026-12-21), took 18 and 191 CPU s at tt against 11 and 115 there. Every
+bench's time-out in
+`signoff/safiq.toml` is at least 2.5 times its wall time in that run (core at ff 46 minutes, pair
+34 minutes for its slowest sample, loop 33 minutes at ff).
 A row that is not met stands in `signoff/pending` with its best figure and the attempts made, and
 the design failures behind it are in `doc/failures.md`.
 

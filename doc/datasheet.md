@@ -9,8 +9,8 @@ The oscillator is four voltage-follower-coupled three-stage rings, and the phase
 built into it: the fine code moves the B/D rings against A/C, and the data muxes pick one of six
 B/D taps.
 
-Every figure below was read from one sign-off run (`signoff run` on each configuration in
-`signoff/`; verdicts: safiq OPEN, safiq_rings PASS). The Run column says where a figure comes from: transistors
+Every figure below was read from one sign-off run of commit 3a8a9c8 (`signoff run` on each
+configuration in `signoff/`; verdicts: safiq OPEN, safiq_rings OPEN). The Run column says where a figure comes from: transistors
 (schematic blocks with the drawn rings' extraction), the loop's settling run (transistor PFD, pump,
 filter, regulator and bias around a behavioural oscillator and dividers fitted at the corner), a
 schematic block deck with no rings in it, the C++ model fitted at that corner, the RTL around the
@@ -31,6 +31,9 @@ R and C, ff 1.89 V -40 C with low R and C.
 | clk_p, clk_n | out | vdd | clock-lane pair, 25 fF load each |
 | dat_p, dat_n | out | vdd | data-lane pair, shifted by the phase code, 25 fF load each |
 
+Inside the chip the logic drives the analog top's controls and counts its `fb` and `div2` clocks.
+Each logic port's net in the analog top is listed in the logic's README, "Wiring to the analog top".
+
 ## Modes
 
 **Free-running bands.** With the loop held the oscillator follows vctrl. The usable window is the
@@ -40,16 +43,21 @@ grid breaks between them. Frequency at the three points, and the range where the
 
 | Band | tt bottom / middle / top (MHz) | ss bottom / middle / top (MHz) | ff bottom / middle / top (MHz) |
 |---|---|---|---|
-| 0 | 437 / 739 / 901 (grid holds 437 to 901) | 352 / 572 / 686 (grid holds 352 to 686) | 643 / 1058 / 1286 (grid holds 643 to 1031) |
-| 1 | 395 / 674 / 824 (grid holds 674 to 824) | 314 / 514 / 619 (grid holds 314 to 619) | 592 / 979 / 1193 (grid holds 592 to 955) |
-| 2 | 354 / 609 / 747 (grid holds 432 to 747) | 279 / 459 / 555 (grid holds 279 to 555) | 537 / 895 / 1094 (grid holds 537 to 878) |
-| 3 | 326 / 564 / 693 (grid holds 427 to 693) | 254 / 420 / 509 (grid holds 420 to 509) | 500 / 838 / 1026 (grid holds 500 to 828) |
-| 4 | 292 / 509 / 629 (grid holds 389 to 629) | 227 / 378 / 460 (grid holds 343 to 460) | 450 / 762 / 935 (grid holds 450 to 762) |
-| 5 | 273 / 477 / 590 (grid holds 363 to 590) | 210 / 351 / 427 (grid holds 328 to 427) | 424 / 721 / 886 (grid holds 424 to 735) |
-| 6 | 252 / 443 / 550 (grid holds 339 to 550) | 194 / 324 / 395 (grid holds 296 to 395) | 395 / 675 / 830 (grid holds 395 to 696) |
-| 7 | 238 / 418 / 520 (grid holds 315 to 520) | 182 / 304 / 371 (grid holds 277 to 371) | 375 / 644 / 791 (grid holds 375 to 670) |
+| 0 | 433 / 735 / 896 (grid holds 433 to 896) | 347 / 566 / 680 (grid holds 347 to 680) | 640 / 1054 / 1281 (grid holds 640 to 1030) |
+| 1 | 392 / 670 / 820 (grid holds 670 to 820) | 309 / 509 / 613 (grid holds 309 to 613) | 589 / 976 / 1189 (grid holds 589 to 955) |
+| 2 | 351 / 606 / 743 (grid holds 436 to 743) | 274 / 455 / 550 (grid holds 455 to 550) | 534 / 892 / 1090 (grid holds 534 to 877) |
+| 3 | 323 / 561 / 690 (grid holds 429 to 690) | 250 / 417 / 505 (grid holds 397 to 505) | 498 / 836 / 1023 (grid holds 498 to 827) |
+| 4 | 289 / 506 / 626 (grid holds 390 to 626) | 224 / 375 / 457 (grid holds 369 to 457) | 448 / 759 / 932 (grid holds 448 to 763) |
+| 5 | 270 / 475 / 588 (grid holds 364 to 588) | 207 / 348 / 425 (grid holds 352 to 425) | 422 / 719 / 883 (grid holds 422 to 736) |
+| 6 | 250 / 441 / 548 (grid holds 341 to 548) | 191 / 322 / 393 (grid holds 332 to 393) | 393 / 673 / 828 (grid holds 393 to 698) |
+| 7 | 236 / 416 / 518 (grid holds 319 to 518) | 179 / 301 / 369 (grid holds 305 to 369) | 373 / 641 / 789 (grid holds 373 to 671) |
 
 ![Tuning curves](tuning.png)
+
+**Off.** Clearing run from any state returns the sequencer to OFF, with en, preset and cp_en low.
+It does not stop the oscillator, because the regulator has no enable and vctrl holds on the filter,
+so the outputs keep running near their last frequency. While the rings are stopped, the pair
+restorers toggle the outputs by themselves.
 
 **PLL.** Register 1 sets the output (M = 4, 5, 6 gives N = 8, 10, 12). From reset the logic starts
 the bias and regulator, searches the band, sets the pump current from the measured gain and
@@ -58,9 +66,9 @@ with the logic at each corner's fits):
 
 | Output | Divide | tt band, icp, vctrl (V), lock (us) | ss band, icp, vctrl (V), lock (us) | ff band, icp, vctrl (V), lock (us) |
 |---|---|---|---|---|
-| 400 MHz | 8 | 7, 1, 1.379, 21.6 | 3, 1, 1.304, 21.6 | 7, 0, 1.166, 21.6 |
-| 500 MHz | 10 | 4, 1, 1.402, 21.6 | 1, 1, 1.323, 23.1 | 7, 0, 1.291, 21.6 |
-| 600 MHz | 12 | 2, 1, 1.392, 21.6 | 0, 1, 1.376, 23.1 | 7, 1, 1.417, 21.6 |
+| 400 MHz | 8 | 7, 0, 1.382, 21.6 | 3, 1, 1.311, 21.6 | 7, 0, 1.168, 21.6 |
+| 500 MHz | 10 | 4, 1, 1.405, 21.6 | 1, 1, 1.331, 23.1 | 7, 0, 1.294, 21.6 |
+| 600 MHz | 12 | 2, 1, 1.397, 21.6 | 0, 1, 1.385, 23.1 | 7, 1, 1.420, 21.6 |
 
 ![Lock transient](lock_tt.png)
 
@@ -70,15 +78,31 @@ through all 72 codes at 600 MHz:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DNL (LSB) | 1.43 | 2.75 | 1.12 |
-| INL (LSB) | 1.37 | 2.14 | 1.7 |
-| a0 to b0 at mid code (deg) | 92.7 | 93.4 | 88.1 |
-| Pair error, nominal sample, worst code (deg) | 3.37 | 3.98 | 2.75 |
-| Coarse region span (deg, 60 ideal) | 54.0 to 56.7 | 44.7 to 52.0 | 56.2 to 58.0 |
+| DNL (LSB) | 0.845 | 2.11 | 1.12 |
+| INL (LSB) | 1.72 | 2.31 | 1.73 |
+| a0 to b0 at mid code (deg) | 92.9 | 93.6 | 88 |
+| Pair error, nominal sample, worst code (deg) | 6.96 | 9.35 | 3.18 |
+| Coarse region span (deg, 60 ideal) | 54.9 to 61.5 | 48.3 to 55.1 | 52.8 to 59.1 |
 
-At a coarse step the new tap is enabled beside the old one for a reference cycle, and the fine code
-goes back to 0 once the old tap is off. The AC-coupled restorers then need about 14 ring cycles to
-settle, which shows as the swing after the old tap drops:
+At a coarse step the decoder moves the select to the new tap and the fine code to the opposite end
+on the same reference edge. The mux's retiming flops enable the new tap at once and drop the old one
+a ring cycle later, while the rings turn back over about four ring cycles, so dat_p moves outside
+the span between the two codes for a few nanoseconds. The core bench drives the core with the
+decoder's own sequence, from the RTL, and crosses every boundary both ways. The table gives how far
+dat_p's edges went outside the interval between the old and the new code's phase (degrees):
+
+| Boundary | tt up | tt down | ss up | ss down | ff up | ff down |
+|---|---|---|---|---|---|---|
+| 11 to 12 | 24.8 | 23.6 | 26.3 | 21.4 | 30.8 | 28.9 |
+| 23 to 24 | 30.4 | 21.1 | 28 | 30.1 | 18.6 | 26.1 |
+| 35 to 36 | 27.6 | 32.7 | 28.1 | 30 | 28.4 | 33.2 |
+| 47 to 48 | 29.7 | 34.4 | 25.1 | 32.1 | 28.7 | 27.4 |
+| 59 to 60 | 27.5 | 27.1 | 29.7 | 21.4 | 29.8 | 23.3 |
+| 71 to 0 | 25 | 31.7 | 30 | 27.1 | 28.1 | 29 |
+
+Lost, added or short pulses at the data pins through every crossing (tt, ss, ff): 0, 0, 0.
+
+The step from code 11 to 12 at tt, dat_p against clk_p edge by edge:
 
 ![Coarse step](coarse_step.png)
 
@@ -86,7 +110,7 @@ settle, which shows as the swing after the old tap drops:
 vdd through one AC-coupled differential stage, so both output edges come from the crossings of the
 pair, and `safiq_dcc` senses dat_p against dat_n at the pins and moves the restorer's crossing until
 their averages agree (dcc and pair_lvl benches, schematic, with the paired buffers into 25 fF).
-Both are judged at block level and are not yet placed in the top level:
+Both are placed in the top level, and their block decks give:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -101,52 +125,58 @@ Both are judged at block level and are not yet placed in the top level:
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| range_low | <= 400 MHz | 315.3 | 277.0 | 374.7 | transistors, extracted rings | met on the schematic |
-| range_high | >= 600 MHz | 901.2 | 686.5 | 1031.2 | transistors, extracted rings | met on the schematic |
-| band_overlap | >= 3 % | 10.8 | 9.36 | 48.4 | transistors, extracted rings | met on the schematic |
-| quadrature | <= 5 deg | 3.06 | 3 | 2.61 | transistors, extracted rings | met on the schematic |
+| range_low | <= 400 MHz | 318.6 | 305.4 | 373.0 | transistors, extracted rings | met on the schematic |
+| range_high | >= 600 MHz | 896.4 | 679.9 | 1029.8 | transistors, extracted rings | met on the schematic |
+| band_overlap | >= 3 % | 10.9 | 10.9 | 49 | transistors, extracted rings | met on the schematic |
+| quadrature | <= 5 deg | 3.07 | 3 | 2.64 | transistors, extracted rings | met on the schematic |
 | pi_monotonic | >= 1 | 1 | 1 | 1 | transistors, extracted rings | met on the schematic |
-| pi_dnl | <= 1 LSB | 1.43 | 2.75 | 1.12 | transistors, extracted rings | missed on the schematic |
-| pi_inl | <= 2.5 LSB | 1.37 | 2.14 | 1.7 | transistors, extracted rings | met on the schematic |
-| pair_skew | >= -4 and <= 4 deg | -23.6 to 18.3 (3sigma of 20 samples) |  |  | transistors, extracted rings | missed on the schematic |
-| lock_typical | <= 100 ps | 19.4 |  |  | settling run (behavioural oscillator and dividers) | met on the schematic |
-| lock_corners | <= 100 ps | 19.4 | 1.29 | 25.2 | settling run (behavioural oscillator and dividers) | met on the schematic |
-| supply_jitter | <= 40 ps | 12.2 | 8.77 | 23.6 | transistors, extracted rings | met on the schematic |
-| power | <= 14 mW | 5.12 |  |  | transistors, extracted rings | met on the schematic |
-| model_agreement | <= 20 % | 2.32 | 4.08 | 6.46 | model against the transistor step run | met on the schematic |
-| ref_spur (stretch) | <= -35 dBc | -67 | -77.9 | -59.9 | transistors, extracted rings | met on the schematic (stretch) |
-| phase_margin | >= 55 deg | 60 | 59.3 | 60.3 | model | met on the schematic |
+| pi_dnl | <= 1 LSB | 0.845 | 2.11 | 1.12 | transistors, extracted rings | missed on the schematic |
+| pi_inl | <= 2.5 LSB | 1.72 | 2.31 | 1.73 | transistors, extracted rings | met on the schematic |
+| pair_skew | >= -4 and <= 4 deg | -3.37 to 3.23 (3sigma of 20 samples) |  |  | transistors, extracted rings | met on the schematic |
+| lock_typical | <= 100 ps | 19.3 |  |  | settling run (behavioural oscillator and dividers) | met on the schematic |
+| lock_corners | <= 100 ps | 19.3 | 1.44 | 25.8 | settling run (behavioural oscillator and dividers) | met on the schematic |
+| supply_jitter | <= 40 ps | 9.5 | 9.82 | 11.9 | transistors, extracted rings | met on the schematic |
+| power | <= 14 mW | 6.42 |  |  | transistors, extracted rings | met on the schematic |
+| model_agreement | <= 20 % | 3.89 | 2.96 | 6.17 | model against the transistor step run | met on the schematic |
+| ref_spur (stretch) | <= -35 dBc | -63.6 | -71.6 | -67.1 | transistors, extracted rings | met on the schematic (stretch) |
+| phase_margin | >= 55 deg | 60.4 | 59.2 | 60.3 | model | met on the schematic |
 | lock_time | <= 25 us | 21.6 | 23.1 | 21.6 | model | met on the schematic |
-| jitter | <= 12 ps |  | 9.73 |  | model | met on the schematic |
-| jitter_stretch (stretch) | <= 9 ps |  | 9.73 |  | model | missed on the schematic (stretch) |
+| jitter | <= 12 ps |  | 9.58 |  | model | met on the schematic |
+| jitter_stretch (stretch) | <= 9 ps |  | 9.58 |  | model | missed on the schematic (stretch) |
 | logic_bench | <= 0 | 3 |  |  | RTL around the model | missed |
 | logic_scenarios | >= 6 | 12 |  |  | RTL around the model | met |
 | calibration_flag | >= 1 | 1 |  |  | RTL around the model | met |
 | reset_unknowns | <= 0 | 0 |  |  | RTL (Icarus) | met |
-| flow_setup | >= 0 ns | 0.221 |  |  | routed logic | met |
-| flow_hold | >= 0 ns | 0.115 |  |  | routed logic | met |
+| flow_setup | >= 0 ns | 0.374 |  |  | routed logic | met |
+| flow_hold | >= 0 ns | 0.121 |  |  | routed logic | met |
 | flow_derate | >= 5 % | 5 |  |  | routed logic | met |
 | flow_violations | <= 0 | 0 |  |  | routed logic | met |
-| mux_spread_rise | <= 12 ps | 1.36 | 2.09 | 1.04 | schematic block, no rings | met on the schematic |
-| mux_spread_fall | <= 12 ps | 6.06 | 9.27 | 4.6 | schematic block, no rings | met on the schematic |
+| mux_spread_rise | <= 12 ps | 1.53 | 2.16 | 1.06 | schematic block, no rings | met on the schematic |
+| mux_spread_fall | <= 12 ps | 5.66 | 8.43 | 4.38 | schematic block, no rings | met on the schematic |
 | pfd_reset | >= 150 and <= 250 ps | 199.4 | 239.1 | 160.6 | schematic block, no rings | met on the schematic |
 | pfd_through_zero | >= 1 | 1 | 1 | 1 | schematic block, no rings | met on the schematic |
-| pump_offset | <= 30 ps | 14.2 | 11.7 | 18.5 | schematic block, no rings | met on the schematic |
-| ldo_rejection | >= 26 dB | 28.3 | 25.7 | 33.5 | schematic block, no rings | missed on the schematic |
+| pump_offset | <= 30 ps | 14.2 | 11.7 | 18.3 | schematic block, no rings | met on the schematic |
+| ldo_rejection | >= 26 dB | 37.3 | 31.9 | 33.3 | schematic block, no rings | met on the schematic |
 | band_order | <= 0 | 0 | 0 | 0 | transistors, extracted rings | met on the schematic |
 | tr_counts | <= 0 | 0 | 0 | 0 | transistors, extracted rings | met on the schematic |
+| tr_div2_counts | <= 0 | 0 | 0 | 0 | transistors, extracted rings | met on the schematic |
 | tr_sign | >= 1 | 1 | 1 | 1 | transistors, extracted rings | met on the schematic |
 | dcc_duty | <= 2 % | 0.213 | 0.111 | 0.135 | schematic block, no rings | met on the schematic |
 | dcc_swing | >= 0 mV | 257.4 | 161.1 | 329.6 | schematic block, no rings | met on the schematic |
 | pair_closed | <= 0.3 deg | 0.13 | 0.0698 | 0.202 | schematic block, no rings | met on the schematic |
 | pair_overlap_edges | <= 0 | 0 | 0 | 0 | schematic block, no rings | met on the schematic |
+| boundary_edges | <= 0 | 0 | 0 | 0 | transistors, extracted rings | met on the schematic |
+| boundary_excursion | <= 30 deg | 34.4 | 32.1 | 33.2 | transistors, extracted rings | missed on the schematic |
+| start_forward | >= 1 |  | 1 (temp=-40) | 1 (temp=-40) | transistors, extracted rings | met on the schematic |
 | logic_in_reach | <= 0 | 0 |  |  | RTL around the model | met |
+| logic_top_wiring | <= 0 | 0 |  |  | RTL around the model | met |
 
 Drawn rings (`safiq_rings`, 5167 um2):
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| rings_order | <= 10 deg | 9.27 | 9.43 | 9.9 | extracted layout | met |
+| rings_order | <= 10 deg | 9.28 | 9.57 | 9.9 | extracted layout | met |
+| rings_order_low | <= 10 deg | 14 | 13.4 | 13.7 | extracted layout | missed |
 
 A row that is not met stands with its reason, attempts and analysis in `signoff/pending` and in
 doc/failures.md.
@@ -158,17 +188,17 @@ ideal sink, not the rings), the loop bench and the core bench:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Mux input-to-input spread, rise (ps) | 1.36 | 2.09 | 1.04 | mux |
-| Mux input-to-input spread, fall (ps) | 6.06 | 9.27 | 4.6 | mux |
+| Mux input-to-input spread, rise (ps) | 1.53 | 2.16 | 1.06 | mux |
+| Mux input-to-input spread, fall (ps) | 5.66 | 8.43 | 4.38 | mux |
 | PFD reset pulse (ps) | 199.4 | 239.1 | 160.6 | pfd |
 | PFD net charge at zero phase error (fC) | 0.427 | 0.157 | 0.724 | pfd |
-| Pump up/down mismatch, worst over the window (%) | 2.34 | 2.23 | 2.21 | pump |
-| Pump static offset, worst over the window (ps) | 14.2 | 11.7 | 18.5 | pump |
+| Pump up/down mismatch, worst over the window (%) | 2.82 | 2.43 | 2.18 | pump |
+| Pump static offset, worst over the window (ps) | 14.2 | 11.7 | 18.3 | pump |
 | Pump release step on vctrl (mV) | 0.252 | 0.234 | 0.261 | pump |
-| Regulator rejection at 10 MHz, middle of the window (dB) | -32.2 | -29.1 | -37.4 | ldo |
-| Regulator rejection at 10 MHz, top of the window (dB) | -28.3 | -25.7 | -33.5 | ldo |
+| Regulator rejection at 10 MHz, middle of the window (dB) | -40.8 | -40.6 | -33.3 | ldo |
+| Regulator rejection at 10 MHz, top of the window (dB) | -37.3 | -31.9 | -36.4 | ldo |
 | Filter preset settling, slowest tap (ns) | 766.2 | 793.1 | 627.3 | ldo |
-| Static phase offset in lock, settling run (ps) | 19.2 | 0.966 | -17.2 | loop |
+| Static phase offset in lock, settling run (ps) | 19.1 | 1.11 | -17.9 | loop |
 | Transistor step run, cycles that did not count N | 0 | 0 | 0 | loop |
 | Band chosen for 600 MHz (core bench) | 2 | 0 | 7 | core |
 
@@ -176,14 +206,14 @@ ideal sink, not the rings), the loop bench and the core bench:
 
 The random jitter is an estimate, not a simulation: ngspice devices are silent in transient. The
 model takes each block's noise from `.noise` runs and the rings' impulse sensitivity from charge
-kicks, shapes them by the loop, and integrates from 10 kHz to 25 MHz: 9.73 ps rms at 600 MHz at ss.
+kicks, shapes them by the loop, and integrates from 10 kHz to 25 MHz: 9.58 ps rms at 600 MHz at ss.
 
 ![Phase noise by source](phase_noise.png)
 
 ## Logic
 
-The control logic goes through the stock OpenROAD flow on sky130hd: 2540 cells,
-19794 um2 of cell area (flow bench).
+The control logic goes through the stock OpenROAD flow on sky130hd: 2392 cells,
+19074 um2 of cell area (flow bench).
 
 ## Layout
 
@@ -196,22 +226,23 @@ analysis time that they print), with the faults' reruns:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| bands | 91 | 76 | 81 |
-| core | 611 | 527 | 698 |
-| dcc | 11 | 11 | 12 |
-| flow | 417 (once) | | |
-| ldo | 9 | 5 | 7 |
-| logic | 2 (once) | | |
-| loop | 859 | 662 | 1004 |
-| model | 154 | 423 | 244 |
-| mux | 156 | 180 | 187 |
-| osc | 645 | 534 | 618 |
-| pair | 103 to 150 a sample (20 samples) |  |  |
-| pair_lvl | 31 | 31 | 34 |
-| pfd | 11 | 12 | 12 |
-| pump | 115 | 107 | 117 |
-| rings | 32 | 30 | 31 |
-| fault band_bit, bands rerun | 113 | 96 | 142 |
-| fault band_search_compare, logic rerun | 13 |  |  |
-| fault c2_value, model rerun | 142 | 417 | 252 |
-| all, faults included | 207 CPU minutes | | |
+| bands | 300 | 290 | 307 |
+| core | 1980 | 1849 | 2318 |
+| dcc | 23 | 19 | 22 |
+| flow | 925 (once) | | |
+| ldo | 10 | 12 | 16 |
+| logic | 3 (once) | | |
+| loop | 2256 | 1729 | 2332 |
+| model | 418 | 1357 | 516 |
+| mux | 1529 | 1388 | 1449 |
+| osc | 2314 | 2031 | 2228 |
+| pair | 1125 to 1572 a sample (20 samples) |  |  |
+| pair_lvl | 53 | 49 | 56 |
+| pfd | 18 | 17 | 17 |
+| pump | 191 | 179 | 202 |
+| rings | 109 | 111 | 110 |
+| start |  | 306 | 421 |
+| fault band_bit, bands rerun | 352 | 339 | 405 |
+| fault band_search_compare, logic rerun | 18 |  |  |
+| fault c2_value, model rerun | 350 | 1191 | 505 |
+| all, faults included | 985 CPU minutes | | |
