@@ -22,7 +22,8 @@ unknown=$(value reset_unknown_outputs < "$work/reset.log")
 [[ $unknown =~ ^[0-9]+$ ]] || fail "the reset test printed no reset_unknown_outputs, see $work/reset.log"
 
 # The logic's ports against the analog top's, through the wiring table of the logic's README
-"$root/rtl/top_wiring.sh" "$root/rtl/safiq_ctrl.sv" "$root/rtl/README.md" "$root/spice/safiq_top.spice" \
+ports safiq_top > "$work/top_ports.txt"
+"$root/rtl/top_wiring.sh" "$root/rtl/safiq_ctrl.sv" "$root/rtl/README.md" "$work/top_ports.txt" \
   > "$work/wiring.log" 2>&1 || fail "the wiring check did not run, see $work/wiring.log"
 cat "$work/wiring.log"
 grep -qE '^top_wiring_misses = [0-9]+$' "$work/wiring.log" || fail "the wiring check printed no top_wiring_misses"

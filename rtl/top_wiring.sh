@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
-# Logic-to-analog-top wiring check: CTRL_SV TABLE_MD TOP_SPICE
+# Logic-to-analog-top wiring check: CTRL_SV TABLE_MD TOP_PORTS
 #
 # Every port bit of safiq_ctrl must have a row in the table under "## Wiring to the analog top",
-# and every analog top port that a row names must be a port of safiq_top. Prints one line a miss
-# and top_wiring_misses = N, and exits 2 on a file, row or port list that it cannot read.
+# and every analog top port that a row names must be in TOP_PORTS, safiq_top's ports one a line
+# (the bench library's ports safiq_top). Prints one line a miss and top_wiring_misses = N, and
+# exits 2 on a file, row or port list that it cannot read.
 set -euo pipefail
 
-[ $# -eq 3 ] || { echo "usage: top_wiring.sh CTRL_SV TABLE_MD TOP_SPICE" >&2; exit 2; }
+[ $# -eq 3 ] || { echo "usage: top_wiring.sh CTRL_SV TABLE_MD TOP_PORTS" >&2; exit 2; }
 for file in "$@"; do
   [ -s "$file" ] || { echo "top_wiring: no file $file" >&2; exit 2; }
 done
@@ -79,10 +80,12 @@ part == 2 && in_section && /^\|/ {
   next
 }
 
-# safiq_top port list, continuation lines included
-part == 3 && tolower($1) == ".subckt" && $2 == "safiq_top" { in_ports = 1; for (i = 3; i <= NF; i++) top_port[$i] = 1; top_found = 1; next }
-part == 3 && in_ports && /^\+/ { for (i = 2; i <= NF; i++) top_port[$i] = 1; next }
-part == 3 && in_ports { in_ports = 0 }
+# safiq_top ports, one a line
+part == 3 {
+  if (NF != 1) die("unparsed top port line: " $0)
+  top_port[$1] = 1; top_ports++
+  next
+}
 
 function assign(name, from, to, k, port,    bit) {
   bit = (from < 0) ? name : name "[" (from > to ? from - k : from + k) "]"
@@ -96,7 +99,7 @@ END {
   if (ports == 0) die("no ports of safiq_ctrl")
   if (!module_closed) die("the port list of safiq_ctrl does not end")
   if (rows == 0) die("no rows under \"## Wiring to the analog top\"")
-  if (!top_found) die("no .subckt safiq_top")
+  if (top_ports == 0) die("no ports of safiq_top")
 
   misses = 0
   for (p = 1; p <= ports; p++) {

@@ -59,7 +59,7 @@ xdiv2_dummy vdd vss lvl_clk_n dummy_q dummy_qb safiq_div2
 xdiv456 vdd vss div2_q msel0 msel1 fb safiq_div456
 
 * divide-by-2 clock to the logic's gain counter, about 25 fF of clock pin and route
-* Taken from qb, so q keeps the divide-by-4/5/6 as its only load and the clock restorers see the
-* same dividers as before.
+* Taken from qb, so q keeps the divide-by-4/5/6 as its only load and both dividers load their
+* restorers alike.
 xbuf_div2 vdd vss div2_qb div2 safiq_buf
 .ends safiq_top

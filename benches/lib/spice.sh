@@ -109,7 +109,7 @@ pass_current() {
 # The top's path from the mux outputs to the pins: pair restorers, buffers, corrector and the
 # divide-by-2 pair, copied from safiq_top with vss on ground. Pin loads are left to the caller.
 # The div2 port's buffer is left out. It hangs on the divider's qb, which drives nothing else, and
-# its edges cost about a fifth more CPU (the loop's step run at tt, 341 against 283 s).
+# its edges cost about a fifth more CPU in a transient.
 output_path() {
   local lines
   lines=$(awk '

@@ -32,18 +32,18 @@ expect_stop() {
   fi
 }
 
-ctrl=$cases/ctrl.sv table=$cases/table.md top=$cases/top.spice
+ctrl=$cases/ctrl.sv table=$cases/table.md top=$cases/top_ports.txt
 
 # good set
 expect_misses complete 0 "$ctrl" "$table" "$top"
 
 # the top without its divide-by-2 output
-sed 's/ div2$//' "$top" > "$work/no_div2.spice"
-expect_misses top_without_div2 1 "$ctrl" "$table" "$work/no_div2.spice" "logic port div2 is wired to div2"
+grep -vx div2 "$top" > "$work/no_div2.txt"
+expect_misses top_without_div2 1 "$ctrl" "$table" "$work/no_div2.txt" "logic port div2 is wired to div2"
 
-# one bit of a bus missing from the top, on the continuation line
-sed 's/^+ band2 /+ /' "$top" > "$work/no_band2.spice"
-expect_misses top_without_band2 1 "$ctrl" "$table" "$work/no_band2.spice" "band\[2\] is wired to band2"
+# one bit of a bus missing from the top
+grep -vx band2 "$top" > "$work/no_band2.txt"
+expect_misses top_without_band2 1 "$ctrl" "$table" "$work/no_band2.txt" "band\[2\] is wired to band2"
 
 # a logic port with no row, and a row for a port that the logic lacks
 grep -v '^| `fb` ' "$table" > "$work/no_fb.md"
@@ -62,15 +62,17 @@ sed 's/^| `fb` | `fb` |/| fb | `fb` |/' "$table" > "$work/bare.md"
 expect_stop logic_port_without_quotes "$ctrl" "$work/bare.md" "$top"
 sed 's/^## Wiring to the analog top/## Wiring/' "$table" > "$work/heading.md"
 expect_stop no_section "$ctrl" "$work/heading.md" "$top"
-sed 's/^\.subckt safiq_top/.subckt other_top/' "$top" > "$work/other.spice"
-expect_stop no_top "$ctrl" "$table" "$work/other.spice"
+sed 's/^div2$/div2 fb/' "$top" > "$work/two_ports.txt"
+expect_stop two_top_ports_on_a_line "$ctrl" "$table" "$work/two_ports.txt"
 grep -v '^);' "$ctrl" > "$work/open.sv"
 expect_stop port_list_without_end "$work/open.sv" "$table" "$top"
 sed 's/output logic \[2:0\]  band/output logic [2:0]  band, spare/' "$ctrl" > "$work/two.sv"
 expect_stop two_ports_on_a_line "$work/two.sv" "$table" "$top"
-expect_stop missing_file "$ctrl" "$table" "$work/absent.spice"
+expect_stop missing_file "$ctrl" "$table" "$work/absent.txt"
 : > "$work/empty.md"
 expect_stop empty_table_file "$ctrl" "$work/empty.md" "$top"
+printf '\n' > "$work/no_ports.txt"
+expect_stop no_top_ports "$ctrl" "$table" "$work/no_ports.txt"
 sed 's/^| `fb` | `fb` | divided clock |/&\n| `fb` | `fb` | again |/' "$table" > "$work/same.md"
 expect_stop two_rows_for_fb "$ctrl" "$work/same.md" "$top"
 
