@@ -74,9 +74,11 @@ closed_steps=64
 
 # Held sweep in ring cycles. A code is read over a window that starts hold_start, hold_fine or
 # hold_select cycles after it is set, and moves on by extend cycles until the pair errors of the
-# window's first and last cycles agree within drift_limit degrees.
+# window's first and last cycles agree within drift_limit degrees. A fine step moves the pair error
+# by no more than its cycle-to-cycle spread, so its window starts at the step, and the drift test
+# moves on a window whose first cycle it disturbed.
 hold_start=14
-hold_fine=2
+hold_fine=0
 hold_select=8
 window=4
 extend=2
@@ -109,19 +111,27 @@ code_levels() {
   done
 }
 
-# Output path of the top with the data restorer's trim on trim_lvl
+# Output path of the top with the data restorer's trim on trim_lvl. The two divide-by-2 stages are
+# left out: they hang on the clock restorer's outputs, on the ideal vdd, behind the restorer's
+# output stage, so neither the rings, vosc nor the data lane sees them, and their flops cost about a
+# tenth of each transient.
 output_path_tied() {
   local lines
   lines=$(output_path)
   grep -q '^xlvl_dat .* trim_dat trim_ref ' <<< "$lines" || fail "the data restorer is not on trim_dat and trim_ref in $top"
-  sed '/^xlvl_dat /s/ trim_dat / trim_lvl /' <<< "$lines"
+  grep -q ' lvl_clk_p .* safiq_div2$' <<< "$lines" || fail "the divide-by-2 stage is not on lvl_clk_p in $top"
+  sed '/^xlvl_dat /s/ trim_dat / trim_lvl /; / safiq_div2$/d' <<< "$lines"
 }
 
 # Core, bias, output path and corrector into 25 fF, every control pin through a kit inverter. Every
 # deck has the same devices in the same order, so a mismatch sample draws the same values in each,
-# and only the net that vtie ties trim_lvl to differs (trim_ref held, trim_dat closed).
+# and only the net that vtie ties trim_lvl to differs (trim_ref held, trim_dat closed). The held
+# sweep lets ngspice bypass a device whose terminal voltages have not moved beyond its tolerances
+# since it was last evaluated (bypass), because its errors only rank the codes. The search, whose
+# runs each start from a new operating point after an alter, and the closed run, whose error is the
+# row's value, evaluate every device at every iteration.
 circuit() {
-  local title=$1 band=$2 volts=$3 tie=$4 bit pin lane
+  local title=$1 band=$2 volts=$3 tie=$4 bypass=$5 bit pin lane
   deck_head "$title"
   drivers
   echo "vctrl vctrl 0 $volts"
@@ -135,7 +145,7 @@ circuit() {
   echo "vtie trim_lvl $tie 0"
   for lane in clk_p clk_n dat_p dat_n; do echo "cload_$lane $lane 0 25f"; done
   echo ".ic v(xdcc.vint)={vdd/2} v(xdcc.zi)={vdd/2} v(xdcc.sp)={vdd/2} v(xdcc.sn)={vdd/2} v(xdcc.sp1)={vdd/2} v(xdcc.sn1)={vdd/2}"
-  echo ".option method=trap klu noinit"
+  echo ".option method=trap klu noinit bypass=$bypass"
 }
 
 # Band bits and vctrl of a run
@@ -182,7 +192,7 @@ search_deck() {
   high=$(calc "$vdd - 0.2")
   code_levels 0 6
   {
-    circuit "pair bench, band search" 0 "$centre" trim_ref
+    circuit "pair bench, band search" 0 "$centre" trim_ref 0
     ring_start xcore. 1 quadrature
     echo ".save v(xcore.a0)"
     echo ".control"
@@ -259,9 +269,9 @@ search_deck() {
 
 # Session deck from the symmetric start, paused and driven through the session
 session_deck() {
-  local name=$1 title=$2 tie=$3
+  local name=$1 title=$2 tie=$3 bypass=$4
   {
-    circuit "pair bench, $title" "$band" "$vctrl" "$tie"
+    circuit "pair bench, $title" "$band" "$vctrl" "$tie" "$bypass"
     ring_start xcore. 1 symmetric
     echo ".save v(xcore.a0) v(xcore.b0) v(xcore.c0) v(dat_p) v(dat_n) v(trim_lvl) v(trim_ref)"
     echo ".save @m.xdcc.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdcc.xm6.msky130_fd_pr__nfet_01v8[id]"
@@ -380,7 +390,7 @@ echo "search_cpu_s = $(cpu_since "$search_cpu")"
 # change leaves the DAC where it is and only the restorer has to recover.
 held_cpu=$(cpu_seconds)
 code_levels 0 0
-session_deck held "72 codes, corrector held" trim_ref
+session_deck held "72 codes, corrector held" trim_ref 1
 pair_session held
 step=$(precise "$period / $sweep_steps")
 limit=$(( hold_start + 72 * (hold_fine + window + extensions * extend) + 10 ))
@@ -444,7 +454,7 @@ echo "held_cpu_s = $(cpu_since "$held_cpu")"
 # Closed run at the worst code, from the symmetric start with the integrator balanced
 closed_cpu=$(cpu_seconds)
 code_levels $(( worst_code / 12 )) $(( worst_code % 12 ))
-session_deck closed "corrector closed at code $worst_code" trim_dat
+session_deck closed "corrector closed at code $worst_code" trim_dat 0
 pair_session closed
 step=$(precise "$period / $closed_steps")
 limit=$(( closed_start + closed_windows * closed_window + 10 ))

@@ -79,6 +79,24 @@ they write were compared with those of the last green CI run. Where they differ:
 | pfd, pump, ldo | New figures for their rows (the charge rising through zero, the regulator's attenuation) | The same |
 
 
+## Device bypass, the pair bench's fine hold and CI's cores
+
+Three changes cut the CI's CPU time (Design failures, "CI past its cut-off on a slow host"). Each
+figure below is a `signoff sim` run at tt on the present design (schematic blocks, extracted
+rings), one bench at a time, against the same bench without the change:
+
+| Change | Where | Figures |
+|---|---|---|
+| Device bypass (`.option bypass=1`): a device keeps its currents and charges while its terminal voltages stay within its tolerances of their last evaluation | the pair bench's held sweep, the mux deck | Mux deck: spreads 1.593 and 5.617 ps against 1.527 and 5.657 ps, 624 against 781 CPU s; at ss 2.170 and 8.283 ps against 2.16 and 8.43 ps and at ff 1.09 and 4.41 ps against 1.06 and 4.38 ps (CI of 3a8a9c8) |
+| A fine code's read window starts at its step (2 cycles later before) | the pair bench's held sweep | With bypass and the next change, the nominal sample's held sweep ran 358 ring cycles against 492, its 72 held errors within 0.30 degree RMS (at most 0.75, mean -0.01) of the full evaluation's, the cycle-to-cycle spread being about 0.4 degree; the closed error read 0.142 degree at code 22 against 0.155 at code 21, and the sample took 498 against 872 CPU s |
+| The two divide-by-2 stages left out | the pair bench's decks | They hang on the clock restorer's outputs, on the ideal vdd and behind its output stage, so neither the rings, vosc nor the data lane sees them |
+
+Bypass stays out of every other bench, because there it moved what the bench reads: the filter's
+preset taps, the loop's open-loop secant runs, the core's DNL and the osc bench at ff (Design
+failures, "Device bypass in the benches that read small static changes"). `.ci/run` also gives the
+loop configuration all cores but one and the rings' configuration one, instead of every core to
+both.
+
 ## Layout
 
 ![The drawn rings](doc/safiq_rings.png)
@@ -119,7 +137,7 @@ through one differential stage with hysteresis, and the data lane's corrector
 error within 0.3 degree, no lost, extra or short edge through a coarse-step overlap, the duty error
 within 2 % for 40 to 60 % in at 400 and 600 MHz, and the coupled nodes below vdd. The cells are
 placed in the top, one restorer and one buffer pair a lane, and every bench that runs the core
-copies that output path from the top. The buffer of the top's `div2` port, which feeds the logic's
+copies that output path from the top, the pair bench without the two divide-by-2 stages. The buffer of the top's `div2` port, which feeds the logic's
 gain counter from the divider's qb, is simulated in the loop bench's whole-top runs only.
 
 ## Set-up and commands

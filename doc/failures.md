@@ -903,3 +903,44 @@ second buffer on the dummy divider's qb, and a buffer of minimum inverters cost 
 dummy's buffer was dropped, since nothing on the clock restorers' side sees the divider's qb, and
 the benches that copy the top's output path leave the port's buffer out for the same reason. Only
 the loop bench, which runs the whole top, carries it.
+
+## CI past its cut-off on a slow host
+The benches grew with the pair restorers and the settled reads: 20 pair samples of 72 held codes
+each, the core's settled code reads, the oscillator's floor and ceiling search and the mux deck's
+read from 24 ns. The CI of commit 3a8a9c8 took 985 CPU minutes and 145 minutes of wall time on a
+host whose cores ran the pfd and pump decks 1.6 times slower than the CI of 2026-12-21, and the
+landing CI of a later commit, which added only the div2 port's buffer to the loop bench's runs,
+stopped at its 120-minute cut-off. Half of the CPU went to the
+pair bench (1125 to 1572 CPU s a sample), whose nominal sample at tt took 872 CPU s alone (held sweep
+694 s over 492 ring cycles).
+
+Three changes to the pair bench: the held sweep runs with device bypass (below), a fine code's
+read window starts at its step, since a fine step moves the pair error by no more than its
+cycle-to-cycle spread and the drift test still moves a disturbed window on, and the two divide-by-2
+stages are left out of its decks, since they hang on the clock restorer's outputs on the ideal vdd.
+The mux deck also runs with bypass. `.ci/run` gives the loop configuration all cores but one and the
+rings' configuration one: with both on every core and the benches that run two decks at once, the
+two runs could start about twice as many ngspice runs as cores, and a run of one deck took about a
+fifth more CPU time that way (48.9 against 40.5 CPU s for the pair bench's search deck, 14 and 6 copies beside the
+two decks of an osc bench run, 8 cores).
+
+## Device bypass in the benches that read small static changes
+ngspice's bypass keeps a device's currents and charges while its terminal voltages stay within its
+tolerances of their last evaluation. In the runs tried with it, it broke every bench whose reading
+rests on a small change of a static bias, or on an operating point reached by gmin stepping:
+
+| Run with bypass | Read | Full evaluation |
+|---|---|---|
+| filter preset taps (model and loop fits, tt) | 1.02094, 1.02094 and 1.02063 V at the middle, high and low taps, after gmin stepping failed and true gmin stepping completed | taps in order |
+| loop bench's open-loop secant runs (tt) | still 0.177 % off 600 MHz after six runs, against 0.01 % | two to four runs |
+| core bench (tt) | pi_dnl 1.14 LSB, pi_inl 1.61, boundary_excursion 35.9 degrees | 0.845, 1.72 and 34.4 (CI of 3a8a9c8) |
+| osc bench (ff) | band 0's middle 978.5 MHz, range_low 615.3 MHz, band_overlap -100 %, grid errors of 21 to 24 degrees at the window's bottom | 1054 MHz, 373.0 MHz, 49 % (CI of 3a8a9c8) |
+
+At tt the osc bench read within 0.3 % and 0.1 degree of the full evaluation (range_low 317.0
+against 318.6 MHz, quadrature 3.069 against 3.07 degrees), so the ff result is not a small drift
+but a wrong state. Bypass therefore stays out of every bench but two: the mux deck, whose selects
+are static through each run and whose spreads read 1.593 and 5.617 ps at tt, 2.170 and 8.283 ps at
+ss and 1.09 and 4.41 ps at ff against 1.527 and 5.657, 2.16 and 8.43, and 1.06 and 4.38 ps with the
+full evaluation (`signoff sim` of the deck at tt, the CI of 3a8a9c8 at ss and ff), and the pair
+bench's held sweep, which runs at tt only and whose errors only rank the codes for the closed run
+(README, "Device bypass, the pair bench's fine hold and CI's cores").

@@ -30,7 +30,10 @@ The pair bench (benches/pair.sh, bench `pair`) runs three decks a sample. ngspic
 mismatch values in device order, so the three decks list the same devices in the same order. The
 data restorer's trim input is put on a net of its own (trim_lvl), which a zero-volt source ties to
 trim_ref in the search and held decks and to trim_dat in the closed deck. The corrector is present
-in every deck and its integrator starts balanced, with the same .ic lines as benches/dcc.sp.
+in every deck and its integrator starts balanced, with the same .ic lines as benches/dcc.sp. The
+decks copy the top's output path without its two divide-by-2 stages, which hang on the clock
+restorer's outputs, on the ideal vdd and behind the restorer's output stage, so neither the rings,
+vosc nor the data lane sees them.
 
 1. Band search. Successive approximation over the bands at 0.78 vdd from quadrature starts, the
    nearer of the two bands around 600 MHz, and one secant step in vctrl.
@@ -47,8 +50,9 @@ over its complete dat_p cycles.
 | Rule | Held sweep | Closed run |
 |---|---|---|
 | Time step | 1/40 of a ring cycle | 1/64 of a ring cycle |
+| Device bypass | on | off |
 | First window | from 14 cycles after the start | from 20 cycles after the start |
-| Hold before a read | 2 cycles after a fine step, 8 after a select change | |
+| Hold before a read | none after a fine step, 8 cycles after a select change | |
 | Window | 4 cycles | 8 cycles |
 | Settled when | the first and last cycles of the window agree within 0.75 degree | from one window to the next, the error moves by less than 0.1 degree and the trim by less than 1 mV |
 | Otherwise | the window moves on by 2 cycles, at most 6 times, then the code counts as unsettled | next window, at most 24, then the bench fails |
@@ -57,7 +61,15 @@ The trim test in the closed run keeps a turning point of the loop's ringing, whe
 read alike, from passing as settled. A select change shows a transient of 10 to 20 degrees for two
 or three cycles and a tail of about a degree over five more, while a fine step shows nothing above
 the cycle-to-cycle spread of about 0.4 degree at this step, which is why the drift limit sits at
-0.75 degree.
+0.75 degree, and why a fine code's window starts at its step: a first cycle that the step disturbed
+fails the drift test and moves the window on.
+
+With device bypass, ngspice keeps a device's currents and charges while its terminal voltages stay
+within its tolerances of their last evaluation, which spares the many devices that hold still
+between their edges (the band bank, the DAC, the bias, the drivers and the deselected mux inputs).
+The held errors only rank the codes, and their pair error is a difference of two lanes that a
+common bias error moves alike. The closed run, whose error is the row's value, evaluates every
+device at every iteration.
 
 | Figure | Meaning |
 |---|---|
