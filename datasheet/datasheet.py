@@ -238,11 +238,17 @@ def bench_cpu(*specs):
         total += seconds
         samples = sorted(folder.glob("tt_sample_*"))
         if samples:
+            # A sample whose bench stopped before its end printed no CPU line, and is named, not counted
             spread = [cpu_seconds(sample, folder.name) for sample in samples]
-            if None in spread:
-                fail(f"a sample under {folder} printed no {folder.name}_cpu_s")
-            total += sum(spread)
-            cells["tt"] = f"{min(spread):.0f} to {max(spread):.0f} a sample ({len(spread)} samples)"
+            printed = [seconds for seconds in spread if seconds is not None]
+            if not printed:
+                fail(f"no sample under {folder} printed {folder.name}_cpu_s")
+            total += sum(printed)
+            cells["tt"] = f"{min(printed):.0f} to {max(printed):.0f} a sample ({len(printed)} samples"
+            stopped = [sample.name.rsplit("_", 1)[1] for sample, seconds in zip(samples, spread) if seconds is None]
+            if stopped:
+                cells["tt"] += f"; samples {', '.join(stopped)} stopped before their CPU line and are not counted"
+            cells["tt"] += ")"
         if not cells:
             continue
         if folder.name in ONCE:

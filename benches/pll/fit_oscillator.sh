@@ -112,10 +112,15 @@ vctrl_on_line() {
 fit_oscillator() {
   local out=$1 mode=$2 preset_mid=$3 window_low=$4 window_high=$5 band best low high lock_vctrl
   if [ "$mode" = model ]; then
-    band_chain high "$window_high" "$(precise "1 / $osc_top_hz")"
-    local fastest
+    # The low chain takes only its first estimate from the high chain's band 0, so once that point
+    # has run the two chains run side by side
+    oscillator_point high_0 0 "$window_high" "$(precise "1 / $osc_top_hz")" cold
+    local fastest high_job
     fastest=$(result high_0.out period)
+    band_chain_on high "$window_high" &
+    high_job=$!
     band_chain low "$window_low" "$(precise "1.6 * $fastest")"
+    wait "$high_job" || fail "the oscillator points at the window's top failed, see the logs in $work"
     local error best_error=1e99 hz
     for band in 0 1 2 3 4 5 6 7; do
       low=$(result "low_$band.out" hz) high=$(result "high_$band.out" hz)
@@ -195,8 +200,13 @@ load_slope() {
 # state, in which all three bank capacitors float. A band's own capacitors are grounded at once,
 # whereas a floating bottom plate would take many nanoseconds to pump down to its level again.
 band_chain() {
-  local name=$1 volts=$2 estimate=$3 band
-  oscillator_point "${name}_0" 0 "$volts" "$estimate" cold
+  oscillator_point "${1}_0" 0 "$2" "$3" cold
+  band_chain_on "$1" "$2"
+}
+
+# Bands 1 to 7 of a chain whose band 0 has run
+band_chain_on() {
+  local name=$1 volts=$2 estimate band
   for band in 1 2 3 4 5 6 7; do
     estimate=$(result "${name}_$(( band - 1 )).out" period)
     oscillator_point "${name}_$band" "$band" "$volts" "$estimate" "${name}_0"

@@ -28,9 +28,16 @@ part_done() {
 fit_presets presets.out
 part_done presets
 
+# The pump and the detector's delays need no other fit, so they run beside the oscillator points,
+# their printed figures held back until both are done, and one CPU figure covers the three
+( fit_pump pump.out && fit_delays delays.out ) > blocks.txt &
+blocks_job=$!
+
 preset_mid=$(result presets.out preset_mid_v)
 fit_oscillator oscillator.out "$mode" "$preset_mid" "$window_low" "$window_high"
-part_done oscillator
+wait "$blocks_job" || fail "the pump or delay fit failed, see the logs in $work"
+cat blocks.txt
+part_done oscillator_pump_delays
 
 # The 600 MHz point feeds every later fit
 band=$(result oscillator.out band_chosen)
@@ -42,20 +49,18 @@ lock_conductance=$(result oscillator.out lock_conductance)
 fit_filter filter.out "$lock_vctrl" "$lock_current" "$lock_vosc" "$lock_conductance"
 part_done filter
 
-fit_pump pump.out
-part_done pump
-
-fit_delays delays.out
-part_done delays
-
 if [ "$mode" = model ] && [ "$corner" = ss ]; then
   lock_settle=$(result oscillator.out lock_settle)
+  # The block noise needs only the 600 MHz point, so it runs beside the ISF and ring noise, and one
+  # CPU figure covers the three
+  fit_block_noise block_noise.out "$lock_vctrl" "$lock_current" "$lock_vosc" "$lock_conductance" > block_noise.txt &
+  block_noise_job=$!
   fit_isf isf.out "$band" "$lock_vctrl" "$lock_hz" "$lock_current" lock.raw "$lock_settle"
-  part_done isf
   ring_vosc=$(result isf.out ring_vosc)
   fit_ring_noise ring_noise.out "$band" "$lock_vctrl" isf.out "$ring_vosc"
-  fit_block_noise block_noise.out "$lock_vctrl" "$lock_current" "$lock_vosc" "$lock_conductance"
-  part_done noise
+  wait "$block_noise_job" || fail "the block noise fit failed, see $work/block_noise.log"
+  cat block_noise.txt
+  part_done isf_noise
 fi
 
 # Fit file. Every value is read before the file is written, so a missing one stops the bench.

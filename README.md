@@ -93,9 +93,18 @@ rings), one bench at a time, against the same bench without the change:
 
 Bypass stays out of every other bench, because there it moved what the bench reads: the filter's
 preset taps, the loop's open-loop secant runs, the core's DNL and the osc bench at ff (Design
-failures, "Device bypass in the benches that read small static changes"). `.ci/run` also gives the
-loop configuration all cores but one and the rings' configuration one, instead of every core to
-both.
+failures, "Device bypass in the benches that read small static changes"). `.ci/run` gives the loop
+configuration every core and the rings' configuration one more job, which ends within its first
+few minutes. The model bench runs the pump and delay fits beside the oscillator points, the window's
+top and bottom chains of band points side by side once band 0's top has run, and at ss the block
+noise beside the ISF and the ring noise; these run the same decks, and the fit files and the figures
+at tt and ss came out the same (`signoff sim` of the model bench alone: 118 and 492 s of wall time,
+against about 245 and 729 s in the CI of 70deb32 beside the other benches).
+
+The CI of commit 70deb32 on a clean clone took 67.6 minutes (56 of spec checks, 10.6 of faults) on
+a host whose cores ran the pfd and pump decks in 7.9 and 88.3 s of analysis at tt. In that run the
+pair bench's closed run did not settle in samples 16 and 20, which makes pair_skew an open row
+(Design failures, "Corrector limit cycle at the pair's worst code").
 
 ## Layout
 

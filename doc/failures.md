@@ -924,6 +924,19 @@ two runs could start about twice as many ngspice runs as cores, and a run of one
 fifth more CPU time that way (48.9 against 40.5 CPU s for the pair bench's search deck, 14 and 6 copies beside the
 two decks of an osc bench run, 8 cores).
 
+The CI of commit 70deb32 on a clean clone then took 67.6 minutes on a host whose cores ran the pfd
+and pump decks in 7.9 and 88.3 s of analysis at tt, about 2.2 times faster than the host above: 56
+minutes of spec checks and 10.6 of faults. Its pair samples took 395 to 491 CPU s, osc 904 to 1053 a
+corner, core 894 to 1069, loop 907 to 1191 and model 224 to 653. The drawn rings' configuration
+ended after 3.5 minutes, so for the rest of the run the loop configuration had seven jobs on eight
+cores, and the faults spent about six of their 10.6 minutes on the model bench at ss alone, rerun for the c2_value fault. On a
+host as slow as the first, that run would take over two hours. `.ci/run` now gives the loop
+configuration every core. The model bench runs the pump and delay fits beside the oscillator
+points, the window's top and bottom chains of band points side by side once band 0's top has run,
+and the block noise beside the ISF and the ring noise; the decks are the same, and the fit files and
+the figures at tt and ss came out the same (`signoff sim signoff/safiq.toml model --corner tt`, then
+`--corner ss`, each alone: 118 and 492 s of wall time against about 245 and 729 s in that CI).
+
 ## Device bypass in the benches that read small static changes
 ngspice's bypass keeps a device's currents and charges while its terminal voltages stay within its
 tolerances of their last evaluation. In the runs tried with it, it broke every bench whose reading
@@ -944,3 +957,18 @@ ss and 1.09 and 4.41 ps at ff against 1.527 and 5.657, 2.16 and 8.43, and 1.06 a
 full evaluation (`signoff sim` of the deck at tt, the CI of 3a8a9c8 at ss and ff), and the pair
 bench's held sweep, which runs at tt only and whose errors only rank the codes for the closed run
 (README, "Device bypass, the pair bench's fine hold and CI's cores").
+
+## Corrector limit cycle at the pair's worst code (open)
+In the CI of commit 70deb32 the pair bench's closed run did not settle in samples 16 and 20 of the
+row's 20. Both closed the corrector at code 48, the first code of coarse region 4, which the held
+sweep ranked worst by 0.21 and 0.25 degree over the next code. There the trim keeps a swing of about
+15 mV peak to peak at 17.7 MHz (52.0 to 66.6 mV in two-cycle means from cycle 150 to 210 in sample 20),
+so the closed run's test, a trim under 1 mV apart from one 8-cycle window to the next, never passes,
+while the pair error moves by about 0.1 degree between windows and reads 0.45 and 0.04 degree in the
+last one. The two samples give no value, so pair_skew has none; the other 18 close at -3.29 to
++2.90 degrees (mean -0.19, sigma 1.03). The same swing stopped closed runs of the resized restorer at
+codes 47, 48, 36 and 59 (Pair restorer's held spread), so the first restorer does it too. In the CI
+of commit 3a8a9c8, whose held sweep evaluated every device and held a fine code for two cycles before
+its window, every sample closed. On the nominal sample the held errors now lie within 0.30 degree
+RMS of that sweep's, enough to move a sample's worst code among codes a few tenths of a degree apart. The cause in
+the corrector's loop and a closed loop that settles at every code are open.

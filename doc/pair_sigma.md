@@ -92,6 +92,14 @@ more than 2 % off 600 MHz, when any reading cannot be made, or when the closed r
 
 ## Results at tt
 
+In the CI of commit 70deb32 (the row's seeds 1 to 20, the held sweep as above), samples 16 and 20
+closed the corrector at code 48 and did not settle: the trim keeps a swing of about 15 mV peak to
+peak at 17.7 MHz there (Design failures, "Corrector limit cycle at the pair's worst code"), so the
+row had no value. The other 18 closed at -3.29 to +2.90 degrees (mean -0.19, sigma 1.03), 4 of
+them with the trim at its limit, in 395 to 491 CPU s a sample. The run below was made with an
+earlier held sweep, which evaluated every device and held a fine code for two cycles before its
+window.
+
 The 20 samples of the row (`signoff sim signoff/safiq.toml pair --corner tt --samples 20 --seed 1
 -j 3`, extracted rings, the rest on the schematic) all found band 2 at vctrl 1.379 to 1.407 V and
 599.1 to 599.9 MHz at code 6. No code stayed unsettled, 2 to 15 codes a sample were read late, and
