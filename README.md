@@ -102,9 +102,10 @@ at tt and ss came out the same (`signoff sim` of the model bench alone: 118 and 
 against about 245 and 729 s in the CI of 70deb32 beside the other benches).
 
 The CI of commit 70deb32 on a clean clone took 67.6 minutes (56 of spec checks, 10.6 of faults) on
-a host whose cores ran the pfd and pump decks in 7.9 and 88.3 s of analysis at tt. In that run the
-pair bench's closed run did not settle in samples 16 and 20, which makes pair_skew an open row
-(Design failures, "Corrector limit cycle at the pair's worst code").
+a host whose cores ran the pfd and pump decks in 7.9 and 88.3 s of analysis at tt, and the CI of
+35ac8b8, with these two changes, took 56.3 minutes (47.8 and 7.6) and 370 CPU minutes on the same
+host. In both the pair bench's closed run did not settle in samples 16 and 20, which makes pair_skew
+an open row (Design failures, "Corrector limit cycle at the pair's worst code").
 
 ## Layout
 

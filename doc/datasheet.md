@@ -9,7 +9,7 @@ The oscillator is four voltage-follower-coupled three-stage rings, and the phase
 built into it: the fine code moves the B/D rings against A/C, and the data muxes pick one of six
 B/D taps.
 
-Every figure below was read from one sign-off run of commit 3a8a9c8 (`signoff run` on each
+Every figure below was read from one sign-off run of commit 35ac8b8 (`signoff run` on each
 configuration in `signoff/`; verdicts: safiq OPEN, safiq_rings OPEN). The Run column says where a figure comes from: transistors
 (schematic blocks with the drawn rings' extraction), the loop's settling run (transistor PFD, pump,
 filter, regulator and bias around a behavioural oscillator and dividers fitted at the corner), a
@@ -132,7 +132,7 @@ Both are placed in the top level, and their block decks give:
 | pi_monotonic | >= 1 | 1 | 1 | 1 | transistors, extracted rings | met on the schematic |
 | pi_dnl | <= 1 LSB | 0.845 | 2.11 | 1.12 | transistors, extracted rings | missed on the schematic |
 | pi_inl | <= 2.5 LSB | 1.72 | 2.31 | 1.73 | transistors, extracted rings | met on the schematic |
-| pair_skew | >= -4 and <= 4 deg | -3.37 to 3.23 (3sigma of 20 samples) |  |  | transistors, extracted rings | met on the schematic |
+| pair_skew | >= -4 and <= 4 deg |  |  |  | transistors, extracted rings | not measured |
 | lock_typical | <= 100 ps | 19.3 |  |  | settling run (behavioural oscillator and dividers) | met on the schematic |
 | lock_corners | <= 100 ps | 19.3 | 1.44 | 25.8 | settling run (behavioural oscillator and dividers) | met on the schematic |
 | supply_jitter | <= 40 ps | 9.5 | 9.82 | 11.9 | transistors, extracted rings | met on the schematic |
@@ -151,8 +151,8 @@ Both are placed in the top level, and their block decks give:
 | flow_hold | >= 0 ns | 0.121 |  |  | routed logic | met |
 | flow_derate | >= 5 % | 5 |  |  | routed logic | met |
 | flow_violations | <= 0 | 0 |  |  | routed logic | met |
-| mux_spread_rise | <= 12 ps | 1.53 | 2.16 | 1.06 | schematic block, no rings | met on the schematic |
-| mux_spread_fall | <= 12 ps | 5.66 | 8.43 | 4.38 | schematic block, no rings | met on the schematic |
+| mux_spread_rise | <= 12 ps | 1.59 | 2.17 | 1.09 | schematic block, no rings | met on the schematic |
+| mux_spread_fall | <= 12 ps | 5.62 | 8.28 | 4.41 | schematic block, no rings | met on the schematic |
 | pfd_reset | >= 150 and <= 250 ps | 199.4 | 239.1 | 160.6 | schematic block, no rings | met on the schematic |
 | pfd_through_zero | >= 1 | 1 | 1 | 1 | schematic block, no rings | met on the schematic |
 | pump_offset | <= 30 ps | 14.2 | 11.7 | 18.3 | schematic block, no rings | met on the schematic |
@@ -188,8 +188,8 @@ ideal sink, not the rings), the loop bench and the core bench:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Mux input-to-input spread, rise (ps) | 1.53 | 2.16 | 1.06 | mux |
-| Mux input-to-input spread, fall (ps) | 5.66 | 8.43 | 4.38 | mux |
+| Mux input-to-input spread, rise (ps) | 1.59 | 2.17 | 1.09 | mux |
+| Mux input-to-input spread, fall (ps) | 5.62 | 8.28 | 4.41 | mux |
 | PFD reset pulse (ps) | 199.4 | 239.1 | 160.6 | pfd |
 | PFD net charge at zero phase error (fC) | 0.427 | 0.157 | 0.724 | pfd |
 | Pump up/down mismatch, worst over the window (%) | 2.82 | 2.43 | 2.18 | pump |
@@ -226,23 +226,23 @@ analysis time that they print), with the faults' reruns:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| bands | 300 | 290 | 307 |
-| core | 1980 | 1849 | 2318 |
-| dcc | 23 | 19 | 22 |
-| flow | 925 (once) | | |
-| ldo | 10 | 12 | 16 |
-| logic | 3 (once) | | |
-| loop | 2256 | 1729 | 2332 |
-| model | 418 | 1357 | 516 |
-| mux | 1529 | 1388 | 1449 |
-| osc | 2314 | 2031 | 2228 |
-| pair | 1125 to 1572 a sample (20 samples) |  |  |
-| pair_lvl | 53 | 49 | 56 |
-| pfd | 18 | 17 | 17 |
-| pump | 191 | 179 | 202 |
-| rings | 109 | 111 | 110 |
-| start |  | 306 | 421 |
-| fault band_bit, bands rerun | 352 | 339 | 405 |
-| fault band_search_compare, logic rerun | 18 |  |  |
-| fault c2_value, model rerun | 350 | 1191 | 505 |
-| all, faults included | 985 CPU minutes | | |
+| bands | 125 | 139 | 143 |
+| core | 883 | 824 | 977 |
+| dcc | 12 | 15 | 13 |
+| flow | 397 (once) | | |
+| ldo | 5 | 5 | 6 |
+| logic | 2 (once) | | |
+| loop | 1145 | 897 | 1143 |
+| model | 236 | 623 | 271 |
+| mux | 551 | 486 | 506 |
+| osc | 1041 | 909 | 994 |
+| pair | 380 to 452 a sample (18 samples; samples 16, 20 stopped before their CPU line and are not counted) |  |  |
+| pair_lvl | 33 | 31 | 35 |
+| pfd | 8 | 8 | 9 |
+| pump | 88 | 80 | 97 |
+| rings | 45 | 44 | 53 |
+| start |  | 124 | 165 |
+| fault band_bit, bands rerun | 194 | 194 | 167 |
+| fault band_search_compare, logic rerun | 11 |  |  |
+| fault c2_value, model rerun | 190 | 531 | 259 |
+| all, faults included | 370 CPU minutes | | |

@@ -935,7 +935,9 @@ configuration every core. The model bench runs the pump and delay fits beside th
 points, the window's top and bottom chains of band points side by side once band 0's top has run,
 and the block noise beside the ISF and the ring noise; the decks are the same, and the fit files and
 the figures at tt and ss came out the same (`signoff sim signoff/safiq.toml model --corner tt`, then
-`--corner ss`, each alone: 118 and 492 s of wall time against about 245 and 729 s in that CI).
+`--corner ss`, each alone: 118 and 492 s of wall time against about 245 and 729 s in that CI). The CI
+of commit 35ac8b8, with both changes, took 56.3 minutes on the same host (47.8 of spec checks, 7.6
+of faults) and 370 CPU minutes; on a host as slow as the first it would still take about two hours.
 
 ## Device bypass in the benches that read small static changes
 ngspice's bypass keeps a device's currents and charges while its terminal voltages stay within its
