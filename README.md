@@ -34,13 +34,11 @@ Every row of the specification, with its figure at tt, ss and ff and the run it 
 `doc/datasheet.md`, which `make datasheet` writes from the folders of one sign-off run (`signoff
 run` on both configurations in `signoff/`) and must be run in the tree that made them, since it names
 that tree's commit. The committed datasheet and plots come from `.ci/run` on a clean clone of commit
-3a8a9c8 (145 minutes on 8 cores, 985 CPU minutes with the faults' reruns, verdicts safiq OPEN and
+35ac8b8 (56.3 minutes on 8 cores, 370 CPU minutes with the faults' reruns, verdicts safiq OPEN and
 safiq_rings OPEN). The same page holds the block figures, the band table, the phase codes and each
-bench's CPU time. That host is slow: the pfd and pump decks, unchanged since the datasheet's
-earlier run (the CI of 2026-12-21), took 18 and 191 CPU s at tt against 11 and 115 there. Every
-bench's time-out in
-`signoff/safiq.toml` is at least 2.5 times its wall time in that run (core at ff 46 minutes, pair
-34 minutes for its slowest sample, loop 33 minutes at ff).
+bench's CPU time. Every bench's time-out in `signoff/safiq.toml` and `signoff/safiq_rings.toml` is
+2.5 times its longest wall time in the CI of commit 9258ad1 on the same host, spec runs and fault
+reruns alike, rounded up to whole minutes (core 1283 s, loop 1056 s, the slowest pair sample 783 s).
 A row that is not met stands in `signoff/pending` with its best figure and the attempts made, and
 the design failures behind it are in `doc/failures.md`.
 
@@ -94,18 +92,10 @@ rings), one bench at a time, against the same bench without the change:
 Bypass stays out of every other bench, because there it moved what the bench reads: the filter's
 preset taps, the loop's open-loop secant runs, the core's DNL and the osc bench at ff (Design
 failures, "Device bypass in the benches that read small static changes"). `.ci/run` gives the loop
-configuration every core and the rings' configuration one more job, which ends within its first
-few minutes. The model bench runs the pump and delay fits beside the oscillator points, the window's
-top and bottom chains of band points side by side once band 0's top has run, and at ss the block
-noise beside the ISF and the ring noise; these run the same decks, and the fit files and the figures
-at tt and ss came out the same (`signoff sim` of the model bench alone: 118 and 492 s of wall time,
-against about 245 and 729 s in the CI of 70deb32 beside the other benches).
-
-The CI of commit 70deb32 on a clean clone took 67.6 minutes (56 of spec checks, 10.6 of faults) on
-a host whose cores ran the pfd and pump decks in 7.9 and 88.3 s of analysis at tt, and the CI of
-35ac8b8, with these two changes, took 56.3 minutes (47.8 and 7.6) and 370 CPU minutes on the same
-host. In both the pair bench's closed run did not settle in samples 16 and 20, which makes pair_skew
-an open row (Design failures, "Corrector limit cycle at the pair's worst code").
+configuration every core and the rings' configuration one more job. The model bench runs its fits
+that need no other side by side: the pump and delay fits beside the oscillator points, the window's
+top and bottom chains of band points once band 0's top has run, and at ss the block noise beside
+the ISF and the ring noise. The CI's time and CPU stand in the pending list's bench_cpu item.
 
 ## Layout
 
